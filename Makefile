@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+BUILD := build
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlist rtl test convert clean
+
+all: netlist rtl
+
+# LEAF NETLISTS
+# xschem exits 1 without a netlist when HOME has no .xschem, and runs that start
+# together can cut a netlist short unless undo is kept in memory.
+netlist: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $*.spice $*.sch >$(abspath $(@D))/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing its subcircuit"; exit 1; }
+	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut short"; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+# SEQUENCER FOR THE COSIMULATION
+rtl: $(BUILD)/rtl/seq_cosim.vvp
+
+$(BUILD)/rtl/seq_cosim.vvp: bench/seq_cosim.sv rtl/kayshape_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ bench/seq_cosim.sv rtl/kayshape_seq.sv
+
+# TESTS
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# CONVERSION AT THE TYPICAL CORNER
+convert: all
+	signoff sim signoff/kayshape.toml adc --corner tt

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Whole converter on transistors, with the sequencer running in d_cosim, then its figures."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import adc_measure  # noqa: E402
+
+PERIOD = 50e-9
+FRAME = 4 * PERIOD
+EN_RISE = 237.5e-9                          # mid low half, far from a rising edge
+FIRST_FRAME = 700e-9                        # 2 synchroniser clocks and WAIT = 8 after EN
+EDGE = 0.5e-9
+SOURCE_OHMS = 50
+LEVELS = ["kayshape_ana", "mdac_core", "subadc", "dsm"]
+
+# Kit flip-flop clock-to-Q at each corner, for the sequencer's outputs.
+CLOCK_TO_Q = {"tt": 0.25e-9, "ss_cold": 0.43e-9, "ff_hot": 0.13e-9}
+
+
+def pwl_inputs(inputs, vcm, sign):
+    """Input k is held for frames 2k and 2k+1 and changes in P4 of the frame before."""
+    points = [(0.0, vcm + sign * inputs[0] / 2)]
+    for k in range(1, len(inputs)):
+        change = FIRST_FRAME + 2 * k * FRAME - FRAME / 2
+        points.append((change, points[-1][1]))
+        points.append((change + EDGE, vcm + sign * inputs[k] / 2))
+    return " ".join(f"{t:.4e} {v:.6f}" for t, v in points)
+
+
+def deck(corner, vdd, dvdd, header, netlist, vvp, inputs, stop):
+    roles = " ".join(f"role{i}" for i in range(25, -1, -1))
+    role_ports = " ".join(f"role{i}_a" for i in range(26))
+    word = " ".join(f"w{i}" for i in range(8, -1, -1))
+    word_a = " ".join(f"w{i}_a" for i in range(8, -1, -1))
+    delay = CLOCK_TO_Q.get(corner, 0.25e-9)
+    levels = "\n".join(f".include {ROOT}/spice/{name}.sp" for name in reversed(LEVELS))
+    return f"""* kayshape whole converter at {corner}
+.include {header}
+.include {netlist}
+{levels}
+
+* SUPPLIES AND REFERENCES
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrefp refp_src 0 0.86
+rrefp refp_src vrefp {SOURCE_OHMS}
+vrefn refn_src 0 0.34
+rrefn refn_src vrefn {SOURCE_OHMS}
+vvcm vcm_src 0 0.6
+rvcm vcm_src vcm {SOURCE_OHMS}
+
+* CLOCK, ENABLE AND INPUT
+vclk clk_src 0 pulse(0 {dvdd} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+rclk clk_src clk {SOURCE_OHMS}
+ven en_src 0 pwl(0 0 {EN_RISE - EDGE / 2:.4e} 0 {EN_RISE + EDGE / 2:.4e} {dvdd})
+ren en_src en {SOURCE_OHMS}
+vinp inp_src 0 pwl({pwl_inputs(inputs, 0.6, +1)})
+rinp inp_src inp {SOURCE_OHMS}
+vinn inn_src 0 pwl({pwl_inputs(inputs, 0.6, -1)})
+rinn inn_src inn {SOURCE_OHMS}
+
+* CONVERTER
+xadc avdd dvdd 0 inp inn vrefp vrefn vcm clk en {role_ports} cmp_hi0 cmp_hi1 cmp_lo0 cmp_lo1 ds_bit kayshape_ana
+
+* SEQUENCER
+.model to_logic adc_bridge(in_low={dvdd / 2 - 0.05:.3f} in_high={dvdd / 2 + 0.05:.3f} rise_delay=20p fall_delay=20p)
+.model to_level dac_bridge(out_low=0 out_high={dvdd} out_undef={dvdd / 2} input_load=1f t_rise=100p t_fall=100p)
+.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={delay:.3e}
+a_in [ds_bit cmp_lo1 cmp_lo0 cmp_hi1 cmp_hi0 en clk] [d_ds d_lo1 d_lo0 d_hi1 d_hi0 d_en d_clk] to_logic
+a_seq [d_ds d_lo1 d_lo0 d_hi1 d_hi0 d_en d_clk] [{roles} valid {word}] sequencer
+a_roles [{" ".join(f"role{i}" for i in range(26))}] [{role_ports}] to_level
+a_word [valid {word}] [valid_a {word_a}] to_level
+
+.options method=gear reltol=1e-4
+.control
+save v(valid_a) {" ".join(f"v(w{i}_a)" for i in range(8, -1, -1))} v(en) i(vavdd) i(vdvdd) v(role5_a)
+tran 50p {stop:.4e}
+wrdata adc.txt v(valid_a) {" ".join(f"v(w{i}_a)" for i in range(8, -1, -1))} v(en) i(vavdd) i(vdvdd)
+meas tran frame_start when v(role5_a)={dvdd / 2} rise=1
+echo "frame_start_ns = $&frame_start"
+quit
+.endc
+.end
+"""
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    dvdd = float(os.environ.get("SIGNOFF_DVDD", str(vdd)))
+    out = Path(os.environ["SIGNOFF_DIR"])
+    inputs = [float(line) for line in (ROOT / "bench/adc_inputs.txt").read_text().split()]
+
+    subprocess.run(["make", "-s", "-C", str(ROOT), "rtl"], check=True)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    init += [f"osdi {pdk}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    (out / ".spiceinit").write_text("\n".join(init) + "\n")
+
+    stop = FIRST_FRAME + (2 * len(inputs) + 1) * FRAME + 50e-9
+    (out / "adc.sp").write_text(deck(corner, vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     ROOT / "build/rtl/seq_cosim.vvp", inputs, stop))
+    (out / "inputs.txt").write_text("".join(f"{v}\n" for v in inputs))
+    run = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=out, capture_output=True, text=True)
+    (out / "adc.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not (out / "adc.txt").exists():
+        print(f"adc: ngspice failed, see {out / 'adc.log'}", file=sys.stderr)
+        return 1
+
+    start = [line for line in run.stdout.splitlines() if line.startswith("frame_start_ns = ")]
+    if not start:
+        print("adc: the first frame never started", file=sys.stderr)
+        return 1
+    frame_start = float(start[0].split(" = ")[1])
+    if abs(frame_start - FIRST_FRAME) > 5e-9:
+        print(f"adc: the first frame began at {frame_start * 1e9:.2f} ns, not {FIRST_FRAME * 1e9:.1f} ns, "
+              "so the inputs change in the wrong place", file=sys.stderr)
+        return 1
+    return adc_measure.main([str(out / "adc.txt"), "--inputs", str(out / "inputs.txt"),
+                             "--vdd", str(vdd), "--dvdd", str(dvdd)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

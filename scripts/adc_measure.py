@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Figures of the whole-converter run: code error from the end-point line, wake time and power."""
+
+import argparse
+import sys
+
+import numpy as np
+
+WORD_BITS = 9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_record(path, columns):
+    """Read an ngspice wrdata file whose vectors are named in order by columns."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise MeasureError(f"{path} is garbled: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
+        raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
+                           f"expected {2 * len(columns)} columns for {', '.join(columns)}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not a number")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path} runs backwards in time")
+    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(columns)}
+
+
+def rising_edges(time, signal, level):
+    """Times at which signal rises through level."""
+    above = signal > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def decode_words(time, valid, bits, level, settle):
+    """Signed words read settle seconds after each rising edge of valid; bits are MSB first."""
+    if len(bits) != WORD_BITS:
+        raise MeasureError(f"a word needs {WORD_BITS} bits, got {len(bits)}")
+    edges = rising_edges(time, valid, level)
+    words = []
+    for edge in edges:
+        at = edge + settle
+        if at > time[-1]:
+            break
+        value = 0
+        for bit in bits:
+            value = 2 * value + int(np.interp(at, time, bit) > level)
+        if value >= 1 << (WORD_BITS - 1):
+            value -= 1 << WORD_BITS
+        words.append((edge, value))
+    return words
+
+
+def endpoint_errors(inputs, codes):
+    """Each code's distance in LSB from the line through the first and the last code."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if len(inputs) != len(codes) or len(inputs) < 3:
+        raise MeasureError(f"{len(codes)} codes for {len(inputs)} inputs")
+    if inputs[-1] == inputs[0]:
+        raise MeasureError("the end points have the same input")
+    slope = (codes[-1] - codes[0]) / (inputs[-1] - inputs[0])
+    return codes - (codes[0] + slope * (inputs - inputs[0]))
+
+
+def wake_time(t_enable, words, expected, tolerance):
+    """Time from enable to the first word within tolerance of its expected value."""
+    for (edge, value), target in zip(words, expected):
+        if abs(value - target) <= tolerance:
+            return edge - t_enable
+    raise MeasureError(f"no word within {tolerance} LSB of its expected value")
+
+
+def average_power(time, currents, supplies, start, stop):
+    """Mean power drawn from the supplies between start and stop; currents flow out of each source."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"power window {start:.3g} to {stop:.3g} s lies outside the record")
+    grid = np.linspace(start, stop, 20001)
+    power = 0.0
+    for current, volts in zip(currents, supplies):
+        power += volts * -np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)
+    return power
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", help="wrdata file: valid, word bits MSB first, EN, AVDD and DVDD currents")
+    parser.add_argument("--inputs", required=True, help="file of the DC inputs in volts, one a line")
+    parser.add_argument("--frame", type=float, default=200e-9, help="frame length in seconds")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--dvdd", type=float, required=True)
+    args = parser.parse_args(argv)
+
+    columns = ["valid"] + [f"w{i}" for i in range(WORD_BITS - 1, -1, -1)] + ["en", "iavdd", "idvdd"]
+    try:
+        inputs = np.loadtxt(args.inputs, ndmin=1)
+        time, vectors = read_record(args.record, columns)
+        level = args.dvdd / 2
+        words = decode_words(time, vectors["valid"], [vectors[c] for c in columns[1:1 + WORD_BITS]], level,
+                             settle=5e-9)
+
+        # Input k is converted in frames 2k and 2k+1; the second word is judged.
+        needed = 2 * len(inputs)
+        if len(words) < needed:
+            raise MeasureError(f"{len(words)} words, {needed} needed")
+        judged = [words[2 * k + 1][1] for k in range(len(inputs))]
+        errors = endpoint_errors(inputs, judged)
+
+        enable = rising_edges(time, vectors["en"], level)
+        if len(enable) != 1:
+            raise MeasureError(f"EN rises {len(enable)} times")
+        slope = (judged[-1] - judged[0]) / (inputs[-1] - inputs[0])
+        expected = [judged[0] + slope * (inputs[k // 2] - inputs[0]) for k in range(needed)]
+        wake = wake_time(enable[0], words, expected, 2.0)
+
+        start = words[0][0] - 2 * args.frame
+        stop = words[needed - 1][0]
+        power = average_power(time, [vectors["iavdd"], vectors["idvdd"]], [args.vdd, args.dvdd], start, stop)
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"adc_measure: {error}", file=sys.stderr)
+        return 1
+
+    for k, (v, code, error) in enumerate(zip(inputs, judged, errors)):
+        print(f"# input {k}: {v:+.4f} V, code {code:+d}, {error:+.2f} LSB from the end-point line")
+    print(f"code_err_lsb = {np.max(np.abs(errors)):.4f}")
+    print(f"wake_us = {wake * 1e6:.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

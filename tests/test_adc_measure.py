@@ -1,0 +1,134 @@
+import numpy as np
+import pytest
+
+import adc_measure as am
+
+ROOT = am.__file__.rsplit("/scripts/", 1)[0]
+DVDD = 1.2
+FRAME = 200e-9
+
+
+def record(words, t_enable=100e-9, first=1e-6, iavdd=-1e-3, idvdd=-0.25e-3, step=0.5e-9):
+    """A wrdata-style record: valid rises at the start of each word's frame, bits MSB first."""
+    stop = first + FRAME * (len(words) + 1)
+    time = np.arange(0.0, stop, step)
+    valid = np.zeros_like(time)
+    bits = np.zeros((am.WORD_BITS, len(time)))
+    for k, word in enumerate(words):
+        start = first + k * FRAME
+        inside = (time >= start) & (time < start + 50e-9)
+        valid[inside] = DVDD
+        after = time >= start
+        pattern = word & ((1 << am.WORD_BITS) - 1)
+        for b in range(am.WORD_BITS):
+            bits[b, after] = DVDD * ((pattern >> (am.WORD_BITS - 1 - b)) & 1)
+    en = np.where(time >= t_enable, DVDD, 0.0)
+    columns = [valid, *bits, en, np.full_like(time, iavdd), np.full_like(time, idvdd)]
+    return time, columns
+
+
+def write(path, time, columns):
+    out = np.empty((len(time), 2 * len(columns)))
+    for i, column in enumerate(columns):
+        out[:, 2 * i] = time
+        out[:, 2 * i + 1] = column
+    np.savetxt(path, out)
+
+
+def run(tmp_path, words, inputs, **kw):
+    write(tmp_path / "adc.txt", *record(words, **kw))
+    np.savetxt(tmp_path / "inputs.txt", inputs)
+    return am.main([str(tmp_path / "adc.txt"), "--inputs", str(tmp_path / "inputs.txt"),
+                    "--vdd", "1.2", "--dvdd", str(DVDD)])
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()
+            if " = " in line and not line.startswith("#")}
+
+
+def test_endpoint_error_known_answer():
+    inputs = [-0.4, -0.1, 0.2, 0.4]
+    codes = [-197, -49, 99.5, 197]
+    errors = am.endpoint_errors(inputs, codes)
+    assert errors[0] == pytest.approx(0.0)
+    assert errors[-1] == pytest.approx(0.0)
+    line = -197 + 394 / 0.8 * 0.6
+    assert errors[2] == pytest.approx(99.5 - line)
+
+
+def test_endpoint_error_sign():
+    errors = am.endpoint_errors([0.0, 1.0, 2.0], [0.0, 13.0, 20.0])
+    assert errors[1] == pytest.approx(3.0)
+
+
+def test_whole_record(tmp_path, capsys):
+    inputs = np.linspace(-0.49, 0.49, 12)
+    ideal = np.round(inputs * 256 / 0.52).astype(int)
+    judged = ideal.copy()
+    judged[5] += 1
+    words = [int(w) for k in range(12) for w in (ideal[k] + 3, judged[k])]
+    assert run(tmp_path, words, inputs) == 0
+    got = figures(capsys.readouterr().out)
+    ends = np.polyval(np.polyfit(inputs[[0, -1]], ideal[[0, -1]], 1), inputs)
+    assert got["code_err_lsb"] == pytest.approx(np.max(np.abs(judged - ends)), abs=1e-3)
+    assert got["code_err_lsb"] > 0.9
+    assert got["wake_us"] == pytest.approx((1e-6 + FRAME - 100e-9) * 1e6, abs=1e-3)
+    assert got["power_mw"] == pytest.approx(1.2 * 1.0 + 1.2 * 0.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(2, -3), (-3, 2)])
+def test_worst_code_either_order(tmp_path, capsys, order):
+    inputs = np.linspace(-0.4, 0.4, 6)
+    codes = np.round(inputs * 400).astype(int)
+    codes[2] += order[0]
+    codes[3] += order[1]
+    words = [int(w) for c in codes for w in (c, c)]
+    assert run(tmp_path, words, inputs) == 0
+    assert figures(capsys.readouterr().out)["code_err_lsb"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_negative_words_decode():
+    time, columns = record([-246, 5, -1])
+    words = am.decode_words(time, columns[0], columns[1:1 + am.WORD_BITS], DVDD / 2, 5e-9)
+    assert [w for _, w in words] == [-246, 5, -1]
+
+
+def test_words_start_on_rising_edges():
+    time, columns = record([7, 9])
+    words = am.decode_words(time, columns[0], columns[1:1 + am.WORD_BITS], DVDD / 2, 5e-9)
+    assert [t for t, _ in words] == pytest.approx([1e-6, 1.2e-6], abs=1e-9)
+    inverted = am.decode_words(time, DVDD - columns[0], columns[1:1 + am.WORD_BITS], DVDD / 2, 5e-9)
+    assert [t for t, _ in inverted] == pytest.approx([1.05e-6, 1.25e-6], abs=1e-9)
+
+
+def test_wake_waits_for_a_good_word():
+    words = [(1e-6, 40), (1.2e-6, 13), (1.4e-6, 10)]
+    assert am.wake_time(0.0, words, [10, 10, 10], 2.0) == pytest.approx(1.4e-6)
+
+
+def test_missing_record_fails(tmp_path, capsys):
+    np.savetxt(tmp_path / "inputs.txt", [0.1, 0.2, 0.3])
+    code = am.main([str(tmp_path / "none.txt"), "--inputs", str(tmp_path / "inputs.txt"),
+                    "--vdd", "1.2", "--dvdd", "1.2"])
+    out, err = capsys.readouterr()
+    assert code != 0
+    assert "cannot read" in err
+    assert " = " not in out
+
+
+def test_garbled_record_fails(capsys):
+    code = am.main([f"{ROOT}/tests/cases/adc_garbled.txt", "--inputs", f"{ROOT}/tests/cases/adc_inputs.txt",
+                    "--vdd", "1.2", "--dvdd", "1.2"])
+    out, err = capsys.readouterr()
+    assert code != 0
+    assert "garbled" in err
+    assert " = " not in out
+
+
+def test_short_record_fails(tmp_path, capsys):
+    inputs = np.linspace(-0.4, 0.4, 6)
+    assert run(tmp_path, [0, 1, 2], inputs) != 0
+    out, err = capsys.readouterr()
+    assert "words" in err
+    assert " = " not in out

@@ -1,0 +1,58 @@
+# kayshape
+
+kayshape is a noise-shaping cyclic ADC for the optical-power monitor of an optical-link transceiver, on IHP SG13G2
+sg13_lv devices at 1.2 V. One fully differential MDAC with two capacitor banks runs six 1.5-bit cycles on each sample.
+Its last residue is held on a capacitor and measured during the next frame by a continuous-time first-order Gm-C loop
+(MASH 0-1), so a 9-bit word leaves every 200 ns and the host's 16-word average resolves far below one LSB. The
+converter is duty-cycled: it wakes in about a microsecond and leaks little while off.
+
+```
+ INP,INN --+--> mdac_core (op-amp, CMFB, banks A and B) --+--> hold H0/H1 --> Gm-C integrator --> loop comparator --> DS_BIT
+           |          ^ DAC: VREFP, VCM, VREFN            |         ^ switched-current 1-LSB feedback <-----'
+           +--> comparator pair (+-Vref/4) <--- residue --'
+                      | CMP_HI, CMP_LO                       bias_beta (EN) -> every bias current, VCMI
+ CLK -> phasegen -> swdrv -> every switch       kayshape_seq (SystemVerilog): roles, digits, WORD[8:0], VALID
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+On a fresh machine with the tools below on PATH and the kit in `$PDK_ROOT`:
+
+```
+make convert      # one conversion run of the whole converter at the typical corner
+make test         # builds the netlists and the sequencer, then runs the tests (what CI runs)
+```
+
+CI (`.ci/run`) installs pytest, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and the project needs it. It runs the benches at the typical, slow-cold and
+fast-hot corners and holds each figure to the specification's limits in `signoff/kayshape.limits.toml`. Its last line
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending` with its reason.
+
+## Tools
+
+ngspice 45 with d_cosim and Icarus Verilog, xschem, Yosys, Magic, Netgen, KLayout, OpenROAD, Python 3 with NumPy and
+pytest, and the IHP SG13G2 kit.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, xschem schematics and symbols |
+| `spice/` | the levels above: mdac_core, subadc, dsm, kayshape_ana |
+| `rtl/` | the sequencer kayshape_seq |
+| `model/` | the real-number model |
+| `bench/` | ngspice decks and command benches |
+| `tb/` | SystemVerilog benches |
+| `scripts/` | measurement code |
+| `tests/` | pytest tests, cases and planted faults |
+| `signoff/` | configuration, locked limits and the pending list |
+| `doc/` | block interfaces, design review, design notes |
