@@ -2,6 +2,7 @@
 """Whole converter on transistors, with the sequencer running in d_cosim, then its figures."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +19,7 @@ FIRST_FRAME = 700e-9                        # 2 synchroniser clocks and WAIT = 8
 EDGE = 0.5e-9
 SOURCE_OHMS = 50
 LEVELS = ["kayshape_ana", "mdac_core", "subadc", "dsm"]
+PARTS = 3                                   # runs in parallel, each with its own share of the inputs
 
 # Kit flip-flop clock-to-Q at each corner, for the sequencer's outputs.
 CLOCK_TO_Q = {"tt": 0.25e-9, "ss_cold": 0.43e-9, "ff_hot": 0.13e-9}
@@ -77,10 +79,10 @@ a_seq [d_ds d_lo1 d_lo0 d_hi1 d_hi0 d_en d_clk] [{roles} valid {word}] sequencer
 a_roles [{" ".join(f"role{i}" for i in range(26))}] [{role_ports}] to_level
 a_word [valid {word}] [valid_a {word_a}] to_level
 
-.options method=gear reltol=1e-4
+.options klu
 .control
 save v(valid_a) {" ".join(f"v(w{i}_a)" for i in range(8, -1, -1))} v(en) i(vavdd) i(vdvdd) v(role5_a)
-tran 50p {stop:.4e}
+tran 1n {stop:.4e}
 wrdata adc.txt v(valid_a) {" ".join(f"v(w{i}_a)" for i in range(8, -1, -1))} v(en) i(vavdd) i(vdvdd)
 meas tran frame_start when v(role5_a)={dvdd / 2} rise=1
 echo "frame_start_ns = $&frame_start"
@@ -96,34 +98,54 @@ def main():
     dvdd = float(os.environ.get("SIGNOFF_DVDD", str(vdd)))
     out = Path(os.environ["SIGNOFF_DIR"])
     inputs = [float(line) for line in (ROOT / "bench/adc_inputs.txt").read_text().split()]
+    share = len(inputs) // PARTS
 
     subprocess.run(["make", "-s", "-C", str(ROOT), "rtl"], check=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"]
     init += [f"osdi {pdk}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-    (out / ".spiceinit").write_text("\n".join(init) + "\n")
-
-    stop = FIRST_FRAME + (2 * len(inputs) + 1) * FRAME + 50e-9
-    (out / "adc.sp").write_text(deck(corner, vdd, dvdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                     ROOT / "build/rtl/seq_cosim.vvp", inputs, stop))
     (out / "inputs.txt").write_text("".join(f"{v}\n" for v in inputs))
-    run = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=out, capture_output=True, text=True)
-    (out / "adc.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not (out / "adc.txt").exists():
-        print(f"adc: ngspice failed, see {out / 'adc.log'}", file=sys.stderr)
-        return 1
 
-    start = [line for line in run.stdout.splitlines() if line.startswith("frame_start_ns = ")]
-    if not start:
-        print("adc: the first frame never started", file=sys.stderr)
+    # PARTS
+    stop = FIRST_FRAME + (2 * share + 1) * FRAME + 50e-9
+    runs = []
+    for part in range(PARTS):
+        folder = out / f"part{part}"
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+        (folder / "adc.sp").write_text(deck(corner, vdd, dvdd, os.environ["SIGNOFF_HEADER"],
+                                            os.environ["SIGNOFF_NETLIST"], ROOT / "build/rtl/seq_cosim.vvp",
+                                            inputs[part * share:(part + 1) * share], stop))
+        log = open(folder / "adc.log", "w")
+        runs.append((folder, log, subprocess.Popen(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log,
+                                                   stderr=subprocess.STDOUT)))
+
+    failed = False
+    for folder, log, run in runs:
+        run.wait()
+        log.close()
+        text = (folder / "adc.log").read_text()
+        if run.returncode != 0 or not (folder / "adc.txt").exists():
+            print(f"adc: ngspice failed, see {folder / 'adc.log'}", file=sys.stderr)
+            failed = True
+            continue
+        start = [line for line in text.splitlines() if line.startswith("frame_start_ns = ")]
+        value = start[0].split(" = ")[1].strip() if start else ""
+        if not value:
+            print(f"adc: the first frame never started in {folder}", file=sys.stderr)
+            failed = True
+        elif abs(float(value) - FIRST_FRAME) > 5e-9:
+            print(f"adc: the first frame began at {float(value) * 1e9:.2f} ns in {folder}, not "
+                  f"{FIRST_FRAME * 1e9:.1f} ns, so the inputs change in the wrong place", file=sys.stderr)
+            failed = True
+    if failed:
         return 1
-    frame_start = float(start[0].split(" = ")[1])
-    if abs(frame_start - FIRST_FRAME) > 5e-9:
-        print(f"adc: the first frame began at {frame_start * 1e9:.2f} ns, not {FIRST_FRAME * 1e9:.1f} ns, "
-              "so the inputs change in the wrong place", file=sys.stderr)
-        return 1
-    return adc_measure.main([str(out / "adc.txt"), "--inputs", str(out / "inputs.txt"),
-                             "--vdd", str(vdd), "--dvdd", str(dvdd)])
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# CPU {cpu.ru_utime + cpu.ru_stime:.0f} s for {PARTS} runs of {stop * 1e6:.2f} us, "
+          f"{(cpu.ru_utime + cpu.ru_stime) / (PARTS * stop / FRAME):.1f} s per frame")
+    records = [str(folder / "adc.txt") for folder, _, _ in runs]
+    return adc_measure.main(records + ["--inputs", str(out / "inputs.txt"), "--vdd", str(vdd),
+                                       "--dvdd", str(dvdd)])
 
 
 if __name__ == "__main__":

@@ -81,6 +81,12 @@ xadc avdd dvdd 0 inp inn vrefp vrefn vcm clk en
 + cmp_hi0 cmp_hi1 cmp_lo0 cmp_lo1 ds_bit kayshape_ana
 
 .options method=gear reltol=1e-4
+
+* Each StrongARM's SR latch holds its last decision through power-down. A transient that starts
+* from a failed operating point leaves it metastable, drawing crowbar current, so one state is set.
+.ic v(xadc.xsub.xhi.q)=0 v(xadc.xsub.xhi.qb)={vdd} v(xadc.xsub.xlo.q)=0 v(xadc.xsub.xlo.qb)={vdd}
++ v(xadc.xloop.xlc.q)=0 v(xadc.xloop.xlc.qb)={vdd}
+
 .control
 save i(vavdd) i(vdvdd)
 tran 1n 6u

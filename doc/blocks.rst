@@ -137,6 +137,13 @@ HG0, HG1    main, HG0 when HOLD_SELECT is 0, HG1 when it is 1: H to the Gm input
 INT_RST     RESET_INT and main: integrator shorted
 =========== ==================================================================
 
+The DAC controls of a bank must open after its OPIN switch. Opened while the
+top plates still reach the op-amp inputs, they leave their charge on the shared
+input node, and the other bank picks it up in the next phase (8.5 mV of residue
+error in the first cut). swdrv therefore delays the fall of every DAC control
+by at least 0.2 ns after the fall of ``main``, and keeps the delay well inside
+the non-overlap gap so that no DAC switch meets the next phase's switches.
+
 Held decisions for the sequencer
 --------------------------------
 
@@ -164,7 +171,7 @@ bootsw       A B CK AVDD VSS (A is the driven side, B the capacitor side)
 opamp_fc     INP INN OUTP OUTN CMFB IB EN AVDD VSS
 cmfb_sc      OUTP OUTN VCM IBREF CMFB PH PL EN AVDD VSS
 strongarm    INP INN REFP REFN CK OUTP OUTN AVDD VSS
-gm_deg       INP INN OUTP OUTN IB EN AVDD VSS
+gm_deg       INP INN OUTP OUTN CMFB IB EN AVDD VSS
 gmc_cmfb     OUTP OUTN VCM CMFB IB EN AVDD VSS
 ifb_cell     VREFP VCM BIT OUTP OUTN IB EN AVDD VSS
 bias_beta    EN IB_OPA IB_DSM VCMI AVDD VSS

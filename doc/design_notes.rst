@@ -15,3 +15,54 @@ Sequencer in d_cosim
   Icarus takes 0 to x and x to 1 each as a rising edge. Every flip-flop was
   clocked twice per edge. The wrapper now keeps the last known level of each
   input bit and feeds the sequencer from that.
+
+MDAC
+----
+
+- **Op-amp gain of 39 dB against 74 dB.** At 1.14 V with +-0.25 V per output
+  the fold sinks and cascodes of a plain folded cascode sit near 0.2 V of Vds,
+  where sg13_lv devices reach a gm/gds of only about 17, so the output
+  resistance was near 50 kohm and the residue gain read 1.967. Longer channels
+  barely helped. We added regulated cascodes with four single-ended
+  folded-cascode boosters; A0 is now at least 80 dB over the swing at every
+  corner, for 718 uA at tt.
+- **Residue error of 8.5 mV after a nonzero digit.** The DAC switches opened on
+  the same edge as the top-plate switches to the op-amp inputs. The unequal
+  charge of the NMOS and PMOS DAC switches was left on the op-amp input node
+  (about 250 fF) and the other bank picked it up in the next phase, so the gain
+  read 2.035. With the DAC controls opening 1 ns later the gain reads 1.9934
+  for both banks. The fix belongs in swdrv's timing and is written into the
+  block interfaces; it is not in swdrv yet.
+- **The residue bench has no DC operating point.** The bank and CMFB capacitors
+  leave nodes with no DC path, so the operating point silently became a
+  transient one. The bench starts the CMFB node with ``.ic`` and runs four
+  reset phases before the first sample.
+- **Slew of 75 to 90 V/us against 250 V/us.** Each output can take only
+  +-150 uA into about 1.5 pF. Settling still ends well inside the phase at tt;
+  meeting the budget needs about twice the source and sink current.
+- **Headroom at full swing.** At ss_cold and +-0.25 V per output the PMOS
+  cascode misses Vdsat + 50 mV by 18 mV at 0.85 V. At 1.14 V the top of the
+  swing does not fit, and the resistor level shifts do not track Vdsat.
+
+Comparators and loop
+--------------------
+
+- **Wide single fingers.** A PMOS of w=24u with ng=1 gave the same current as
+  16u. Wide devices are drawn with fingers of 8 um or less.
+- **Integrator common mode drifted by 0.35 V over corners.** A diode-loaded
+  CMFB against fixed sinks did not track the top mirrors. Copies of the fold
+  branch now set most of the sink current; the CM is 0.62 to 0.73 V.
+- **Gm Ro of 18 to 55 against 100.** With 10 uA in the output branch the top
+  PMOS and the NMOS sinks sit at 0.2 to 0.3 V of Vds. Halving the bias raised
+  Gm Ro above 100 but broke linearity at ff_hot. Still open.
+- **Comparator thresholds of +184 and -175 mV against +-130 mV.** The tail
+  step kicks about 30 fC onto each gate. The mux opens during regeneration, so
+  the inputs float on about 0.12 pF while the reference taps sit on 2 pF, and
+  only the input pair loses its common mode.
+- **Two transconductors on one bias pin halve each other.** Every gm_deg holds
+  the PMOS diode on its IB pin, so a bench that tied two to one current read a
+  Gm Ro of 114 to 151 that was not real. The loop has one gm_deg per IB net.
+- **Feedback steering.** Steering the replica's output current would have put
+  the top and tail mismatch straight into Ifb / (Gm Vref), about 7 % sigma. The
+  replica's inputs are swapped instead, which leaves that mismatch as a
+  constant offset.

@@ -90,40 +90,55 @@ def average_power(time, currents, supplies, start, stop):
     return power
 
 
+COLUMNS = ["valid"] + [f"w{i}" for i in range(WORD_BITS - 1, -1, -1)] + ["en", "iavdd", "idvdd"]
+
+
+def measure_part(path, inputs, vdd, dvdd, frame):
+    """Words of one run in which input k is converted in frames 2k and 2k+1."""
+    time, vectors = read_record(path, COLUMNS)
+    level = dvdd / 2
+    words = decode_words(time, vectors["valid"], [vectors[c] for c in COLUMNS[1:1 + WORD_BITS]], level,
+                         settle=5e-9)
+    needed = 2 * len(inputs)
+    if len(words) < needed:
+        raise MeasureError(f"{path}: {len(words)} words, {needed} needed")
+    enable = rising_edges(time, vectors["en"], level)
+    if len(enable) != 1:
+        raise MeasureError(f"{path}: EN rises {len(enable)} times")
+    start = words[0][0] - 2 * frame
+    stop = words[needed - 1][0]
+    power = average_power(time, [vectors["iavdd"], vectors["idvdd"]], [vdd, dvdd], start, stop)
+    return enable[0], words[:needed], power
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", help="wrdata file: valid, word bits MSB first, EN, AVDD and DVDD currents")
+    parser.add_argument("records", nargs="+",
+                        help="wrdata files, each of valid, word bits MSB first, EN, AVDD and DVDD currents; "
+                             "the inputs are shared among them in order")
     parser.add_argument("--inputs", required=True, help="file of the DC inputs in volts, one a line")
     parser.add_argument("--frame", type=float, default=200e-9, help="frame length in seconds")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--dvdd", type=float, required=True)
     args = parser.parse_args(argv)
 
-    columns = ["valid"] + [f"w{i}" for i in range(WORD_BITS - 1, -1, -1)] + ["en", "iavdd", "idvdd"]
     try:
         inputs = np.loadtxt(args.inputs, ndmin=1)
-        time, vectors = read_record(args.record, columns)
-        level = args.dvdd / 2
-        words = decode_words(time, vectors["valid"], [vectors[c] for c in columns[1:1 + WORD_BITS]], level,
-                             settle=5e-9)
+        if len(inputs) % len(args.records):
+            raise MeasureError(f"{len(inputs)} inputs do not share among {len(args.records)} records")
+        share = len(inputs) // len(args.records)
+        parts = [measure_part(path, inputs[i * share:(i + 1) * share], args.vdd, args.dvdd, args.frame)
+                 for i, path in enumerate(args.records)]
 
-        # Input k is converted in frames 2k and 2k+1; the second word is judged.
-        needed = 2 * len(inputs)
-        if len(words) < needed:
-            raise MeasureError(f"{len(words)} words, {needed} needed")
-        judged = [words[2 * k + 1][1] for k in range(len(inputs))]
+        # The second word of each input is judged.
+        judged = [part[1][2 * k + 1][1] for part in parts for k in range(share)]
         errors = endpoint_errors(inputs, judged)
 
-        enable = rising_edges(time, vectors["en"], level)
-        if len(enable) != 1:
-            raise MeasureError(f"EN rises {len(enable)} times")
+        enable, words, _ = parts[0]
         slope = (judged[-1] - judged[0]) / (inputs[-1] - inputs[0])
-        expected = [judged[0] + slope * (inputs[k // 2] - inputs[0]) for k in range(needed)]
-        wake = wake_time(enable[0], words, expected, 2.0)
-
-        start = words[0][0] - 2 * args.frame
-        stop = words[needed - 1][0]
-        power = average_power(time, [vectors["iavdd"], vectors["idvdd"]], [args.vdd, args.dvdd], start, stop)
+        expected = [judged[0] + slope * (inputs[k // 2] - inputs[0]) for k in range(len(words))]
+        wake = wake_time(enable, words, expected, 2.0)
+        power = np.mean([part[2] for part in parts])
     except (MeasureError, OSError, ValueError) as error:
         print(f"adc_measure: {error}", file=sys.stderr)
         return 1

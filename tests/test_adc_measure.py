@@ -132,3 +132,30 @@ def test_short_record_fails(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert "words" in err
     assert " = " not in out
+
+
+def test_records_share_the_inputs_in_order(tmp_path, capsys):
+    inputs = np.linspace(-0.49, 0.49, 12)
+    codes = np.round(inputs * 256 / 0.52).astype(int)
+    codes[8] -= 2
+    for part, (iavdd, chunk) in enumerate([(-1e-3, codes[:6]), (-2e-3, codes[6:])]):
+        write(tmp_path / f"part{part}.txt", *record([int(w) for c in chunk for w in (c, c)], iavdd=iavdd))
+    np.savetxt(tmp_path / "inputs.txt", inputs)
+    assert am.main([str(tmp_path / "part0.txt"), str(tmp_path / "part1.txt"), "--inputs",
+                    str(tmp_path / "inputs.txt"), "--vdd", "1.2", "--dvdd", str(DVDD)]) == 0
+    got = figures(capsys.readouterr().out)
+    ends = np.polyval(np.polyfit(inputs[[0, -1]], codes[[0, -1]], 1), inputs)
+    assert got["code_err_lsb"] == pytest.approx(np.max(np.abs(codes - ends)), abs=1e-3)
+    assert got["power_mw"] == pytest.approx(1.2 * 1.5 + 1.2 * 0.25, rel=1e-3)
+
+
+def test_inputs_that_do_not_share_fail(tmp_path, capsys):
+    inputs = np.linspace(-0.4, 0.4, 5)
+    for part in range(2):
+        write(tmp_path / f"part{part}.txt", *record([0, 0, 1, 1, 2, 2]))
+    np.savetxt(tmp_path / "inputs.txt", inputs)
+    assert am.main([str(tmp_path / "part0.txt"), str(tmp_path / "part1.txt"), "--inputs",
+                    str(tmp_path / "inputs.txt"), "--vdd", "1.2", "--dvdd", str(DVDD)]) != 0
+    out, err = capsys.readouterr()
+    assert "share" in err
+    assert " = " not in out

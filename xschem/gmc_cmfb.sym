@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 60 -20 60 160 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=OUTP dir=in}
+L 4 -80 0 -60 0 {}
+T {OUTP} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=OUTN dir=in}
+L 4 -80 20 -60 20 {}
+T {OUTN} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=VCM dir=in}
+L 4 -80 40 -60 40 {}
+T {VCM} -55 34 0 0 0.2 0.2 {}
+B 5 77.5 57.5 82.5 62.5 {name=CMFB dir=out}
+L 4 60 60 80 60 {}
+T {CMFB} 55 54 0 1 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=IB dir=inout}
+L 4 -80 80 -60 80 {}
+T {IB} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=EN dir=in}
+L 4 -80 100 -60 100 {}
+T {EN} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=AVDD dir=inout}
+L 4 -80 120 -60 120 {}
+T {AVDD} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=VSS dir=inout}
+L 4 -80 140 -60 140 {}
+T {VSS} -55 134 0 0 0.2 0.2 {}
+T {@symname} -40 165 0 0 0.2 0.2 {}
+T {@name} -40 -40 0 0 0.2 0.2 {}

@@ -1,0 +1,425 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI1 l=0.3u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=X1}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=TAIL}
+T {gm for 200 MHz into 1.1 pF} 30 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MI2 l=0.3u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=TAIL}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=INN}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=X2}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=TAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MT l=0.5u w=750u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=AVDD}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=IB}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=TAIL}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=AVDD}
+T {300 uA} 630 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MS1 l=0.5u w=375u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=AVDD}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=IB}
+C {lab_pin.sym} 920 30 0 1 {name=l15 lab=Y1}
+C {lab_pin.sym} 920 0 0 1 {name=l16 lab=AVDD}
+T {150 uA, weak inversion for headroom} 930 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MS2 l=0.5u w=375u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=AVDD}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=IB}
+C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=Y2}
+C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPC1 l=0.3u w=300u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=Y1}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=GP1}
+C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=OUTN}
+C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=AVDD}
+T {gate from its booster} 1530 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPC2 l=0.3u w=300u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l25 lab=Y2}
+C {lab_pin.sym} -20 220 0 0 {name=l26 lab=GP2}
+C {lab_pin.sym} 20 250 0 1 {name=l27 lab=OUTP}
+C {lab_pin.sym} 20 220 0 1 {name=l28 lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=MNC1 l=0.3u w=140u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 190 0 1 {name=l29 lab=OUTN}
+C {lab_pin.sym} 280 220 0 0 {name=l30 lab=GN1}
+C {lab_pin.sym} 320 250 0 1 {name=l31 lab=X1}
+C {lab_pin.sym} 320 220 0 1 {name=l32 lab=VSS}
+T {gate from its booster} 330 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 220 0 0 {name=MNC2 l=0.3u w=140u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 190 0 1 {name=l33 lab=OUTP}
+C {lab_pin.sym} 580 220 0 0 {name=l34 lab=GN2}
+C {lab_pin.sym} 620 250 0 1 {name=l35 lab=X2}
+C {lab_pin.sym} 620 220 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MN1 l=0.5u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 190 0 1 {name=l37 lab=X1}
+C {lab_pin.sym} 880 220 0 0 {name=l38 lab=CMFB}
+C {lab_pin.sym} 920 250 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 920 220 0 1 {name=l40 lab=VSS}
+T {300 uA, gate from the CMFB} 930 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 220 0 0 {name=MN2 l=0.5u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 190 0 1 {name=l41 lab=X2}
+C {lab_pin.sym} 1180 220 0 0 {name=l42 lab=CMFB}
+C {lab_pin.sym} 1220 250 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1220 220 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 220 0 0 {name=MD l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 190 0 1 {name=l45 lab=AVDD}
+C {lab_pin.sym} 1480 220 0 0 {name=l46 lab=IB}
+C {lab_pin.sym} 1520 250 0 1 {name=l47 lab=IB}
+C {lab_pin.sym} 1520 220 0 1 {name=l48 lab=AVDD}
+T {10 uA from bias_beta} 1530 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MB1 l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 410 0 1 {name=l49 lab=AVDD}
+C {lab_pin.sym} -20 440 0 0 {name=l50 lab=VCPA}
+C {lab_pin.sym} 20 470 0 1 {name=l51 lab=VCPA}
+C {lab_pin.sym} 20 440 0 1 {name=l52 lab=AVDD}
+T {replica of MS} 30 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 440 0 0 {name=RCP w=1e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 410 0 0 {name=l53 lab=VCPA}
+C {lab_pin.sym} 300 470 0 0 {name=l54 lab=VCP}
+T {booster PMOS cascodes} 330 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 440 0 0 {name=MB2 l=0.5u w=2.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 410 0 1 {name=l55 lab=VCP}
+C {lab_pin.sym} 580 440 0 0 {name=l56 lab=VBN}
+C {lab_pin.sym} 620 470 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 620 440 0 1 {name=l58 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 440 0 0 {name=MB3 l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 410 0 1 {name=l59 lab=AVDD}
+C {lab_pin.sym} 880 440 0 0 {name=l60 lab=IB}
+C {lab_pin.sym} 920 470 0 1 {name=l61 lab=VBN}
+C {lab_pin.sym} 920 440 0 1 {name=l62 lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=MB4 l=0.5u w=2.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 410 0 1 {name=l63 lab=VBN}
+C {lab_pin.sym} 1180 440 0 0 {name=l64 lab=VBN}
+C {lab_pin.sym} 1220 470 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 1220 440 0 1 {name=l66 lab=VSS}
+T {replica of MN} 1230 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 440 0 0 {name=MB5 l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 410 0 1 {name=l67 lab=AVDD}
+C {lab_pin.sym} 1480 440 0 0 {name=l68 lab=IB}
+C {lab_pin.sym} 1520 470 0 1 {name=l69 lab=VCN}
+C {lab_pin.sym} 1520 440 0 1 {name=l70 lab=AVDD}
+C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=RCN w=1e-6 l=54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 630 0 0 {name=l71 lab=VCN}
+C {lab_pin.sym} 0 690 0 0 {name=l72 lab=VCNA}
+T {booster NMOS cascodes} 30 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 660 0 0 {name=MB6 l=0.5u w=2.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 630 0 1 {name=l73 lab=VCNA}
+C {lab_pin.sym} 280 660 0 0 {name=l74 lab=VCNA}
+C {lab_pin.sym} 320 690 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 320 660 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 660 0 0 {name=MRX l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 630 0 1 {name=l77 lab=AVDD}
+C {lab_pin.sym} 580 660 0 0 {name=l78 lab=IB}
+C {lab_pin.sym} 620 690 0 1 {name=l79 lab=VRX}
+C {lab_pin.sym} 620 660 0 1 {name=l80 lab=AVDD}
+C {sg13g2_pr/rppd.sym} 900 660 0 0 {name=RRX w=1e-6 l=77e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 630 0 0 {name=l81 lab=VRX}
+C {lab_pin.sym} 900 690 0 0 {name=l82 lab=VSS}
+T {Vds of MN, about 0.2 V} 930 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 660 0 0 {name=MRY l=0.5u w=2.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l83 lab=VRY}
+C {lab_pin.sym} 1180 660 0 0 {name=l84 lab=VBN}
+C {lab_pin.sym} 1220 690 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 1220 660 0 1 {name=l86 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1500 660 0 0 {name=RRY w=1e-6 l=54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 630 0 0 {name=l87 lab=AVDD}
+C {lab_pin.sym} 1500 690 0 0 {name=l88 lab=VRY}
+T {Vsd of MS, about 0.2 V} 1530 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MBNT1 l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 850 0 1 {name=l89 lab=AVDD}
+C {lab_pin.sym} -20 880 0 0 {name=l90 lab=IB}
+C {lab_pin.sym} 20 910 0 1 {name=l91 lab=BNT1}
+C {lab_pin.sym} 20 880 0 1 {name=l92 lab=AVDD}
+T {10 uA} 30 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 880 0 0 {name=MBNI1A l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 850 0 1 {name=l93 lab=BNT1}
+C {lab_pin.sym} 280 880 0 0 {name=l94 lab=X1}
+C {lab_pin.sym} 320 910 0 1 {name=l95 lab=BNF1A}
+C {lab_pin.sym} 320 880 0 1 {name=l96 lab=BNT1}
+T {senses X} 330 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 880 0 0 {name=MBNI1B l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 850 0 1 {name=l97 lab=BNT1}
+C {lab_pin.sym} 580 880 0 0 {name=l98 lab=VRX}
+C {lab_pin.sym} 620 910 0 1 {name=l99 lab=BNF1B}
+C {lab_pin.sym} 620 880 0 1 {name=l100 lab=BNT1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 880 0 0 {name=MBNF1A l=0.5u w=2.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 850 0 1 {name=l101 lab=BNF1A}
+C {lab_pin.sym} 880 880 0 0 {name=l102 lab=VBN}
+C {lab_pin.sym} 920 910 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 920 880 0 1 {name=l104 lab=VSS}
+T {10 uA} 930 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=MBNF1B l=0.5u w=2.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 850 0 1 {name=l105 lab=BNF1B}
+C {lab_pin.sym} 1180 880 0 0 {name=l106 lab=VBN}
+C {lab_pin.sym} 1220 910 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 1220 880 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 880 0 0 {name=MBNK1A l=0.3u w=4.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 850 0 1 {name=l109 lab=GN1}
+C {lab_pin.sym} 1480 880 0 0 {name=l110 lab=VCN}
+C {lab_pin.sym} 1520 910 0 1 {name=l111 lab=BNF1A}
+C {lab_pin.sym} 1520 880 0 1 {name=l112 lab=VSS}
+T {density of MNC} 1530 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MBNK1B l=0.3u w=4.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l113 lab=BND1}
+C {lab_pin.sym} -20 1100 0 0 {name=l114 lab=VCN}
+C {lab_pin.sym} 20 1130 0 1 {name=l115 lab=BNF1B}
+C {lab_pin.sym} 20 1100 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1100 0 0 {name=MBNL1A l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1070 0 1 {name=l117 lab=AVDD}
+C {lab_pin.sym} 280 1100 0 0 {name=l118 lab=BND1}
+C {lab_pin.sym} 320 1130 0 1 {name=l119 lab=GN1}
+C {lab_pin.sym} 320 1100 0 1 {name=l120 lab=AVDD}
+T {long for gain} 330 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1100 0 0 {name=MBNL1B l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=l121 lab=AVDD}
+C {lab_pin.sym} 580 1100 0 0 {name=l122 lab=BND1}
+C {lab_pin.sym} 620 1130 0 1 {name=l123 lab=BND1}
+C {lab_pin.sym} 620 1100 0 1 {name=l124 lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1100 0 0 {name=MBNT2 l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 1 {name=l125 lab=AVDD}
+C {lab_pin.sym} 880 1100 0 0 {name=l126 lab=IB}
+C {lab_pin.sym} 920 1130 0 1 {name=l127 lab=BNT2}
+C {lab_pin.sym} 920 1100 0 1 {name=l128 lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1100 0 0 {name=MBNI2A l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l129 lab=BNT2}
+C {lab_pin.sym} 1180 1100 0 0 {name=l130 lab=X2}
+C {lab_pin.sym} 1220 1130 0 1 {name=l131 lab=BNF2A}
+C {lab_pin.sym} 1220 1100 0 1 {name=l132 lab=BNT2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1100 0 0 {name=MBNI2B l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1070 0 1 {name=l133 lab=BNT2}
+C {lab_pin.sym} 1480 1100 0 0 {name=l134 lab=VRX}
+C {lab_pin.sym} 1520 1130 0 1 {name=l135 lab=BNF2B}
+C {lab_pin.sym} 1520 1100 0 1 {name=l136 lab=BNT2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MBNF2A l=0.5u w=2.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l137 lab=BNF2A}
+C {lab_pin.sym} -20 1320 0 0 {name=l138 lab=VBN}
+C {lab_pin.sym} 20 1350 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 20 1320 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1320 0 0 {name=MBNF2B l=0.5u w=2.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1290 0 1 {name=l141 lab=BNF2B}
+C {lab_pin.sym} 280 1320 0 0 {name=l142 lab=VBN}
+C {lab_pin.sym} 320 1350 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 320 1320 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1320 0 0 {name=MBNK2A l=0.3u w=4.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1290 0 1 {name=l145 lab=GN2}
+C {lab_pin.sym} 580 1320 0 0 {name=l146 lab=VCN}
+C {lab_pin.sym} 620 1350 0 1 {name=l147 lab=BNF2A}
+C {lab_pin.sym} 620 1320 0 1 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1320 0 0 {name=MBNK2B l=0.3u w=4.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1290 0 1 {name=l149 lab=BND2}
+C {lab_pin.sym} 880 1320 0 0 {name=l150 lab=VCN}
+C {lab_pin.sym} 920 1350 0 1 {name=l151 lab=BNF2B}
+C {lab_pin.sym} 920 1320 0 1 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1320 0 0 {name=MBNL2A l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1290 0 1 {name=l153 lab=AVDD}
+C {lab_pin.sym} 1180 1320 0 0 {name=l154 lab=BND2}
+C {lab_pin.sym} 1220 1350 0 1 {name=l155 lab=GN2}
+C {lab_pin.sym} 1220 1320 0 1 {name=l156 lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1320 0 0 {name=MBNL2B l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1290 0 1 {name=l157 lab=AVDD}
+C {lab_pin.sym} 1480 1320 0 0 {name=l158 lab=BND2}
+C {lab_pin.sym} 1520 1350 0 1 {name=l159 lab=BND2}
+C {lab_pin.sym} 1520 1320 0 1 {name=l160 lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MBPT1 l=0.5u w=2.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 1 {name=l161 lab=BPT1}
+C {lab_pin.sym} -20 1540 0 0 {name=l162 lab=VBN}
+C {lab_pin.sym} 20 1570 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 20 1540 0 1 {name=l164 lab=VSS}
+T {10 uA} 30 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MBPI1A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1510 0 1 {name=l165 lab=BPF1A}
+C {lab_pin.sym} 280 1540 0 0 {name=l166 lab=Y1}
+C {lab_pin.sym} 320 1570 0 1 {name=l167 lab=BPT1}
+C {lab_pin.sym} 320 1540 0 1 {name=l168 lab=VSS}
+T {senses Y} 330 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1540 0 0 {name=MBPI1B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1510 0 1 {name=l169 lab=BPF1B}
+C {lab_pin.sym} 580 1540 0 0 {name=l170 lab=VRY}
+C {lab_pin.sym} 620 1570 0 1 {name=l171 lab=BPT1}
+C {lab_pin.sym} 620 1540 0 1 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1540 0 0 {name=MBPF1A l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1510 0 1 {name=l173 lab=AVDD}
+C {lab_pin.sym} 880 1540 0 0 {name=l174 lab=IB}
+C {lab_pin.sym} 920 1570 0 1 {name=l175 lab=BPF1A}
+C {lab_pin.sym} 920 1540 0 1 {name=l176 lab=AVDD}
+T {10 uA} 930 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1540 0 0 {name=MBPF1B l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1510 0 1 {name=l177 lab=AVDD}
+C {lab_pin.sym} 1180 1540 0 0 {name=l178 lab=IB}
+C {lab_pin.sym} 1220 1570 0 1 {name=l179 lab=BPF1B}
+C {lab_pin.sym} 1220 1540 0 1 {name=l180 lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1540 0 0 {name=MBPK1A l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1510 0 1 {name=l181 lab=BPF1A}
+C {lab_pin.sym} 1480 1540 0 0 {name=l182 lab=VCP}
+C {lab_pin.sym} 1520 1570 0 1 {name=l183 lab=GP1}
+C {lab_pin.sym} 1520 1540 0 1 {name=l184 lab=AVDD}
+T {density of MPC} 1530 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=MBPK1B l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l185 lab=BPF1B}
+C {lab_pin.sym} -20 1760 0 0 {name=l186 lab=VCP}
+C {lab_pin.sym} 20 1790 0 1 {name=l187 lab=BPD1}
+C {lab_pin.sym} 20 1760 0 1 {name=l188 lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1760 0 0 {name=MBPL1A l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1730 0 1 {name=l189 lab=GP1}
+C {lab_pin.sym} 280 1760 0 0 {name=l190 lab=BPD1}
+C {lab_pin.sym} 320 1790 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 320 1760 0 1 {name=l192 lab=VSS}
+T {long for gain} 330 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1760 0 0 {name=MBPL1B l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1730 0 1 {name=l193 lab=BPD1}
+C {lab_pin.sym} 580 1760 0 0 {name=l194 lab=BPD1}
+C {lab_pin.sym} 620 1790 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 620 1760 0 1 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1760 0 0 {name=MBPT2 l=0.5u w=2.33u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1730 0 1 {name=l197 lab=BPT2}
+C {lab_pin.sym} 880 1760 0 0 {name=l198 lab=VBN}
+C {lab_pin.sym} 920 1790 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 920 1760 0 1 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1760 0 0 {name=MBPI2A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1730 0 1 {name=l201 lab=BPF2A}
+C {lab_pin.sym} 1180 1760 0 0 {name=l202 lab=Y2}
+C {lab_pin.sym} 1220 1790 0 1 {name=l203 lab=BPT2}
+C {lab_pin.sym} 1220 1760 0 1 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1760 0 0 {name=MBPI2B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1730 0 1 {name=l205 lab=BPF2B}
+C {lab_pin.sym} 1480 1760 0 0 {name=l206 lab=VRY}
+C {lab_pin.sym} 1520 1790 0 1 {name=l207 lab=BPT2}
+C {lab_pin.sym} 1520 1760 0 1 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=MBPF2A l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 1 {name=l209 lab=AVDD}
+C {lab_pin.sym} -20 1980 0 0 {name=l210 lab=IB}
+C {lab_pin.sym} 20 2010 0 1 {name=l211 lab=BPF2A}
+C {lab_pin.sym} 20 1980 0 1 {name=l212 lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1980 0 0 {name=MBPF2B l=0.5u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1950 0 1 {name=l213 lab=AVDD}
+C {lab_pin.sym} 280 1980 0 0 {name=l214 lab=IB}
+C {lab_pin.sym} 320 2010 0 1 {name=l215 lab=BPF2B}
+C {lab_pin.sym} 320 1980 0 1 {name=l216 lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1980 0 0 {name=MBPK2A l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1950 0 1 {name=l217 lab=BPF2A}
+C {lab_pin.sym} 580 1980 0 0 {name=l218 lab=VCP}
+C {lab_pin.sym} 620 2010 0 1 {name=l219 lab=GP2}
+C {lab_pin.sym} 620 1980 0 1 {name=l220 lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1980 0 0 {name=MBPK2B l=0.3u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1950 0 1 {name=l221 lab=BPF2B}
+C {lab_pin.sym} 880 1980 0 0 {name=l222 lab=VCP}
+C {lab_pin.sym} 920 2010 0 1 {name=l223 lab=BPD2}
+C {lab_pin.sym} 920 1980 0 1 {name=l224 lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1980 0 0 {name=MBPL2A l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1950 0 1 {name=l225 lab=GP2}
+C {lab_pin.sym} 1180 1980 0 0 {name=l226 lab=BPD2}
+C {lab_pin.sym} 1220 2010 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 1220 1980 0 1 {name=l228 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1980 0 0 {name=MBPL2B l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1950 0 1 {name=l229 lab=BPD2}
+C {lab_pin.sym} 1480 1980 0 0 {name=l230 lab=BPD2}
+C {lab_pin.sym} 1520 2010 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 1520 1980 0 1 {name=l232 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MOFF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l233 lab=AVDD}
+C {lab_pin.sym} -20 2200 0 0 {name=l234 lab=EN}
+C {lab_pin.sym} 20 2230 0 1 {name=l235 lab=IB}
+C {lab_pin.sym} 20 2200 0 1 {name=l236 lab=AVDD}
+T {off: bias gates to the rails} 30 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2200 0 0 {name=MOFF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2170 0 1 {name=l237 lab=AVDD}
+C {lab_pin.sym} 280 2200 0 0 {name=l238 lab=EN}
+C {lab_pin.sym} 320 2230 0 1 {name=l239 lab=VCP}
+C {lab_pin.sym} 320 2200 0 1 {name=l240 lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MOFF3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 2170 0 1 {name=l241 lab=VBN}
+C {lab_pin.sym} 580 2200 0 0 {name=l242 lab=ENB}
+C {lab_pin.sym} 620 2230 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 620 2200 0 1 {name=l244 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=MOFF4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2170 0 1 {name=l245 lab=VCN}
+C {lab_pin.sym} 880 2200 0 0 {name=l246 lab=ENB}
+C {lab_pin.sym} 920 2230 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 920 2200 0 1 {name=l248 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MOFF5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2170 0 1 {name=l249 lab=CMFB}
+C {lab_pin.sym} 1180 2200 0 0 {name=l250 lab=ENB}
+C {lab_pin.sym} 1220 2230 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 1220 2200 0 1 {name=l252 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2200 0 0 {name=MOFF6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 2170 0 1 {name=l253 lab=GN1}
+C {lab_pin.sym} 1480 2200 0 0 {name=l254 lab=ENB}
+C {lab_pin.sym} 1520 2230 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 1520 2200 0 1 {name=l256 lab=VSS}
+T {cascodes off} 1530 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2420 0 0 {name=MOFF7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2390 0 1 {name=l257 lab=GN2}
+C {lab_pin.sym} -20 2420 0 0 {name=l258 lab=ENB}
+C {lab_pin.sym} 20 2450 0 1 {name=l259 lab=VSS}
+C {lab_pin.sym} 20 2420 0 1 {name=l260 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2420 0 0 {name=MOFF8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2390 0 1 {name=l261 lab=AVDD}
+C {lab_pin.sym} 280 2420 0 0 {name=l262 lab=EN}
+C {lab_pin.sym} 320 2450 0 1 {name=l263 lab=GP1}
+C {lab_pin.sym} 320 2420 0 1 {name=l264 lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2420 0 0 {name=MOFF9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2390 0 1 {name=l265 lab=AVDD}
+C {lab_pin.sym} 580 2420 0 0 {name=l266 lab=EN}
+C {lab_pin.sym} 620 2450 0 1 {name=l267 lab=GP2}
+C {lab_pin.sym} 620 2420 0 1 {name=l268 lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2420 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2390 0 1 {name=l269 lab=AVDD}
+C {lab_pin.sym} 880 2420 0 0 {name=l270 lab=EN}
+C {lab_pin.sym} 920 2450 0 1 {name=l271 lab=ENB}
+C {lab_pin.sym} 920 2420 0 1 {name=l272 lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2420 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2390 0 1 {name=l273 lab=ENB}
+C {lab_pin.sym} 1180 2420 0 0 {name=l274 lab=EN}
+C {lab_pin.sym} 1220 2450 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 1220 2420 0 1 {name=l276 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 2420 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1500 2390 0 0 {name=l277 lab=OUTP}
+C {lab_pin.sym} 1500 2450 0 0 {name=l278 lab=VSS}
+T {output wiring} 1530 2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2640 0 0 {name=CP2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 2610 0 0 {name=l279 lab=OUTN}
+C {lab_pin.sym} 0 2670 0 0 {name=l280 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 2640 0 0 {name=CP3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 2610 0 0 {name=l281 lab=X1}
+C {lab_pin.sym} 300 2670 0 0 {name=l282 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 2640 0 0 {name=CP4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 2610 0 0 {name=l283 lab=X2}
+C {lab_pin.sym} 600 2670 0 0 {name=l284 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 2640 0 0 {name=CP5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 2610 0 0 {name=l285 lab=INP}
+C {lab_pin.sym} 900 2670 0 0 {name=l286 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2640 0 0 {name=CP6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 2610 0 0 {name=l287 lab=INN}
+C {lab_pin.sym} 1200 2670 0 0 {name=l288 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 2640 0 0 {name=CP7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1500 2610 0 0 {name=l289 lab=Y1}
+C {lab_pin.sym} 1500 2670 0 0 {name=l290 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 2860 0 0 {name=CP8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 2830 0 0 {name=l291 lab=Y2}
+C {lab_pin.sym} 0 2890 0 0 {name=l292 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 2860 0 0 {name=CP9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 300 2830 0 0 {name=l293 lab=GN1}
+C {lab_pin.sym} 300 2890 0 0 {name=l294 lab=VSS}
+T {booster outputs} 330 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 2860 0 0 {name=CP10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 2830 0 0 {name=l295 lab=GN2}
+C {lab_pin.sym} 600 2890 0 0 {name=l296 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 2860 0 0 {name=CP11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 900 2830 0 0 {name=l297 lab=GP1}
+C {lab_pin.sym} 900 2890 0 0 {name=l298 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 2860 0 0 {name=CP12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 2830 0 0 {name=l299 lab=GP2}
+C {lab_pin.sym} 1200 2890 0 0 {name=l300 lab=VSS}
+C {ipin.sym} -300 -400 0 0 {name=p1 lab=INP}
+C {ipin.sym} -300 -380 0 0 {name=p2 lab=INN}
+C {opin.sym} -300 -360 0 0 {name=p3 lab=OUTP}
+C {opin.sym} -300 -340 0 0 {name=p4 lab=OUTN}
+C {ipin.sym} -300 -320 0 0 {name=p5 lab=CMFB}
+C {iopin.sym} -300 -300 0 0 {name=p6 lab=IB}
+C {ipin.sym} -300 -280 0 0 {name=p7 lab=EN}
+C {iopin.sym} -300 -260 0 0 {name=p8 lab=AVDD}
+C {iopin.sym} -300 -240 0 0 {name=p9 lab=VSS}
