@@ -31,8 +31,11 @@ MDAC
   charge of the NMOS and PMOS DAC switches was left on the op-amp input node
   (about 250 fF) and the other bank picked it up in the next phase, so the gain
   read 2.035. With the DAC controls opening 1 ns later the gain reads 1.9934
-  for both banks. The fix belongs in swdrv's timing and is written into the
-  block interfaces; it is not in swdrv yet.
+  for both banks. swdrv now holds each bank's DAC enable 0.2 to 0.45 ns past
+  its main phase (a kit delay cell and an OR), inside the non-overlap gap, and
+  the residue bench opens its DAC controls 0.3 ns late to match. The gain is
+  1.9934 for both banks at tt, still 0.33 % low; samples that follow a nonzero
+  digit keep a residual error of about 1.4 mV. Still open.
 - **The residue bench has no DC operating point.** The bank and CMFB capacitors
   leave nodes with no DC path, so the operating point silently became a
   transient one. The bench starts the CMFB node with ``.ic`` and runs four
@@ -66,3 +69,53 @@ Comparators and loop
   the top and tail mismatch straight into Ifb / (Gm Vref), about 7 % sigma. The
   replica's inputs are swapped instead, which leaves that mismatch as a
   constant offset.
+
+Clocking, switch drivers and bias
+---------------------------------
+
+- **Operating point failed at ss_cold.** Closed latches have no unique DC
+  state. The swdrv and phasegen decks ramp DVDD from zero over 5 ns.
+- **Strobe of 2.97 ns at ff_hot.** The delay line of ten kit delay cells was
+  one short; eleven give 3.29 ns.
+- **Bias leaked 274 nA at ff_hot.** sg13_lv NMOS at ff_hot leak about
+  10 nA/um at L >= 0.5 um but only 1.8 nA/um at minimum length, so the longer
+  devices leaked more. A minimum-length series switch on each output, on the
+  core and on the follower brought it to 8.3 nA.
+- **Start-up stayed half on at ss_cold** and the bias took 1.9 us to settle.
+  The release device was too weak; it is now 4u/0.5u with a 0.3u/20u pull-up.
+- **The timing deck ran past 30 minutes at ss_cold.** Identical role bits now
+  share one flip-flop and the run is 490 ns long.
+
+Whole converter
+---------------
+
+- **Every word was 4 C + 2.** In the first whole-converter run the loop count
+  was stuck, because the hold capacitors lost about 20 % of their voltage at
+  every half phase. The Gm input mux used bootstrapped switches with the hold
+  capacitor on their driven side; a bootstrapped switch connects its 150 fF
+  capacitor's bottom plate to that side at every turn-on, and a held node has
+  nothing to restore it. The hold voltages fell to 0.1 to 0.2 V, below the
+  input range of the transconductor, and the integrator stood still. The mux
+  is now four transmission gates: both of its sides are held nodes, it carries
+  no current, and 21 kohm at ss_cold charges the 40 fF of the Gm input in about
+  a nanosecond.
+- **The loop had no bias in the whole converter.** With the hold fixed, the
+  transconductor still stood still: IB_DSM sat at 0 V. Its diode and the
+  cascode-bias branches of gm_deg, gmc_cmfb and ifb_cell each ran through a
+  PMOS cascode whose gate VCP is made from that same branch's current. From
+  power-down VCP starts at AVDD, every cascode is off, and nothing starts it.
+  The block benches fed IB from an ideal current source, which forced the
+  node down and hid the dead state. Those cascodes now have their gates on
+  VSS; the integrator's CM comes up at 0.66 V behind bias_beta.
+- **175 uA from AVDD with EN low.** The powered-down run started from a failed
+  operating point, which left the StrongARMs' SR latches metastable and drawing
+  crowbar current. The latches hold a decision through power-down, so the
+  bench now sets one. The current is then 1342 nA at ff_hot: 620 nA in the
+  loop, 520 nA in the MDAC and 220 nA in the comparator pair. An off
+  bootstrapped switch alone leaks about 11 nA at ff_hot, and the converter
+  has about forty. Still open.
+- **A conversion run took 20 minutes a microsecond.** With reltol = 1e-4 and a
+  50 ps step limit, 1450 PSP devices cost 8.7 ms a Newton iteration, mostly in
+  device evaluation. The default tolerances, the KLU solver and a 1 ns step
+  limit cut it to about 4 minutes a microsecond while idle. The 12 inputs run
+  as three parallel runs of four, each from its own wake.

@@ -4,42 +4,94 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and a
 second reading added three cases (C1 to C3). Each finding below names the
 failing case, its severity, the fix taken into the plan or the design, and the
-test or run that covers it, with its state at the last recorded run.
+test or run that covers it, with its state at the last recorded run. Figures
+come from schematic runs with ``signoff sim`` at the corner named.
 
-====== ========= =========================================== ============================================ ====================================== ===============================================
-Case   Severity  Failing case                                Fix                                          Test or run                            State at the last run
-====== ========= =========================================== ============================================ ====================================== ===============================================
-R1     serious   One frame an input: a word carries the      Each DC input is held two frames and the     tests/test_stimulus.py (the adc          Exists. Ideal model over 60 offsets: one
-                 change of integrator state, so 4 to 9 % of  second word is judged. The integrator stays  stimulus through the sequencer and the    frame misses in 2 sets (worst 2.36 LSB),
-                 ideal 12-point sets miss 2 LSB. The first   shorted until the first residue is           ideal model), then adc at every corner   two frames worst 1.45 LSB.
-                 word after wake used a stale H[k].          integrated.
-R2     serious   A role bit changing with its phase's edge   swdrv latches each role bit while the        bench/swdrv_timing.sp with kit           REVIEW_R2
-                 overlaps bank B's reset with the held r6.   opposite phase is high; the sequencer        flip-flops driving the roles, each
-                                                             changes it half a period early.              corner
-R3     moderate  A new decision reaches the DAC of the bank  The pair is strobed at the fall of the       adc at every corner                      Strobe from the early-phase fall is built;
-                 that just amplified before the sampling     sampling bank's early phase.                                                          the delay is not measured by its own figure.
-                 bank captured its residue.
-R4     moderate  The SNDR table undercounted quantization,   Table corrected; the sndr bench averages 16  sndr bench and its known-answer tests    Not built yet (pending).
-                 mismatch and noise.                         words as the host does.
-R5     moderate  The feedback replica driven by Vref sits    The replica is driven by VREFP - VCM.        bench/ifb_ratio.sp at each corner        REVIEW_R5
-                 outside the Gm's linear range.
-R6     serious   150 MHz and 60 degrees leave 0.23 % of      200 MHz, 65 degrees at ss_cold, the window   mdac_gain at ss_cold with the DAC        REVIEW_R6
-                 residue gain error in a 21 ns window.       written into the plan.                       switched 2 ns late; residue_gain rows
-R7     serious   With EN low the comparators keep strobing   EN gates phasegen and every strobe; inputs   adc_off at ff_hot, CLK running,          REVIEW_R7
-                 and draw 0.3 to 12 uA.                      and integrator outputs are parked.           stopped high and stopped low
-R8     serious   On the plan's CPU figures CI takes about    Faults aimed at short runs; the CPU of one   adc CPU per frame in its log             REVIEW_R8
-                 75 minutes and one adc run may time out.    adc frame measured before fixing its length.
-R9     serious   A 30 mV threshold error lets r6 overload    Vref = 0.52 V, threshold error <= 10 mV,     adc inputs at +-0.49 V (exists); model   REVIEW_R9
-                 the loop.                                   the model carries count saturation and clip. sweep with +-30 and +-10 mV (not yet)
-R10    serious   A transmission gate at mid-rail barely      Bootstrapped switches on every node between  bench/switch_ron.sp at ss_cold          REVIEW_R10
-                 conducts at ss_cold.                        0.45 and 0.75 V.
-C1     serious   Residues reach 0.48 V, beyond the +-0.25 V  The residue range is +-0.5 V differential.   mdac_gain prints wide_dev_mv from        REVIEW_C1
-                 over which the bank gain is measured, and   mdac_gain reads two points near +-0.45 V     points near +-0.45 V; the model's
-                 one constant gain hides compression.        against the +-0.25 V fit.                    transfer curve waits for the sndr bench
-C2     serious   The sequencer sampled each decision on the  swdrv holds each decision in a latch that     logic bench, flow with the decisions'    Built. The flow's SDC gives the decisions
-                 edge that strobes the next one.             closes at the next strobe; the sequencer     minimum arrival; swdrv_timing prints     0.5 to 3 ns after their edges; hold slack
-                                                             samples it half a period later on the other  the latch's hold margin                  REVIEW_C2
-                                                             edge.
-C3     serious   A folded cascode's margin is worst at its   H[1-k] is connected from the start of P6,    opamp_loop runs the P1 and P6 (= P7)     REVIEW_C3
-                 lightest load, in P6.                       so every amplify phase has a sampling load.  loads and reports the lowest margin
-====== ========= =========================================== ============================================ ====================================== ===============================================
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 25 20 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - serious
+     - With one frame an input, a word carries the change of integrator state, so 4 to 9 % of ideal 12-point sets miss 2 LSB. The first word after wake used a stale H[k].
+     - Each DC input is held two frames and the second word is judged. The integrator stays shorted until the first residue is integrated.
+     - tests/test_stimulus.py (the adc stimulus through the sequencer and the ideal model), then adc at every corner
+     - Exists. Over 60 offsets one frame misses in 2 sets (worst 2.36 LSB) and two frames give at most 1.45 LSB.
+   * - R2
+     - serious
+     - A role bit changing on its phase's own edge overlaps bank B's reset with the held r6.
+     - swdrv latches each role bit while the opposite phase is high, and the sequencer changes it half a period ahead.
+     - bench/swdrv_timing.sp with kit flip-flops driving the roles, at each corner
+     - Met. Smallest role margin 0.92, 1.21 and 0.74 ns (tt, ss_cold, ff_hot); bank B's reset gates stay below 10 mV in P6.
+   * - R3
+     - moderate
+     - A new decision reaches the DAC of the bank that just amplified before the sampling bank has captured its residue.
+     - The pair is strobed at the fall of the sampling bank's early phase.
+     - adc at every corner
+     - Built. The delay from the early-phase fall to a new decision has no figure of its own yet.
+   * - R4
+     - moderate
+     - The SNDR table undercounted quantization, mismatch and noise.
+     - Table corrected; the sndr bench averages 16 words as the host does.
+     - sndr bench with its known-answer tests
+     - Not built yet (pending).
+   * - R5
+     - moderate
+     - The feedback replica driven by Vref sits outside the Gm's linear range.
+     - The replica is driven by VREFP - VCM.
+     - bench/ifb_ratio.sp at each corner
+     - Met without mismatch: 0.981, 0.983 and 0.981. The mismatch run is not made yet.
+   * - R6
+     - serious
+     - 150 MHz and 60 degrees leave 0.23 % of residue gain error in a 21 ns window.
+     - 200 MHz and 65 degrees at ss_cold; the settling window is written into the plan.
+     - mdac_gain at ss_cold with the DAC switched 2 ns late; residue_gain with 10 seeds at each corner
+     - Open. 1.9934 for both banks at tt with the DAC opening 0.3 ns after OPIN (row 1.996 to 2.004).
+   * - R7
+     - serious
+     - With EN low the comparators keep strobing and draw 0.3 to 12 uA.
+     - EN gates phasegen and every strobe; comparator inputs and integrator outputs are parked.
+     - adc_off at ff_hot with CLK running, stopped high and stopped low
+     - Runs. 1342 nA from AVDD at ff_hot in all three clock states, against 250 nA (pending).
+   * - R8
+     - serious
+     - On the plan's CPU figures CI takes about 75 minutes and one adc run may time out.
+     - Faults aimed at short runs; the CPU of one adc frame measured before the length is fixed.
+     - The CPU line that the adc bench prints
+     - Measured at tt: 100 s of CPU a frame. The 12 inputs run as three parallel runs of 12.75 frames, 21 minutes each.
+   * - R9
+     - serious
+     - A 30 mV threshold error lets r6 overload the loop.
+     - Vref = 0.52 V, threshold error at most 10 mV, and the model carries count saturation and clip.
+     - adc inputs at +-0.49 V; model sweep with thresholds at +-30 and +-10 mV
+     - The inputs are in the adc bench. The model sweep is not made yet.
+   * - R10
+     - serious
+     - A transmission gate at mid-rail barely conducts at ss_cold.
+     - Bootstrapped switches on every node between 0.45 and 0.75 V that carries charge.
+     - bench/switch_ron.sp at ss_cold
+     - Met. Bootstrapped switch 88 to 126 ohm over 0.3 to 0.9 V. The hold mux to the Gm input is a transmission gate (21 kohm at mid-rail) because both its sides are held nodes; see the design notes.
+   * - C1
+     - serious
+     - Residues reach 0.48 V, beyond the +-0.25 V over which the bank gain is measured, so one constant gain hides compression.
+     - The residue range is +-0.5 V differential; mdac_gain reads two points near +-0.45 V against the +-0.25 V fit.
+     - mdac_gain (wide_dev_mv); the model's transfer curve comes with the sndr bench
+     - wide_dev_mv = 1.36 at tt. The curve in the model is not built yet.
+   * - C2
+     - serious
+     - The sequencer sampled each decision on the edge that strobes the next one.
+     - swdrv holds each decision in a latch that closes at the next strobe, and the sequencer samples it half a period later on the other edge.
+     - logic bench; flow with the decisions' arrival of 0.5 to 3 ns after their edges; swdrv_timing's latch hold margin
+     - Met. Flow hold slack 0.07 ns at the fast corner; latch hold margin 0.31, 0.44 and 0.23 ns.
+   * - C3
+     - serious
+     - A folded cascode's margin is worst at its lightest load, in P6.
+     - H[1-k] is connected from the start of P6, so every amplify phase drives a sampling load.
+     - opamp_loop with the P1 and P6 loads (P7 equals P6), lowest margin reported
+     - Met. Lowest margin 84.9, 84.5 and 85.3 degrees (tt, ss_cold, ff_hot).

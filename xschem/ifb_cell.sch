@@ -12,10 +12,10 @@ C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=AVDD}
 T {2.5 uA copy} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MBN3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=XBN}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=AVDD}
-T {cascode, same Vds as the tops} 440 40 0 0 0.2 0.2 {}
+T {held on: a gate on VCP deadlocks at start-up, since VCP needs this branch} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MBN2 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=VBN}
