@@ -17,6 +17,7 @@ FRAME = 4 * PERIOD
 EN_RISE = 237.5e-9                          # mid low half, far from a rising edge
 FIRST_FRAME = 700e-9                        # 2 synchroniser clocks and WAIT = 8 after EN
 EDGE = 0.5e-9
+SUPPLY_RAMP = 20e-9
 SOURCE_OHMS = 50
 LEVELS = ["kayshape_ana", "mdac_core", "subadc", "dsm"]
 PARTS = 3                                   # runs in parallel, each with its own share of the inputs
@@ -48,8 +49,10 @@ def deck(corner, vdd, dvdd, header, netlist, vvp, inputs, stop):
 {levels}
 
 * SUPPLIES AND REFERENCES
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* The supplies ramp up first: the latches have no single DC state, and at ss_cold the
+* operating point of the whole converter does not converge.
+vavdd avdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})
+vdvdd dvdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {dvdd})
 vrefp refp_src 0 0.86
 rrefp refp_src vrefp {SOURCE_OHMS}
 vrefn refn_src 0 0.34
@@ -79,7 +82,7 @@ a_seq [d_ds d_lo1 d_lo0 d_hi1 d_hi0 d_en d_clk] [{roles} valid {word}] sequencer
 a_roles [{" ".join(f"role{i}" for i in range(26))}] [{role_ports}] to_level
 a_word [valid {word}] [valid_a {word_a}] to_level
 
-.options klu
+.options method=gear klu
 .control
 save v(valid_a) {" ".join(f"v(w{i}_a)" for i in range(8, -1, -1))} v(en) i(vavdd) i(vdvdd) v(role5_a)
 tran 1n {stop:.4e}
@@ -125,7 +128,7 @@ def main():
         run.wait()
         log.close()
         text = (folder / "adc.log").read_text()
-        if run.returncode != 0 or not (folder / "adc.txt").exists():
+        if run.returncode != 0 or not (folder / "adc.txt").exists() or "simulation(s) aborted" in text:
             print(f"adc: ngspice failed, see {folder / 'adc.log'}", file=sys.stderr)
             failed = True
             continue

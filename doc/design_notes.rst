@@ -119,3 +119,24 @@ Whole converter
   device evaluation. The default tolerances, the KLU solver and a 1 ns step
   limit cut it to about 4 minutes a microsecond while idle. The 12 inputs run
   as three parallel runs of four, each from its own wake.
+
+Attempts on the DC code rows
+----------------------------
+
+The rows convert_tt and dc_codes hold the 12 judged codes within 2 LSB of the
+end-point line. Each attempt below is one whole-converter run at tt with
+``signoff sim signoff/kayshape.toml adc --corner tt``.
+
+1. 3.27 LSB. Every word was 4 C + 2: the hold capacitors lost their charge to
+   the bootstrapped Gm input mux and the loop never counted.
+2. 2.91 LSB. Transmission gates in the hold mux, the DAC release delay and the
+   new comparator pair; the loop still stood still because its bias never
+   started behind bias_beta.
+3. 2.27 LSB (2.73 LSB at ss_cold). The loop counts, and the words of
+   consecutive frames differ by at most one LSB. The end points sit about
+   2.4 % above the ideal slope and the codes near +-0.22 V bow 2.3 LSB inside
+   the line. The real-number model with the measured bank gains and DAC steps,
+   thresholds, Gm T / C, leak and feedback ratio gives at most 1.64 LSB over
+   40 input offsets, so about 1 LSB comes from an effect the model does not
+   carry yet. Open; the next step is to log the residues of each cycle in the
+   whole-converter run and compare them with the model cycle by cycle.

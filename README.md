@@ -16,7 +16,25 @@ converter is duty-cycled: it wakes in about a microsecond and leaks little while
 
 ## Results
 
-RESULTS_TABLE
+Figures from schematic runs of `signoff sim signoff/kayshape.toml BENCH --corner C` on 2026-12-19; the limits are the
+specification's. The last `signoff run` in CI is the record of what is met; `signoff/pending` lists what is not.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| DC codes from the end-point line | <= 2 LSB | 2.27 (missed) | 2.73 (missed) | not recorded | adc |
+| Wake time, EN to the first good code | <= 1.5 us | 0.863 | 0.863 | | adc |
+| Active power, both supplies | <= 2.4 mW | 1.19 | | | adc |
+| Powered-down AVDD current | <= 250 nA | | | 1342 (missed) | adc_off |
+| Residue gain, both banks | 1.996 to 2.004 | 1.9934 (missed, no samples) | | | mdac_gain |
+| Op-amp differential phase margin, lowest load | >= 60 deg | 84.9 | 84.5 | 85.3 | opamp_loop |
+| Op-amp CM phase margin | >= 45 deg | 107.2 | 105.4 | 104.4 | opamp_loop |
+| Integrator CM phase margin | >= 45 deg | 84.8 | 88.2 | 80.9 | gmc_loop |
+| Bias start-up, EN and supply ramp | <= 500 ns | 141 | 171 | 166 | bias_start |
+| Loop feedback Ifb / (Gm Vref) | 0.97 to 1.03 | 0.981 | 0.983 | 0.981 | ifb_ratio |
+| Bootstrapped switch on-resistance | <= 340 ohm | | 126 | | switch_ron |
+| Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic |
+| Sequencer slack setup, hold; violations | >= 0, >= 0; 0 | 18.8, 0.07 ns; 0 | | | flow |
+| SNDR on the model | >= 62 dB | not built | | | sndr |
 
 ## Use
 
