@@ -21,8 +21,8 @@ specification's. The last `signoff run` in CI is the record of what is met; `sig
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC codes from the end-point line | <= 2 LSB | 2.27 (missed) | 2.73 (missed) | not recorded | adc |
-| Wake time, EN to the first good code | <= 1.5 us | 0.863 | 0.863 | | adc |
+| DC codes from the end-point line | <= 2 LSB | 2.27 (missed) | 2.73 (missed) | 4.18 (missed) | adc |
+| Wake time, EN to the first good code | <= 1.5 us | 0.863 | 0.863 | 0.863 | adc |
 | Active power, both supplies | <= 2.4 mW | 1.19 | | | adc |
 | Powered-down AVDD current | <= 250 nA | | | 1342 (missed) | adc_off |
 | Residue gain, both banks | 1.996 to 2.004 | 1.9934 (missed, no samples) | | | mdac_gain |
