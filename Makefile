@@ -31,9 +31,9 @@ clean:
 # SEQUENCER FOR THE COSIMULATION
 rtl: $(BUILD)/rtl/seq_cosim.vvp
 
-$(BUILD)/rtl/seq_cosim.vvp: bench/seq_cosim.sv rtl/kayshape_seq.sv
+$(BUILD)/rtl/seq_cosim.vvp: rtl/kayshape_pkg.sv bench/seq_cosim.sv rtl/kayshape_seq.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ bench/seq_cosim.sv rtl/kayshape_seq.sv
+	iverilog -g2012 -o $@ rtl/kayshape_pkg.sv bench/seq_cosim.sv rtl/kayshape_seq.sv
 
 # TESTS
 test: all

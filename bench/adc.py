@@ -5,6 +5,7 @@ import os
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +22,8 @@ SUPPLY_RAMP = 20e-9
 SOURCE_OHMS = 50
 LEVELS = ["kayshape_ana", "mdac_core", "subadc", "dsm"]
 PARTS = 3                                   # runs in parallel, each with its own share of the inputs
+STALL_SECONDS = 120                         # a run whose CPU time stands still this long has stalled
+RESTARTS = 2
 
 # Kit flip-flop clock-to-Q at each corner, for the sequencer's outputs.
 CLOCK_TO_Q = {"tt": 0.25e-9, "ss_cold": 0.43e-9, "ff_hot": 0.13e-9}
@@ -95,6 +98,44 @@ quit
 """
 
 
+def cpu_seconds(pid):
+    """User and system time of a running process, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def start(folder):
+    with open(folder / "adc.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def run_parts(folders):
+    """Run ngspice in each folder at once, restarting a run that stalls; returns restarts and exit codes."""
+    restarts = {}
+    codes = {}
+    running = {folder: [start(folder), 0.0, time.monotonic()] for folder in folders}
+    while running:
+        time.sleep(5)
+        for folder, state in list(running.items()):
+            process, cpu, since = state
+            if process.poll() is not None:
+                codes[folder] = process.returncode
+                del running[folder]
+                continue
+            try:
+                now = cpu_seconds(process.pid)
+            except (OSError, IndexError, ValueError):
+                continue
+            if now > cpu + 1.0:
+                state[1], state[2] = now, time.monotonic()
+            elif time.monotonic() - since > STALL_SECONDS and restarts.get(folder, 0) < RESTARTS:
+                process.kill()
+                process.wait()
+                restarts[folder] = restarts.get(folder, 0) + 1
+                state[:] = [start(folder), 0.0, time.monotonic()]
+    return restarts, codes
+
+
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -119,16 +160,19 @@ def main():
         (folder / "adc.sp").write_text(deck(corner, vdd, dvdd, os.environ["SIGNOFF_HEADER"],
                                             os.environ["SIGNOFF_NETLIST"], ROOT / "build/rtl/seq_cosim.vvp",
                                             inputs[part * share:(part + 1) * share], stop))
-        log = open(folder / "adc.log", "w")
-        runs.append((folder, log, subprocess.Popen(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log,
-                                                   stderr=subprocess.STDOUT)))
+        runs.append(folder)
+
+    # RUNS
+    # ivlng can deadlock its two threads at the start of a cosimulation; such a run uses no CPU
+    # and is started again from scratch.
+    restarts, codes = run_parts(runs)
+    for folder, count in restarts.items():
+        print(f"# {folder.name}: the cosimulation stalled and was started again {count} times")
 
     failed = False
-    for folder, log, run in runs:
-        run.wait()
-        log.close()
+    for folder in runs:
         text = (folder / "adc.log").read_text()
-        if run.returncode != 0 or not (folder / "adc.txt").exists() or "simulation(s) aborted" in text:
+        if codes[folder] != 0 or not (folder / "adc.txt").exists() or "simulation(s) aborted" in text:
             print(f"adc: ngspice failed, see {folder / 'adc.log'}", file=sys.stderr)
             failed = True
             continue
@@ -146,7 +190,7 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# CPU {cpu.ru_utime + cpu.ru_stime:.0f} s for {PARTS} runs of {stop * 1e6:.2f} us, "
           f"{(cpu.ru_utime + cpu.ru_stime) / (PARTS * stop / FRAME):.1f} s per frame")
-    records = [str(folder / "adc.txt") for folder, _, _ in runs]
+    records = [str(folder / "adc.txt") for folder in runs]
     return adc_measure.main(records + ["--inputs", str(out / "inputs.txt"), "--vdd", str(vdd),
                                        "--dvdd", str(dvdd)])
 

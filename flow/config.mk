@@ -2,7 +2,7 @@ export DESIGN_NAME = kayshape_seq
 export DESIGN_NICKNAME = kayshape_seq
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/kayshape_seq.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/kayshape_pkg.sv $(PROJECT_ROOT)/rtl/kayshape_seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/kayshape_seq.sdc
 

@@ -1,7 +1,9 @@
 // Real-number model of kayshape_ana: the MDAC banks, the comparator pair and the Gm-C loop.
 `timescale 1ns / 1ps
 
-module kayshape_model #(
+module kayshape_model
+    import kayshape_pkg::*;
+#(
     parameter real VREF       = 0.52,       // VREFP - VREFN
     parameter real GAIN_A     = 2.0,        // residue gain of bank A
     parameter real GAIN_B     = 2.0,
@@ -25,24 +27,12 @@ module kayshape_model #(
     output logic        ds_bit
 );
 
-    // ROLES
-    localparam int SAMPLE_IN_A  = 0;
-    localparam int SAMPLE_OUT_A = 1;
-    localparam int AMP_A        = 2;
-    localparam int SAMPLE_OUT_B = 4;
-    localparam int AMP_B        = 5;
-    localparam int SUBADC_IN    = 8;
-    localparam int STROBE       = 9;
-    localparam int HOLD_SAMPLE  = 10;
-    localparam int HOLD_SELECT  = 11;
-    localparam int RESET_INT    = 12;
-
     real bank_a, bank_b;                    // sampled voltages
     real out;                               // op-amp output in this half
     real hold [2];
     real state;
     int  digit;                             // latest decision
-    logic [12:0] now;                       // roles of the half in progress
+    logic [ROLES-1:0] now;                       // roles of the half in progress
     int  seed = SEED;
 
     function automatic real clip(input real x, input real limit);
@@ -50,7 +40,7 @@ module kayshape_model #(
     endfunction
 
     // Decide at the end of a half and settle the half that starts.
-    task automatic end_of_half(input logic [12:0] ending, input logic [12:0] starting, output logic hi,
+    task automatic end_of_half(input logic [ROLES-1:0] ending, input logic [ROLES-1:0] starting, output logic hi,
                                output logic lo, output logic strobed);
         real sample;
 
@@ -88,7 +78,7 @@ module kayshape_model #(
             state     = 0.0;
             now       = '0;
         end else begin
-            logic [12:0] starting;
+            logic [ROLES-1:0] starting;
             logic hi, lo, strobed;
 
             if (now[RESET_INT])
@@ -100,7 +90,7 @@ module kayshape_model #(
             loop_bit = state > 0.0;
             ds_bit <= #1 loop_bit;
 
-            for (int i = 0; i < 13; i++) starting[i] = role[2 * i];
+            for (int i = 0; i < ROLES; i++) starting[i] = role[2 * i];
             end_of_half(now, starting, hi, lo, strobed);
             if (strobed) begin
                 cmp_hi[1] <= #2 hi;
@@ -115,9 +105,9 @@ module kayshape_model #(
             cmp_hi[0] <= 1'b0;
             cmp_lo[0] <= 1'b0;
         end else begin
-            logic [12:0] starting;
+            logic [ROLES-1:0] starting;
             logic hi, lo, strobed;
-            for (int i = 0; i < 13; i++) starting[i] = role[2 * i + 1];
+            for (int i = 0; i < ROLES; i++) starting[i] = role[2 * i + 1];
             end_of_half(now, starting, hi, lo, strobed);
             if (strobed) begin
                 cmp_hi[0] <= #2 hi;

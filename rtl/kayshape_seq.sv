@@ -1,7 +1,9 @@
 // Sequencer of the kayshape converter: switch roles, cyclic digits, loop count and the 9-bit word.
 `timescale 1ns / 1ps
 
-module kayshape_seq #(
+module kayshape_seq
+    import kayshape_pkg::*;
+#(
     parameter int WAIT = 8                  // clocks with the op-amp in reset after wake
 ) (
     input  logic        clk,
@@ -15,21 +17,6 @@ module kayshape_seq #(
 );
 
     // ROLES
-    localparam int SAMPLE_IN_A  = 0;
-    localparam int SAMPLE_OUT_A = 1;
-    localparam int AMP_A        = 2;
-    localparam int RESET_A      = 3;
-    localparam int SAMPLE_OUT_B = 4;
-    localparam int AMP_B        = 5;
-    localparam int RESET_B      = 6;
-    localparam int RESET_OPAMP  = 7;
-    localparam int SUBADC_IN    = 8;
-    localparam int STROBE       = 9;
-    localparam int HOLD_SAMPLE  = 10;
-    localparam int HOLD_SELECT  = 11;
-    localparam int RESET_INT    = 12;
-    localparam int ROLES        = 13;
-
     localparam logic [ROLES-1:0] IDLE = ROLES'((1 << RESET_A) | (1 << RESET_B) | (1 << RESET_OPAMP) | (1 << RESET_INT));
 
     function automatic logic [ROLES-1:0] half_roles(input logic [2:0] phase, input logic select, input logic first);

@@ -17,7 +17,7 @@ def worst_errors(tmp_path, frames):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not installed")
     vvp = tmp_path / "stimulus.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "tb/stimulus_tb.sv", "rtl/kayshape_seq.sv",
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "rtl/kayshape_pkg.sv", "tb/stimulus_tb.sv", "rtl/kayshape_seq.sv",
                     "model/kayshape_model.sv"], cwd=ROOT, check=True, capture_output=True)
     out = subprocess.run(["vvp", "-n", str(vvp), f"+frames={frames}", f"+offsets={OFFSETS}",
                           "+inputs=bench/adc_inputs.txt"], cwd=ROOT, check=True, capture_output=True,
