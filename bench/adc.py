@@ -3,6 +3,7 @@
 
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -157,8 +158,10 @@ def main():
         folder = out / f"part{part}"
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+        # ngspice lowers the case of sim_args, so the sequencer is copied beside the deck.
+        shutil.copy(ROOT / "build/rtl/seq_cosim.vvp", folder / "seq_cosim.vvp")
         (folder / "adc.sp").write_text(deck(corner, vdd, dvdd, os.environ["SIGNOFF_HEADER"],
-                                            os.environ["SIGNOFF_NETLIST"], ROOT / "build/rtl/seq_cosim.vvp",
+                                            os.environ["SIGNOFF_NETLIST"], "seq_cosim.vvp",
                                             inputs[part * share:(part + 1) * share], stop))
         runs.append(folder)
 
