@@ -132,7 +132,8 @@ end-point line. Each attempt below is one whole-converter run at tt with
 2. 2.91 LSB. Transmission gates in the hold mux, the DAC release delay and the
    new comparator pair; the loop still stood still because its bias never
    started behind bias_beta.
-3. 2.27 LSB (2.73 LSB at ss_cold, 4.18 LSB at ff_hot). The loop counts, and the words of
+3. 2.27 LSB with the trapezoidal method, 2.36 LSB with Gear (2.73 LSB at
+   ss_cold, 4.18 LSB at ff_hot). The loop counts, and the words of
    consecutive frames differ by at most one LSB. The end points sit about
    2.4 % above the ideal slope and the codes near +-0.22 V bow 2.3 LSB inside
    the line. The real-number model with the measured bank gains and DAC steps,

@@ -21,7 +21,7 @@ specification's. The last `signoff run` in CI is the record of what is met; `sig
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC codes from the end-point line | <= 2 LSB | 2.27 (missed) | 2.73 (missed) | 4.18 (missed) | adc |
+| DC codes from the end-point line | <= 2 LSB | 2.36 (missed) | 2.73 (missed) | 4.18 (missed) | adc |
 | Wake time, EN to the first good code | <= 1.5 us | 0.863 | 0.863 | 0.863 | adc |
 | Active power, both supplies | <= 2.4 mW | 1.19 | | | adc |
 | Powered-down AVDD current | <= 250 nA | | | 1342 (missed) | adc_off |
