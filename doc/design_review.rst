@@ -64,7 +64,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - On the plan's CPU figures CI takes about 75 minutes and one adc run may time out.
      - Faults aimed at short runs; the CPU of one adc frame measured before the length is fixed.
      - The CPU line that the adc bench prints
-     - Measured: 82 s of CPU a frame at tt and at ss_cold. The 12 inputs run as three parallel runs of 12.75 frames, about 20 minutes each, so ``minutes`` is 60. At ff_hot the trapezoidal method stopped with a time step too small, and the bench now uses Gear.
+     - Measured: 82 s of CPU a frame at tt and at ss_cold. The 12 inputs run as three parallel runs of 12.75 frames, about 20 minutes each, so ``minutes`` is 60. At ff_hot the trapezoidal method stopped with a time step too small, and the bench now uses Gear, which costs 140 s a frame at tt; the whole adc check took 39 minutes in CI.
    * - R9
      - serious
      - A 30 mV threshold error lets r6 overload the loop.
