@@ -119,7 +119,7 @@ not HI, 0 otherwise.
 Control     Function
 =========== ==================================================================
 A_TOP       (SAMPLE_IN_A or SAMPLE_OUT_A or RESET_A) and early
-A_OPIN      AMP_A and main: top plates of A to the op-amp inputs
+A_OPIN      AMP_A and early: top plates of A to the op-amp inputs
 A_IN        SAMPLE_IN_A and main: bottom plates of Cs and Cf of A to INP/INN
 A_CSO       SAMPLE_OUT_A and main: bottom plate of Cs of A to the op-amp output
 A_CFO       (SAMPLE_OUT_A or AMP_A) and main: bottom plate of Cf of A to the
@@ -136,6 +136,12 @@ HS0, HS1    HOLD_SAMPLE and main, HS0 when HOLD_SELECT is 1, HS1 when it is 0
 HG0, HG1    main, HG0 when HOLD_SELECT is 0, HG1 when it is 1: H to the Gm input
 INT_RST     RESET_INT and main: integrator shorted
 =========== ==================================================================
+
+The amplifying bank's OPIN opens on the early phase, together with the other
+bank's top plates, before any main-phase switch moves the output. The op-amp's
+wide input pair gives its input nodes a capacitance comparable with Cf, and
+whatever differential voltage they carry when OPIN opens is passed into the
+next bank's charge.
 
 The DAC controls of a bank must open after its OPIN switch. Opened while the
 top plates still reach the op-amp inputs, they leave their charge on the shared

@@ -36,6 +36,26 @@ MDAC
   the residue bench opens its DAC controls 0.3 ns late to match. The gain is
   1.9934 for both banks at tt, still 0.33 % low; samples that follow a nonzero
   digit keep a residual error of about 1.4 mV. Still open.
+- **Residues 3.5 % too large in every cycle after the first.** In the whole
+  converter each bank that amplified a residue sampled from the op-amp output
+  gave 2 vin plus about 3.3 % of vin (16.7 mV at 0.46 V), while the first
+  cycle, which follows the op-amp reset, was within 0.6 mV. The sampling
+  bank's top plates opened on the early phase, but the amplifying bank's OPIN
+  opened on the main phase, after the main-phase edges had already kicked the
+  output (the CMFB capacitors and the other bank's bottom-plate switches). The
+  op-amp inputs were still in the loop and moved by about 14 mV, and the wide
+  input pair kept that differential charge through the gap and handed it to
+  the next bank. The residue bench did not show it, because its controls come
+  from clean sources. swdrv now opens OPIN on the early phase, with the top
+  plates. The per-cycle errors in the whole converter fell to 1 mV or less,
+  read from a tt run of four inputs with the MDAC output saved.
+- **The residue bench lost samples to mismatch.** Its bank B residues sat at
+  +-0.24 V, and an offset pushed them out of the fit's +-0.26 V, so the post
+  script failed. The levels now put every fitted residue inside +-0.20 V, and
+  the script sorts samples by their ideal residue rather than the measured one.
+- **The first two residues were wrong at ff_hot.** The CMFB was still 40 mV
+  off its level 150 ns into the residue bench. The banks now toggle with the
+  op-amp in reset for 300 ns before the first measured sample.
 - **The residue bench has no DC operating point.** The bank and CMFB capacitors
   leave nodes with no DC path, so the operating point silently became a
   transient one. The bench starts the CMFB node with ``.ic`` and runs four
@@ -114,6 +134,11 @@ Whole converter
   loop, 520 nA in the MDAC and 220 nA in the comparator pair. An off
   bootstrapped switch alone leaks about 11 nA at ff_hot, and the converter
   has about forty. Still open.
+- **Time step too small at ff_hot.** One of the three conversion runs at
+  ff_hot stopped 0.2 ns after a role edge, first with the trapezoidal method
+  and later with Gear. A 1 Tohm shunt from every node to ground
+  (``rshunt``) lets the same run finish with the codes that the trapezoidal
+  method gives; a held node loses under 2 uV in a frame to it.
 - **A conversion run took 20 minutes a microsecond.** With reltol = 1e-4 and a
   50 ps step limit, 1450 PSP devices cost 8.7 ms a Newton iteration, mostly in
   device evaluation. The default tolerances, the KLU solver and a 1 ns step

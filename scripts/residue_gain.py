@@ -5,7 +5,7 @@ import sys
 
 RECORD = "residue.txt"
 MAIN_RANGE = 0.26      # V, residues inside +-0.25 V and their settling margin
-WIDE_RANGE = 0.40      # V, residues near the converter's +-0.48 V
+WIDE_RANGE = 0.35      # V, residues towards the converter's +-0.48 V
 MIN_MAIN = 5
 MIN_WIDE = 2
 COLUMNS = ("bank", "vin", "vout", "digit", "vref")
@@ -62,10 +62,18 @@ def solve(matrix, vector):
     return result
 
 
+def ideal(row):
+    """The residue that the sample should give, 2 vin - digit vref."""
+    return 2.0 * row["vin"] - row["digit"] * row["vref"]
+
+
 def fit_bank(rows, name):
-    """Least squares of vout = gain vin - dac digit vref + offset over the main range."""
-    main = [row for row in rows if abs(row["vout"]) <= MAIN_RANGE]
-    wide = [row for row in rows if abs(row["vout"]) >= WIDE_RANGE]
+    """Least squares of vout = gain vin - dac digit vref + offset over the main range.
+
+    Samples are sorted into the ranges by their ideal residue, so that an offset or a gain error
+    cannot move a sample out of the fit."""
+    main = [row for row in rows if abs(ideal(row)) <= MAIN_RANGE]
+    wide = [row for row in rows if abs(ideal(row)) >= WIDE_RANGE]
     if len(main) < MIN_MAIN:
         fail(f"bank {name} has {len(main)} residues inside +-{MAIN_RANGE} V, at least {MIN_MAIN} needed")
     if len(wide) < MIN_WIDE:

@@ -69,3 +69,22 @@ def test_too_few_points_fails(tmp_path):
     assert result.returncode != 0
     assert "at least" in result.stderr
     assert not figures
+
+
+def test_offset_keeps_samples_in_the_fit(tmp_path):
+    """A 40 mV offset moves a 0.226 V residue past 0.26 V; the sample stays in the fit, which
+    is sorted by the ideal residue, and the offset is read as 41 mV with the gain unchanged."""
+    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    keep = [lines[0]]
+    for line in lines[1:]:
+        bank, vin, vout, digit, vref = line.split()
+        if bank == "0" and float(vin) in (0.0, 0.12, -0.12, -0.1125):
+            continue
+        if bank == "0":
+            vout = f"{float(vout) + 0.04:.9e}"
+        keep.append(" ".join((bank, vin, vout, digit, vref)))
+    (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_a"] == pytest.approx(1.998, abs=1e-6)
+    assert figures["offset_a_mv"] == pytest.approx(41.0, abs=1e-3)
