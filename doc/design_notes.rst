@@ -149,8 +149,9 @@ Attempts on the DC code rows
 ----------------------------
 
 The rows convert_tt and dc_codes hold the 12 judged codes within 2 LSB of the
-end-point line. Each attempt below is one whole-converter run at tt with
-``signoff sim signoff/kayshape.toml adc --corner tt``.
+end-point line. Each attempt below is one whole-converter run with
+``signoff sim signoff/kayshape.toml adc --corner C``, at tt unless other corners
+are named.
 
 1. 3.27 LSB. Every word was 4 C + 2: the hold capacitors lost their charge to
    the bootstrapped Gm input mux and the loop never counted.
@@ -164,5 +165,10 @@ end-point line. Each attempt below is one whole-converter run at tt with
    the line. The real-number model with the measured bank gains and DAC steps,
    thresholds, Gm T / C, leak and feedback ratio gives at most 1.64 LSB over
    40 input offsets, so about 1 LSB comes from an effect the model does not
-   carry yet. Open; the next step is to log the residues of each cycle in the
-   whole-converter run and compare them with the model cycle by cycle.
+   carry yet.
+4. 0.55 LSB at tt, 1.36 LSB at ss_cold and 0.64 LSB at ff_hot: met. The
+   residues of each cycle, saved from a tt run of four inputs, showed every
+   cycle after the first about 3.3 % of its input too large, which was the
+   op-amp input charge carried from one bank to the next (see the MDAC
+   notes). With OPIN opened on the early phase the per-cycle errors are 1 mV
+   or less, and the end points sit where Vref at the pins puts them.

@@ -28,7 +28,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - A role bit changing on its phase's own edge overlaps bank B's reset with the held r6.
      - swdrv latches each role bit while the opposite phase is high, and the sequencer changes it half a period ahead.
      - bench/swdrv_timing.sp with kit flip-flops driving the roles, at each corner
-     - Met. Smallest role margin 0.92, 1.21 and 0.74 ns (tt, ss_cold, ff_hot); bank B's reset gates stay below 10 mV in P6.
+     - Met. Smallest role margin 0.92, 1.21 and 0.74 ns (tt, ss_cold, ff_hot); bank B's reset gates stay below 10 mV in P6. After OPIN moved to the early phase only tt was run again (0.92 ns, latch hold margin 0.31 ns).
    * - R3
      - moderate
      - A new decision reaches the DAC of the bank that just amplified before the sampling bank has captured its residue.
@@ -52,7 +52,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - 150 MHz and 60 degrees leave 0.23 % of residue gain error in a 21 ns window.
      - 200 MHz and 65 degrees at ss_cold; the settling window is written into the plan.
      - mdac_gain at ss_cold with the DAC switched 2 ns late; residue_gain with 10 seeds at each corner
-     - Open. 1.9934 for both banks at tt with the DAC opening 0.3 ns after OPIN (row 1.996 to 2.004).
+     - Open. Without mismatch 1.9932 (bank A) and 2.0014 (bank B) at tt; with 10 samples the worst bank reads 1.982 to 2.003 at tt (row 1.996 to 2.004). The bench's first bank-A sample follows the op-amp reset and the others do not, so the op-amp offset bends bank A's fit.
    * - R7
      - serious
      - With EN low the comparators keep strobing and draw 0.3 to 12 uA.
@@ -64,7 +64,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - On the plan's CPU figures CI takes about 75 minutes and one adc run may time out.
      - Faults aimed at short runs; the CPU of one adc frame measured before the length is fixed.
      - The CPU line that the adc bench prints
-     - Measured: 82 s of CPU a frame at tt and at ss_cold. The 12 inputs run as three parallel runs of 12.75 frames, about 20 minutes each, so ``minutes`` is 60. At ff_hot the trapezoidal method stopped with a time step too small, and the bench now uses Gear, which costs 140 s a frame at tt; the whole adc check took 39 minutes in CI.
+     - Measured: 82 s of CPU a frame at tt and at ss_cold with the trapezoidal method. At ff_hot that method stopped with a time step too small, and so did Gear in one run, so the bench uses Gear with a 1 Tohm node shunt: 150, 153 and 158 s a frame at tt, ss_cold and ff_hot. The 12 inputs run as three parallel runs of 12.75 frames, about 32 minutes each, and ``minutes`` is 60.
    * - R9
      - serious
      - A 30 mV threshold error lets r6 overload the loop.
@@ -82,7 +82,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - Residues reach 0.48 V, beyond the +-0.25 V over which the bank gain is measured, so one constant gain hides compression.
      - The residue range is +-0.5 V differential; mdac_gain reads two points near +-0.45 V against the +-0.25 V fit.
      - mdac_gain (wide_dev_mv); the model's transfer curve comes with the sndr bench
-     - wide_dev_mv = 1.36 at tt. The curve in the model is not built yet.
+     - wide_dev_mv = 2.48 at tt. The curve in the model is not built yet.
    * - C2
      - serious
      - The sequencer sampled each decision on the edge that strobes the next one.
