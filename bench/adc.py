@@ -86,9 +86,9 @@ a_seq [d_ds d_lo1 d_lo0 d_hi1 d_hi0 d_en d_clk] [{roles} valid {word}] sequencer
 a_roles [{" ".join(f"role{i}" for i in range(26))}] [{role_ports}] to_level
 a_word [valid {word}] [valid_a {word_a}] to_level
 
-* 1 Tohm from every node to ground: without it a run at ff_hot stopped with a time step too
+* 1 Tohm from every node to ground: without it runs at ff_hot stopped with a time step too
 * small at a role edge, and it moves a held node by under 2 uV in a frame.
-.options method=gear klu rshunt=1e12
+.options method=trap klu rshunt=1e12
 .control
 save v(valid_a) {" ".join(f"v(w{i}_a)" for i in range(8, -1, -1))} v(en) i(vavdd) i(vdvdd) v(role5_a)
 tran 1n {stop:.4e}

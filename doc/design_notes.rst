@@ -130,15 +130,17 @@ Whole converter
 - **175 uA from AVDD with EN low.** The powered-down run started from a failed
   operating point, which left the StrongARMs' SR latches metastable and drawing
   crowbar current. The latches hold a decision through power-down, so the
-  bench now sets one. The current is then 1342 nA at ff_hot: 620 nA in the
+  bench now sets one. The current is then 1343.5 nA at ff_hot: 620 nA in the
   loop, 520 nA in the MDAC and 220 nA in the comparator pair. An off
   bootstrapped switch alone leaks about 11 nA at ff_hot, and the converter
   has about forty. Still open.
 - **Time step too small at ff_hot.** One of the three conversion runs at
   ff_hot stopped 0.2 ns after a role edge, first with the trapezoidal method
   and later with Gear. A 1 Tohm shunt from every node to ground
-  (``rshunt``) lets the same run finish with the codes that the trapezoidal
-  method gives; a held node loses under 2 uV in a frame to it.
+  (``rshunt``) lets the same run finish; a held node loses under 2 uV in a
+  frame to it. With the shunt the trapezoidal method finishes at every corner
+  with the same codes as Gear, at about 70 % of Gear's CPU, so the bench uses
+  it again and the CI run stays well inside its hour.
 - **A conversion run took 20 minutes a microsecond.** With reltol = 1e-4 and a
   50 ps step limit, 1450 PSP devices cost 8.7 ms a Newton iteration, mostly in
   device evaluation. The default tolerances, the KLU solver and a 1 ns step

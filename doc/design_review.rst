@@ -58,13 +58,13 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - With EN low the comparators keep strobing and draw 0.3 to 12 uA.
      - EN gates phasegen and every strobe; comparator inputs and integrator outputs are parked.
      - adc_off at ff_hot with CLK running, stopped high and stopped low
-     - Runs. 1342 nA from AVDD at ff_hot in all three clock states, against 250 nA (pending).
+     - Runs. 1343.5 nA from AVDD at ff_hot in all three clock states, against 250 nA (pending).
    * - R8
      - serious
      - On the plan's CPU figures CI takes about 75 minutes and one adc run may time out.
      - Faults aimed at short runs; the CPU of one adc frame measured before the length is fixed.
      - The CPU line that the adc bench prints
-     - Measured: 82 s of CPU a frame at tt and at ss_cold with the trapezoidal method. At ff_hot that method stopped with a time step too small, and so did Gear in one run, so the bench uses Gear with a 1 Tohm node shunt: 150, 153 and 158 s a frame at tt, ss_cold and ff_hot. The 12 inputs run as three parallel runs of 12.75 frames, about 32 minutes each, and ``minutes`` is 60.
+     - Measured: 82 s of CPU a frame at tt and at ss_cold with the trapezoidal method. At ff_hot that method stopped with a time step too small, and so did Gear in one run. With a 1 Tohm node shunt both finish at every corner with the same codes; Gear costs 150 to 158 s a frame and the trapezoidal method 106 to 110 s with all three corners running at once, so the bench uses the latter. The 12 inputs run as three parallel runs of 12.75 frames, about 25 minutes each with the three corners together, and ``minutes`` is 60. The CI run with Gear took 57 minutes in all.
    * - R9
      - serious
      - A 30 mV threshold error lets r6 overload the loop.

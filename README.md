@@ -16,15 +16,17 @@ converter is duty-cycled: it wakes in about a microsecond and leaks little while
 
 ## Results
 
-Figures from schematic runs of `signoff sim signoff/kayshape.toml BENCH --corner C` on 2026-12-19 and 2026-12-20
-(adc, mdac_gain); the limits are the specification's. The last `signoff run` in CI is the record of what is met; `signoff/pending` lists what is not.
+Figures are from schematic runs of `signoff sim signoff/kayshape.toml BENCH --corner C`, of adc, adc_off and
+mdac_gain on 2026-12-20 and of the other benches on 2026-12-19. The clean-clone run of `.ci/run` on 2026-12-20
+(`signoff run`, SIGNOFF OPEN) gave the same worst figure for every row. The limits are the specification's, and
+`signoff/pending` lists what is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | DC codes from the end-point line | <= 2 LSB | 0.55 | 1.36 | 0.64 | adc |
 | Wake time, EN to the first good code | <= 1.5 us | 0.863 | 0.863 | 0.863 | adc |
 | Active power, both supplies | <= 2.4 mW | 1.19 | 0.69 | 1.87 | adc |
-| Powered-down AVDD current | <= 250 nA | | | 1342 (missed) | adc_off |
+| Powered-down AVDD current | <= 250 nA | | | 1343.5 (missed) | adc_off |
 | Residue gain, worst bank, 10 mismatch samples | 1.996 to 2.004 | 1.982 to 2.003 (missed) | 1.986 to 2.002 (missed) | 1.980 to 2.005 (missed) | mdac_gain |
 | Op-amp differential phase margin, lowest load | >= 60 deg | 84.9 | 84.5 | 85.3 | opamp_loop |
 | Op-amp CM phase margin | >= 45 deg | 107.2 | 105.4 | 104.4 | opamp_loop |
