@@ -47,7 +47,7 @@ MDAC
   input pair kept that differential charge through the gap and handed it to
   the next bank. The residue bench did not show it, because its controls come
   from clean sources. swdrv now opens OPIN on the early phase, with the top
-  plates. The per-cycle errors in the whole converter fell to 1 mV or less,
+  plates. The per-cycle errors in the whole converter fell to about 1 mV or less,
   read from a tt run of four inputs with the MDAC output saved.
 - **The residue bench lost samples to mismatch.** Its bank B residues sat at
   +-0.24 V, and an offset pushed them out of the fit's +-0.26 V, so the post
@@ -172,5 +172,5 @@ are named.
    residues of each cycle, saved from a tt run of four inputs, showed every
    cycle after the first about 3.3 % of its input too large, which was the
    op-amp input charge carried from one bank to the next (see the MDAC
-   notes). With OPIN opened on the early phase the per-cycle errors are 1 mV
+   notes). With OPIN opened on the early phase the per-cycle errors are about 1 mV
    or less, and the end points sit where Vref at the pins puts them.
