@@ -48,7 +48,7 @@ MDAC
   the next bank. The residue bench did not show it, because its controls come
   from clean sources. swdrv now opens OPIN on the early phase, with the top
   plates. The per-cycle errors in the whole converter fell to about 1 mV or less,
-  read from a tt run of four inputs with the MDAC output saved.
+  read from two tt runs of two inputs each with the MDAC output saved.
 - **The residue bench lost samples to mismatch.** Its bank B residues sat at
   +-0.24 V, and an offset pushed them out of the fit's +-0.26 V, so the post
   script failed. The levels now put every fitted residue inside +-0.20 V, and
@@ -169,7 +169,7 @@ are named.
    40 input offsets, so about 1 LSB comes from an effect the model does not
    carry yet.
 4. 0.55 LSB at tt, 1.36 LSB at ss_cold and 0.64 LSB at ff_hot: met. The
-   residues of each cycle, saved from a tt run of four inputs, showed every
+   residues of each cycle, saved from two tt runs of two inputs each, showed every
    cycle after the first about 3.3 % of its input too large, which was the
    op-amp input charge carried from one bank to the next (see the MDAC
    notes). With OPIN opened on the early phase the per-cycle errors are about 1 mV
