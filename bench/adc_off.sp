@@ -1,4 +1,5 @@
 * kayshape powered down: AVDD current with EN low, CLK running, stopped high and stopped low
+.include spice/mdac.sp
 .include spice/mdac_core.sp
 .include spice/subadc.sp
 .include spice/dsm.sp

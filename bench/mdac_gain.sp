@@ -82,7 +82,7 @@ RHS hs_s hs 50
 * DEVICE UNDER TEST
 Xdut inp inn vrefp vrefn vcm vcmi ib en ph pl outp outn
 + a_top a_opin a_in a_cso a_cfo a_dp a_dpb a_dn a_dnb a_dz
-+ b_top b_opin b_cso b_cfo b_dp b_dpb b_dn b_dnb b_dz oa_rst avdd vss mdac_core
++ b_top b_opin b_cso b_cfo b_dp b_dpb b_dn b_dnb b_dz oa_rst avdd vss mdac
 
 * NEXT STAGES
 * The comparator pair is a 30 fF stand-in per side until subadc exists.
@@ -93,6 +93,7 @@ XHN holdn vss cap_cmim w=18.26e-6 l=18.26e-6 m=1
 XSUBP outp vss cap_cmim w=4.47e-6 l=4.47e-6 m=1
 XSUBN outn vss cap_cmim w=4.47e-6 l=4.47e-6 m=1
 
+.include spice/mdac.sp
 .include spice/mdac_core.sp
 
 * The SC CMFB settles its DC level over tens of phases, so its node starts near the typical level.

@@ -67,7 +67,7 @@ pytest, and the IHP SG13G2 kit.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, xschem schematics and symbols |
-| `spice/` | the levels above: mdac_core, subadc, dsm, kayshape_ana |
+| `spice/` | the levels above: mdac_core (the switched-capacitor array), mdac, subadc, dsm, kayshape_ana |
 | `rtl/` | the sequencer kayshape_seq |
 | `model/` | the real-number model |
 | `bench/` | ngspice decks and command benches |
