@@ -16,8 +16,8 @@ import adc_measure  # noqa: E402
 
 PERIOD = 50e-9
 FRAME = 4 * PERIOD
-EN_RISE = 237.5e-9                          # mid low half, far from a rising edge
-FIRST_FRAME = 700e-9                        # 2 synchroniser clocks and WAIT = 8 after EN
+EN_RISE = 251e-9                            # just after a rising edge, the slowest wake
+FIRST_FRAME = 750e-9                        # 2 synchroniser clocks and WAIT = 8 after EN
 EDGE = 0.5e-9
 SUPPLY_RAMP = 20e-9
 SOURCE_OHMS = 50
@@ -112,13 +112,17 @@ def start(folder):
         return subprocess.Popen(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def run_parts(folders):
-    """Run ngspice in each folder at once, restarting a run that stalls; returns restarts and exit codes."""
+def run_parts(folders, launch=start, stall_seconds=STALL_SECONDS, restarts_allowed=RESTARTS, poll=5.0):
+    """Run each folder at once, restarting a run that stalls.
+
+    Returns the restarts of each folder, the exit codes and the folder that stalled once more after
+    its restarts, if any; that run and every other are then stopped at once.
+    """
     restarts = {}
     codes = {}
-    running = {folder: [start(folder), 0.0, time.monotonic()] for folder in folders}
+    running = {folder: [launch(folder), 0.0, time.monotonic()] for folder in folders}
     while running:
-        time.sleep(5)
+        time.sleep(poll)
         for folder, state in list(running.items()):
             process, cpu, since = state
             if process.poll() is not None:
@@ -131,12 +135,18 @@ def run_parts(folders):
                 continue
             if now > cpu + 1.0:
                 state[1], state[2] = now, time.monotonic()
-            elif time.monotonic() - since > STALL_SECONDS and restarts.get(folder, 0) < RESTARTS:
+            elif time.monotonic() - since > stall_seconds:
                 process.kill()
                 process.wait()
+                if restarts.get(folder, 0) >= restarts_allowed:
+                    for other, (rest, _, _) in running.items():
+                        rest.kill()
+                        rest.wait()
+                        codes[other] = rest.returncode
+                    return restarts, codes, folder
                 restarts[folder] = restarts.get(folder, 0) + 1
-                state[:] = [start(folder), 0.0, time.monotonic()]
-    return restarts, codes
+                state[:] = [launch(folder), 0.0, time.monotonic()]
+    return restarts, codes, None
 
 
 def main():
@@ -170,9 +180,13 @@ def main():
     # RUNS
     # ivlng can deadlock its two threads at the start of a cosimulation; such a run uses no CPU
     # and is started again from scratch.
-    restarts, codes = run_parts(runs)
+    restarts, codes, stalled = run_parts(runs)
     for folder, count in restarts.items():
         print(f"# {folder.name}: the cosimulation stalled and was started again {count} times")
+    print(f"cosim_restarts = {sum(restarts.values())}")
+    if stalled is not None:
+        print(f"adc: the cosimulation in {stalled} stalled again after {RESTARTS} restarts", file=sys.stderr)
+        return 1
 
     failed = False
     for folder in runs:

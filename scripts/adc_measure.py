@@ -71,12 +71,24 @@ def endpoint_errors(inputs, codes):
     return codes - (codes[0] + slope * (inputs - inputs[0]))
 
 
-def wake_time(t_enable, words, expected, tolerance):
-    """Time from enable to the first word within tolerance of its expected value."""
-    for (edge, value), target in zip(words, expected):
-        if abs(value - target) <= tolerance:
-            return edge - t_enable
-    raise MeasureError(f"no word within {tolerance} LSB of its expected value")
+def settled_time(t_enable, words, expected, tolerance):
+    """Time from enable to the first word after which every word stays within tolerance of its expected value."""
+    if len(words) != len(expected) or not words:
+        raise MeasureError(f"{len(words)} words for {len(expected)} expected values")
+    off = [k for k, ((_, value), target) in enumerate(zip(words, expected)) if abs(value - target) > tolerance]
+    first = off[-1] + 1 if off else 0
+    if first == len(words):
+        raise MeasureError(f"the last word is more than {tolerance} LSB from its expected value")
+    return words[first][0] - t_enable
+
+
+def line_without(inputs, judged, part, share):
+    """Slope and intercept of the least-squares line through the judged codes of every other part."""
+    keep = np.ones(len(inputs), dtype=bool)
+    keep[part * share:(part + 1) * share] = False
+    if np.count_nonzero(keep) < 2 or np.ptp(np.asarray(inputs)[keep]) == 0:
+        raise MeasureError("the other parts hold too few inputs for a line")
+    return np.polyfit(np.asarray(inputs)[keep], np.asarray(judged, dtype=float)[keep], 1)
 
 
 def average_power(time, currents, supplies, start, stop):
@@ -134,10 +146,15 @@ def main(argv=None):
         judged = [part[1][2 * k + 1][1] for part in parts for k in range(share)]
         errors = endpoint_errors(inputs, judged)
 
-        enable, words, _ = parts[0]
-        slope = (judged[-1] - judged[0]) / (inputs[-1] - inputs[0])
-        expected = [judged[0] + slope * (inputs[k // 2] - inputs[0]) for k in range(len(words))]
-        wake = wake_time(enable, words, expected, 2.0)
+        # Each part's words are judged against a line that none of them helped to draw.
+        if len(parts) < 2:
+            raise MeasureError("the wake time needs at least two records")
+        wakes = []
+        for index, (enable, words, _) in enumerate(parts):
+            line = line_without(inputs, judged, index, share)
+            expected = np.polyval(line, inputs[index * share + np.arange(len(words)) // 2])
+            wakes.append(settled_time(enable, words, expected, 2.0))
+        wake = max(wakes)
         power = np.mean([part[2] for part in parts])
     except (MeasureError, OSError, ValueError) as error:
         print(f"adc_measure: {error}", file=sys.stderr)
@@ -146,6 +163,8 @@ def main(argv=None):
     for k, (v, code, error) in enumerate(zip(inputs, judged, errors)):
         print(f"# input {k}: {v:+.4f} V, code {code:+d}, {error:+.2f} LSB from the end-point line")
     print(f"code_err_lsb = {np.max(np.abs(errors)):.4f}")
+    for index, value in enumerate(wakes):
+        print(f"# part {index}: words stay within 2 LSB from {value * 1e6:.4f} us after EN")
     print(f"wake_us = {wake * 1e6:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     return 0

@@ -8,8 +8,11 @@ DVDD = 1.2
 FRAME = 200e-9
 
 
-def record(words, t_enable=100e-9, first=1e-6, iavdd=-1e-3, idvdd=-0.25e-3, step=0.5e-9):
-    """A wrdata-style record: valid rises at the start of each word's frame, bits MSB first."""
+def record(words, t_enable=100e-9, first=1e-6, iavdd=-1e-3, idvdd=-0.25e-3, step=0.5e-9, edges=None):
+    """A wrdata-style record: valid rises at the start of each word's frame, bits MSB first.
+
+    With edges = (start, stop, before, after) the AVDD current is iavdd only between start and stop.
+    """
     stop = first + FRAME * (len(words) + 1)
     time = np.arange(0.0, stop, step)
     valid = np.zeros_like(time)
@@ -23,7 +26,12 @@ def record(words, t_enable=100e-9, first=1e-6, iavdd=-1e-3, idvdd=-0.25e-3, step
         for b in range(am.WORD_BITS):
             bits[b, after] = DVDD * ((pattern >> (am.WORD_BITS - 1 - b)) & 1)
     en = np.where(time >= t_enable, DVDD, 0.0)
-    columns = [valid, *bits, en, np.full_like(time, iavdd), np.full_like(time, idvdd)]
+    current = np.full_like(time, iavdd)
+    if edges is not None:
+        window_start, window_stop, before, later = edges
+        current[time < window_start] = before
+        current[time > window_stop] = later
+    columns = [valid, *bits, en, current, np.full_like(time, idvdd)]
     return time, columns
 
 
@@ -35,11 +43,27 @@ def write(path, time, columns):
     np.savetxt(path, out)
 
 
-def run(tmp_path, words, inputs, **kw):
-    write(tmp_path / "adc.txt", *record(words, **kw))
+def run(tmp_path, parts, inputs, **kw):
+    """Write one record for each list of words in parts and measure them together."""
+    paths = []
+    for index, words in enumerate(parts):
+        write(tmp_path / f"part{index}.txt", *record(words, **kw))
+        paths.append(str(tmp_path / f"part{index}.txt"))
     np.savetxt(tmp_path / "inputs.txt", inputs)
-    return am.main([str(tmp_path / "adc.txt"), "--inputs", str(tmp_path / "inputs.txt"),
-                    "--vdd", "1.2", "--dvdd", str(DVDD)])
+    return am.main(paths + ["--inputs", str(tmp_path / "inputs.txt"), "--vdd", "1.2", "--dvdd", str(DVDD)])
+
+
+def ideal_codes(inputs):
+    return np.round(np.asarray(inputs) * 256 / 0.52).astype(int)
+
+
+def split(codes, count=3, first_words=None):
+    """Words of count parts, each input twice; first_words replaces the opening words of the first part."""
+    share = len(codes) // count
+    parts = [[int(w) for c in codes[k * share:(k + 1) * share] for w in (c, c)] for k in range(count)]
+    if first_words is not None:
+        parts[0][:len(first_words)] = first_words
+    return parts
 
 
 def figures(text):
@@ -64,28 +88,97 @@ def test_endpoint_error_sign():
 
 def test_whole_record(tmp_path, capsys):
     inputs = np.linspace(-0.49, 0.49, 12)
-    ideal = np.round(inputs * 256 / 0.52).astype(int)
+    ideal = ideal_codes(inputs)
     judged = ideal.copy()
     judged[5] += 1
-    words = [int(w) for k in range(12) for w in (ideal[k] + 3, judged[k])]
-    assert run(tmp_path, words, inputs) == 0
+    words = [int(w) for k in range(12) for w in (ideal[k] + 1, judged[k])]
+    assert run(tmp_path, [words[:12], words[12:]], inputs) == 0
     got = figures(capsys.readouterr().out)
     ends = np.polyval(np.polyfit(inputs[[0, -1]], ideal[[0, -1]], 1), inputs)
     assert got["code_err_lsb"] == pytest.approx(np.max(np.abs(judged - ends)), abs=1e-3)
     assert got["code_err_lsb"] > 0.9
-    assert got["wake_us"] == pytest.approx((1e-6 + FRAME - 100e-9) * 1e6, abs=1e-3)
+    assert got["wake_us"] == pytest.approx((1e-6 - 100e-9) * 1e6, abs=1e-3)
     assert got["power_mw"] == pytest.approx(1.2 * 1.0 + 1.2 * 0.25, rel=1e-3)
 
 
 @pytest.mark.parametrize("order", [(2, -3), (-3, 2)])
 def test_worst_code_either_order(tmp_path, capsys, order):
+    inputs = np.linspace(-0.44, 0.44, 12)
+    codes = np.round(inputs * 250).astype(int)
+    codes[2] += order[0]
+    codes[9] += order[1]
+    assert run(tmp_path, split(codes), inputs) == 0
+    assert figures(capsys.readouterr().out)["code_err_lsb"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_wake_ignores_the_parts_own_line(tmp_path, capsys):
+    # Words 0 to 2 of the first part are 3 LSB off. Word 1 is also an end point of the code
+    # line, so a line through it would call word 0 good.
+    inputs = np.linspace(-0.44, 0.44, 12)
+    codes = np.round(inputs * 250).astype(int)
+    off = [int(codes[0]) + 3, int(codes[0]) + 3, int(codes[1]) + 3]
+    assert run(tmp_path, split(codes, first_words=off), inputs) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["wake_us"] == pytest.approx((1e-6 + 3 * FRAME - 100e-9) * 1e6, abs=1e-3)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_wake_is_the_worst_part(tmp_path, capsys, late):
+    inputs = np.linspace(-0.49, 0.49, 12)
+    codes = ideal_codes(inputs)
+    parts = split(codes)
+    parts[late][4] += 3
+    parts[1 - late][0] -= 3
+    assert run(tmp_path, parts, inputs) == 0
+    assert figures(capsys.readouterr().out)["wake_us"] == pytest.approx((1e-6 + 5 * FRAME - 100e-9) * 1e6,
+                                                                        abs=1e-3)
+
+
+def test_wake_needs_every_later_word_good(tmp_path, capsys):
+    # A word within 2 LSB that is followed by a bad one does not end the wake.
+    inputs = np.linspace(-0.49, 0.49, 12)
+    codes = ideal_codes(inputs)
+    parts = split(codes, first_words=[int(codes[0]) + 3])
+    parts[0][6] -= 3
+    assert run(tmp_path, parts, inputs) == 0
+    assert figures(capsys.readouterr().out)["wake_us"] == pytest.approx((1e-6 + 7 * FRAME - 100e-9) * 1e6,
+                                                                        abs=1e-3)
+
+
+def test_wake_at_two_lsb_is_good():
+    words = [(1e-6, 12), (1.2e-6, 8), (1.4e-6, 10)]
+    assert am.settled_time(0.0, words, [10, 10, 10], 2.0) == pytest.approx(1e-6)
+    assert am.settled_time(0.0, words, [9.9, 10, 10], 2.0) == pytest.approx(1.2e-6)
+
+
+def test_no_settled_word_fails(tmp_path, capsys):
+    inputs = np.linspace(-0.49, 0.49, 12)
+    codes = ideal_codes(inputs)
+    parts = split(codes)
+    parts[1][-1] += 4
+    assert run(tmp_path, parts, inputs) != 0
+    out, err = capsys.readouterr()
+    assert "last word" in err
+    assert " = " not in out
+
+
+def test_one_record_has_no_wake(tmp_path, capsys):
     inputs = np.linspace(-0.4, 0.4, 6)
     codes = np.round(inputs * 400).astype(int)
-    codes[2] += order[0]
-    codes[3] += order[1]
-    words = [int(w) for c in codes for w in (c, c)]
-    assert run(tmp_path, words, inputs) == 0
-    assert figures(capsys.readouterr().out)["code_err_lsb"] == pytest.approx(3.0, abs=1e-3)
+    assert run(tmp_path, [[int(w) for c in codes for w in (c, c)]], inputs) != 0
+    out, err = capsys.readouterr()
+    assert "two records" in err
+    assert " = " not in out
+
+
+def test_power_window_is_the_conversion(tmp_path, capsys):
+    # The AVDD current is 5 mA before the window (two frames before the first word) and
+    # 3 mA after the last judged word; only the 1 mA between counts.
+    inputs = np.linspace(-0.49, 0.49, 12)
+    codes = ideal_codes(inputs)
+    edges = (1e-6 - 2 * FRAME, 1e-6 + 7 * FRAME, -5e-3, -3e-3)
+    assert run(tmp_path, split(codes), inputs, edges=edges) == 0
+    assert figures(capsys.readouterr().out)["power_mw"] == pytest.approx(1.2 * 1.0 + 1.2 * 0.25, rel=2e-3)
 
 
 def test_negative_words_decode():
@@ -100,11 +193,6 @@ def test_words_start_on_rising_edges():
     assert [t for t, _ in words] == pytest.approx([1e-6, 1.2e-6], abs=1e-9)
     inverted = am.decode_words(time, DVDD - columns[0], columns[1:1 + am.WORD_BITS], DVDD / 2, 5e-9)
     assert [t for t, _ in inverted] == pytest.approx([1.05e-6, 1.25e-6], abs=1e-9)
-
-
-def test_wake_waits_for_a_good_word():
-    words = [(1e-6, 40), (1.2e-6, 13), (1.4e-6, 10)]
-    assert am.wake_time(0.0, words, [10, 10, 10], 2.0) == pytest.approx(1.4e-6)
 
 
 def test_missing_record_fails(tmp_path, capsys):
@@ -128,7 +216,7 @@ def test_garbled_record_fails(capsys):
 
 def test_short_record_fails(tmp_path, capsys):
     inputs = np.linspace(-0.4, 0.4, 6)
-    assert run(tmp_path, [0, 1, 2], inputs) != 0
+    assert run(tmp_path, [[0, 1, 2], [0, 1, 2, 3, 4, 5]], inputs) != 0
     out, err = capsys.readouterr()
     assert "words" in err
     assert " = " not in out
