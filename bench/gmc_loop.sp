@@ -1,5 +1,5 @@
 * Gm-C integrator: common-mode loop margin, Gm, Gm Ro and linearity
-.param vcm=0.6 vhalf=0.26
+.param vcm=0.6 vhalf=0.26 vstate=0
 
 * SUPPLIES AND REFERENCES
 vavdd avdd 0 {vdd}
@@ -15,19 +15,19 @@ iib ib 0 10u
 
 * INTEGRATOR UNDER TEST
 * With BIT high the feedback cell pulls -Ifb/2, which the main input cancels
-* at +Vref/2. A slow servo in the bench trims the remaining offset so the
-* operating point stays inside the linear range; it is open above 1 mHz.
-esrv srv 0 outp outn 1
+* at +Vref/2. A slow servo in the bench trims the input so the output state
+* sits at vstate; it is open above 1 mHz.
+bsrv srv 0 v = v(outp) - v(outn) - {vstate}
 rsrv srv srvf 1e9
 csrv srvf 0 1
 vac acin 0 dc 0 ac 0
-bip inp_s 0 v = {vcm} + {vhalf} / 2 + v(acin) / 2 - 0.02 * v(srvf)
-bin inn_s 0 v = {vcm} - {vhalf} / 2 - v(acin) / 2 + 0.02 * v(srvf)
+bip inp_s 0 v = {vcm} + {vhalf} / 2 + v(acin) / 2 - 0.5 * v(srvf)
+bin inn_s 0 v = {vcm} - {vhalf} / 2 - v(acin) / 2 + 0.5 * v(srvf)
 rinp inp_s inp 50
 rinn inn_s inn 50
-xgm inp inn outp outn cmfb_rx ib en avdd 0 gm_deg
+xgm inp inn outp outn cmfb_rx ib vbn en avdd 0 gm_deg
 xcm outp outn vcm cmfb_tx ib en avdd 0 gmc_cmfb
-xfb vrefp vcm bit outp outn ib en avdd 0 ifb_cell
+xfb vrefp vcm bit outp outn ib vbn en avdd 0 ifb_cell
 xcintp outp 0 cap_cmim w=32.5u l=32.5u m=1
 xcintn outn 0 cap_cmim w=32.5u l=32.5u m=1
 vck ck 0 0
@@ -45,7 +45,7 @@ ribp inpb_s inpb 50
 ribn innb_s innb 50
 * own bias, since every gm_deg carries the diode for its pin
 iibb ibb 0 10u
-xgmb inpb innb outpb outnb cmfb_rx ibb en avdd 0 gm_deg
+xgmb inpb innb outpb outnb cmfb_rx ibb vbnb en avdd 0 gm_deg
 voutpb outpb_s 0 {vcm}
 routpb outpb_s outpb 50
 voutnb outnb_s 0 {vcm}
@@ -89,6 +89,40 @@ let adiff = mag(v(outp) - v(outn))
 meas ac gm_ro find adiff at=1
 meas ac f_unity when adiff=1 fall=1
 echo "gm_ro = $&gm_ro"
+
+* GM RO AT THE ENDS OF THE STATE SWING
+* Each figure is kept in a variable, because the vectors go with their plot.
+alterparam vstate=-0.4
+reset
+op
+let state = v(outp) - v(outn)
+set state_low = "$&state"
+alter @vac[acmag]=1
+ac dec 10 0.1 10
+let adiff = mag(v(outp) - v(outn))
+meas ac gm_ro_end find adiff at=1
+set gm_ro_low = "$&gm_ro_end"
+alterparam vstate=0.4
+reset
+op
+let state = v(outp) - v(outn)
+set state_high = "$&state"
+alter @vac[acmag]=1
+ac dec 10 0.1 10
+let adiff = mag(v(outp) - v(outn))
+meas ac gm_ro_end find adiff at=1
+set gm_ro_high = "$&gm_ro_end"
+let gm_ro_ends = $gm_ro_low
+if $gm_ro_high < $gm_ro_low
+  let gm_ro_ends = $gm_ro_high
+end
+echo "state_low_v = $state_low"
+echo "state_high_v = $state_high"
+echo "gm_ro_low = $gm_ro_low"
+echo "gm_ro_high = $gm_ro_high"
+echo "gm_ro_ends = $&gm_ro_ends"
+alterparam vstate=0
+reset
 
 * TRANSCONDUCTANCE AND LINEARITY
 dc vsw -0.3 0.3 0.01

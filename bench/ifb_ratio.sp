@@ -19,7 +19,7 @@ bip inp_s 0 v = {vcm} + v(sw) / 2
 bin inn_s 0 v = {vcm} - v(sw) / 2
 rinp inp_s inp 50
 rinn inn_s inn 50
-xgm inp inn gp gn cmfb ib en avdd 0 gm_deg
+xgm inp inn gp gn cmfb ib vbn en avdd 0 gm_deg
 xcm cmp cmn vcm cmfb ib en avdd 0 gmc_cmfb
 vgp gp_s 0 {vcm}
 rgp gp_s gp 50
@@ -29,7 +29,7 @@ vcmp cmp 0 {vcm}
 vcmn cmn 0 {vcm}
 
 * FEEDBACK CELL, OUTPUTS HELD AT VCM
-xfb vrefp vcm bit fp fn ib en avdd 0 ifb_cell
+xfb vrefp vcm bit fp fn ib vbn en avdd 0 ifb_cell
 vfp fp_s 0 {vcm}
 rfp fp_s fp 50
 vfn fn_s 0 {vcm}

@@ -28,9 +28,9 @@ xwgp GIP VSS cparasitic C=10f
 xwgn GIN VSS cparasitic C=10f
 
 * integrator, 1.6 pF per side
-xgm GIP GIN INTP INTN CMFB IB_DSM EN AVDD VSS gm_deg
+xgm GIP GIN INTP INTN CMFB IB_DSM VBN_DSM EN AVDD VSS gm_deg
 xcm INTP INTN VCM CMFB IB_DSM EN AVDD VSS gmc_cmfb
-xfb VREFP VCM DS_BIT INTP INTN IB_DSM EN AVDD VSS ifb_cell
+xfb VREFP VCM DS_BIT INTP INTN IB_DSM VBN_DSM EN AVDD VSS ifb_cell
 xcip INTP VSS cap_cmim w=32.5u l=32.5u m=1
 xcin INTN VSS cap_cmim w=32.5u l=32.5u m=1
 xwip INTP VSS cparasitic C=20f

@@ -253,6 +253,7 @@ C {iopin.sym} -400 40 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} -400 60 0 0 {name=p4 lab=OUTN}
 C {ipin.sym} -400 80 0 0 {name=p5 lab=CMFB}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=IB}
-C {ipin.sym} -400 120 0 0 {name=p7 lab=EN}
-C {iopin.sym} -400 140 0 0 {name=p8 lab=AVDD}
-C {iopin.sym} -400 160 0 0 {name=p9 lab=VSS}
+C {iopin.sym} -400 120 0 0 {name=p10 lab=VBN}
+C {ipin.sym} -400 140 0 0 {name=p7 lab=EN}
+C {iopin.sym} -400 160 0 0 {name=p8 lab=AVDD}
+C {iopin.sym} -400 180 0 0 {name=p9 lab=VSS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 180 60 180 {}
-L 4 -60 -20 -60 180 {}
-L 4 60 -20 60 180 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -20 -60 200 {}
+L 4 60 -20 60 200 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=INP dir=in}
 L 4 -80 0 -60 0 {}
 T {INP} -55 -6 0 0 0.2 0.2 {}
@@ -29,14 +29,17 @@ T {CMFB} -55 74 0 0 0.2 0.2 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=IB dir=inout}
 L 4 -80 100 -60 100 {}
 T {IB} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=EN dir=in}
+B 5 -82.5 117.5 -77.5 122.5 {name=VBN dir=inout}
 L 4 -80 120 -60 120 {}
-T {EN} -55 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=AVDD dir=inout}
+T {VBN} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=EN dir=in}
 L 4 -80 140 -60 140 {}
-T {AVDD} -55 134 0 0 0.2 0.2 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=VSS dir=inout}
+T {EN} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=AVDD dir=inout}
 L 4 -80 160 -60 160 {}
-T {VSS} -55 154 0 0 0.2 0.2 {}
-T {@symname} -40 185 0 0 0.2 0.2 {}
+T {AVDD} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=VSS dir=inout}
+L 4 -80 180 -60 180 {}
+T {VSS} -55 174 0 0 0.2 0.2 {}
+T {@symname} -40 205 0 0 0.2 0.2 {}
 T {@name} -40 -40 0 0 0.2 0.2 {}

@@ -4,24 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MBN1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XBN}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=AVDD}
-T {2.5 uA copy} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MBN3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=XBN}
-C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=AVDD}
-T {held on: a gate on VCP deadlocks at start-up, since VCP needs this branch} 440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MBN2 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {quarter of a tail} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MBC1 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=VBN}
@@ -131,11 +113,11 @@ C {lab_pin.sym} 1980 600 0 1 {name=l86 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2020 630 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 600 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {matched} 2040 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=RR1 w=1u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=RR1 w=1u l=146.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 570 0 0 {name=l89 sig_type=std_logic lab=SR1}
 C {lab_pin.sym} 2400 630 0 0 {name=l90 sig_type=std_logic lab=SRM}
-T {half of 78 kohm, Gm near 11.5 uS} 2440 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 600 0 0 {name=RR2 w=1u l=150u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2.5 % shorter than the main pair: its inputs sit 0.13 V higher, which costs 1.7 % of Gm} 2440 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 600 0 0 {name=RR2 w=1u l=146.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 570 0 0 {name=l91 sig_type=std_logic lab=SRM}
 C {lab_pin.sym} 2800 630 0 0 {name=l92 sig_type=std_logic lab=SR2}
 T {matched} 2840 640 0 0 0.2 0.2 {}
@@ -248,12 +230,6 @@ C {lab_pin.sym} 780 1500 0 1 {name=l162 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 820 1470 0 0 {name=l163 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 820 1500 0 0 {name=l164 sig_type=std_logic lab=AVDD}
 T {off clamp} 840 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l165 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1180 1500 0 1 {name=l166 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1220 1530 0 0 {name=l167 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1500 0 0 {name=l168 sig_type=std_logic lab=VSS}
-T {off clamp} 1240 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 0 {name=l169 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1580 1500 0 1 {name=l170 sig_type=std_logic lab=ENB}
@@ -272,6 +248,7 @@ C {ipin.sym} -400 40 0 0 {name=p3 lab=BIT}
 C {iopin.sym} -400 60 0 0 {name=p4 lab=OUTP}
 C {iopin.sym} -400 80 0 0 {name=p5 lab=OUTN}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=IB}
-C {ipin.sym} -400 120 0 0 {name=p7 lab=EN}
-C {iopin.sym} -400 140 0 0 {name=p8 lab=AVDD}
-C {iopin.sym} -400 160 0 0 {name=p9 lab=VSS}
+C {iopin.sym} -400 120 0 0 {name=p10 lab=VBN}
+C {ipin.sym} -400 140 0 0 {name=p7 lab=EN}
+C {iopin.sym} -400 160 0 0 {name=p8 lab=AVDD}
+C {iopin.sym} -400 180 0 0 {name=p9 lab=VSS}
