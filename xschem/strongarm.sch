@@ -4,25 +4,25 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=DN}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {16/0.5 each of four: 3-sigma offset under 9 mV} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {32/1 each of four: the pairs run unbalanced at the trip, long L} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {matched to M1} 440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=REFN}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {reference pair equal to the input pair} 840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=REFP}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=TAIL}
@@ -34,13 +34,13 @@ C {lab_pin.sym} 1580 0 0 1 {name=l18 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {tail switch, fast start} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M5 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {regeneration} 2040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regeneration, 0.26 um halves its offset} 2040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M6 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l25 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 2380 0 0 1 {name=l26 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 2420 30 0 0 {name=l27 sig_type=std_logic lab=DP}
@@ -84,10 +84,10 @@ C {lab_pin.sym} 1620 300 0 0 {name=l52 sig_type=std_logic lab=AVDD}
 T {precharge} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=ML1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 0 {name=l53 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1980 300 0 1 {name=l54 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 1980 300 0 1 {name=l54 sig_type=std_logic lab=ONBUF}
 C {lab_pin.sym} 2020 270 0 0 {name=l55 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2020 300 0 0 {name=l56 sig_type=std_logic lab=AVDD}
-T {minimum latch} 2040 340 0 0 0.2 0.2 {}
+T {minimum latch, fed through the buffers} 2040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=ML2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 330 0 0 {name=l57 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2380 300 0 1 {name=l58 sig_type=std_logic lab=QB}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 2420 270 0 0 {name=l59 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2420 300 0 0 {name=l60 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=ML3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 0 {name=l61 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2780 300 0 1 {name=l62 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 2780 300 0 1 {name=l62 sig_type=std_logic lab=ONBUF}
 C {lab_pin.sym} 2820 330 0 0 {name=l63 sig_type=std_logic lab=LA}
 C {lab_pin.sym} 2820 300 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=ML4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 20 630 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=ML5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 630 0 0 {name=l69 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 380 600 0 1 {name=l70 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 380 600 0 1 {name=l70 sig_type=std_logic lab=OPBUF}
 C {lab_pin.sym} 420 570 0 0 {name=l71 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 420 600 0 0 {name=l72 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=ML6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 820 570 0 0 {name=l75 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 820 600 0 0 {name=l76 sig_type=std_logic lab=AVDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=ML7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l77 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1180 600 0 1 {name=l78 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 1180 600 0 1 {name=l78 sig_type=std_logic lab=OPBUF}
 C {lab_pin.sym} 1220 630 0 0 {name=l79 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 1220 600 0 0 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=ML8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -169,6 +169,54 @@ C {sg13g2_pr/cap_cpara.sym} 2400 900 0 0 {name=CW6 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 2400 870 0 0 {name=l111 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2400 930 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {output wire} 2440 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l200 sig_type=std_logic lab=ONINV}
+C {lab_pin.sym} -20 1200 0 1 {name=l201 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 20 1230 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1200 0 0 {name=l203 sig_type=std_logic lab=VSS}
+T {equal load on ON and OP in every latch state} 40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l204 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 380 1200 0 1 {name=l205 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 420 1230 0 0 {name=l206 sig_type=std_logic lab=ONINV}
+C {lab_pin.sym} 420 1200 0 0 {name=l207 sig_type=std_logic lab=AVDD}
+T {inverter} 440 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 0 {name=l208 sig_type=std_logic lab=ONBUF}
+C {lab_pin.sym} 780 1200 0 1 {name=l209 sig_type=std_logic lab=ONINV}
+C {lab_pin.sym} 820 1230 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1200 0 0 {name=l211 sig_type=std_logic lab=VSS}
+T {drives the SR latch} 840 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l212 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1180 1200 0 1 {name=l213 sig_type=std_logic lab=ONINV}
+C {lab_pin.sym} 1220 1230 0 0 {name=l214 sig_type=std_logic lab=ONBUF}
+C {lab_pin.sym} 1220 1200 0 0 {name=l215 sig_type=std_logic lab=AVDD}
+T {inverter} 1240 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MI5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l216 sig_type=std_logic lab=OPINV}
+C {lab_pin.sym} -20 1500 0 1 {name=l217 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 20 1530 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1500 0 0 {name=l219 sig_type=std_logic lab=VSS}
+T {matched to the ON buffer} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MI6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 0 {name=l220 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 380 1500 0 1 {name=l221 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 420 1530 0 0 {name=l222 sig_type=std_logic lab=OPINV}
+C {lab_pin.sym} 420 1500 0 0 {name=l223 sig_type=std_logic lab=AVDD}
+T {inverter} 440 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MI7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=l224 sig_type=std_logic lab=OPBUF}
+C {lab_pin.sym} 780 1500 0 1 {name=l225 sig_type=std_logic lab=OPINV}
+C {lab_pin.sym} 820 1530 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1500 0 0 {name=l227 sig_type=std_logic lab=VSS}
+T {drives the SR latch} 840 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MI8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l228 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1180 1500 0 1 {name=l229 sig_type=std_logic lab=OPINV}
+C {lab_pin.sym} 1220 1530 0 0 {name=l230 sig_type=std_logic lab=OPBUF}
+C {lab_pin.sym} 1220 1500 0 0 {name=l231 sig_type=std_logic lab=AVDD}
+T {inverter} 1240 1540 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 20 0 0 {name=p2 lab=INN}
 C {ipin.sym} -400 40 0 0 {name=p3 lab=REFP}
