@@ -10,8 +10,15 @@ XMRN OPN OA_RST VCMI VSS sg13_lv_nmos w=4u l=0.13u
 
 * BANK A
 * The top plate of the P side goes to the inverting input OPN.
-XCSAP TAP SAP cap_cmim w=16.33e-6 l=16.33e-6 m=1
-XCFAP TAP FAP cap_cmim w=16.33e-6 l=16.33e-6 m=1
+* Four 0.1 pF units per capacitor, each its own instance for its own mismatch.
+XCSAP1 TAP SAP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSAP2 TAP SAP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSAP3 TAP SAP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSAP4 TAP SAP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFAP1 TAP FAP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFAP2 TAP FAP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFAP3 TAP FAP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFAP4 TAP FAP cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XMTAP TAP A_TOP VCMI VSS sg13_lv_nmos w=16u l=0.13u
 XMOAP TAP A_OPIN OPN VSS sg13_lv_nmos w=16u l=0.13u
 XISAP INP SAP A_IN AVDD VSS bootsw
@@ -21,11 +28,14 @@ XOFAP OUTP FAP A_CFO AVDD VSS bootsw
 XDPAP SAP A_DPB VREFP AVDD sg13_lv_pmos w=30u l=0.13u
 XDNAP SAP A_DN VREFN VSS sg13_lv_nmos w=12u l=0.13u
 XDZAP VCM SAP A_DZ AVDD VSS bootsw
-XPTAP TAP VSS cparasitic C=10f
-XPSAP SAP VSS cparasitic C=5f
-XPFAP FAP VSS cparasitic C=5f
-XCSAN TAN SAN cap_cmim w=16.33e-6 l=16.33e-6 m=1
-XCFAN TAN FAN cap_cmim w=16.33e-6 l=16.33e-6 m=1
+XCSAN1 TAN SAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSAN2 TAN SAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSAN3 TAN SAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSAN4 TAN SAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFAN1 TAN FAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFAN2 TAN FAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFAN3 TAN FAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFAN4 TAN FAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XMTAN TAN A_TOP VCMI VSS sg13_lv_nmos w=16u l=0.13u
 XMOAN TAN A_OPIN OPP VSS sg13_lv_nmos w=16u l=0.13u
 XISAN INN SAN A_IN AVDD VSS bootsw
@@ -35,13 +45,16 @@ XOFAN OUTN FAN A_CFO AVDD VSS bootsw
 XDPAN SAN A_DP VREFN VSS sg13_lv_nmos w=12u l=0.13u
 XDNAN SAN A_DNB VREFP AVDD sg13_lv_pmos w=30u l=0.13u
 XDZAN VCM SAN A_DZ AVDD VSS bootsw
-XPTAN TAN VSS cparasitic C=10f
-XPSAN SAN VSS cparasitic C=5f
-XPFAN FAN VSS cparasitic C=5f
 
 * BANK B
-XCSBP TBP SBP cap_cmim w=16.33e-6 l=16.33e-6 m=1
-XCFBP TBP FBP cap_cmim w=16.33e-6 l=16.33e-6 m=1
+XCSBP1 TBP SBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSBP2 TBP SBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSBP3 TBP SBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSBP4 TBP SBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFBP1 TBP FBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFBP2 TBP FBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFBP3 TBP FBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFBP4 TBP FBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XMTBP TBP B_TOP VCMI VSS sg13_lv_nmos w=16u l=0.13u
 XMOBP TBP B_OPIN OPN VSS sg13_lv_nmos w=16u l=0.13u
 XOSBP OUTP SBP B_CSO AVDD VSS bootsw
@@ -49,11 +62,14 @@ XOFBP OUTP FBP B_CFO AVDD VSS bootsw
 XDPBP SBP B_DPB VREFP AVDD sg13_lv_pmos w=30u l=0.13u
 XDNBP SBP B_DN VREFN VSS sg13_lv_nmos w=12u l=0.13u
 XDZBP VCM SBP B_DZ AVDD VSS bootsw
-XPTBP TBP VSS cparasitic C=10f
-XPSBP SBP VSS cparasitic C=5f
-XPFBP FBP VSS cparasitic C=5f
-XCSBN TBN SBN cap_cmim w=16.33e-6 l=16.33e-6 m=1
-XCFBN TBN FBN cap_cmim w=16.33e-6 l=16.33e-6 m=1
+XCSBN1 TBN SBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSBN2 TBN SBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSBN3 TBN SBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCSBN4 TBN SBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFBN1 TBN FBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFBN2 TBN FBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFBN3 TBN FBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XCFBN4 TBN FBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XMTBN TBN B_TOP VCMI VSS sg13_lv_nmos w=16u l=0.13u
 XMOBN TBN B_OPIN OPP VSS sg13_lv_nmos w=16u l=0.13u
 XOSBN OUTN SBN B_CSO AVDD VSS bootsw
@@ -61,13 +77,5 @@ XOFBN OUTN FBN B_CFO AVDD VSS bootsw
 XDPBN SBN B_DP VREFN VSS sg13_lv_nmos w=12u l=0.13u
 XDNBN SBN B_DNB VREFP AVDD sg13_lv_pmos w=30u l=0.13u
 XDZBN VCM SBN B_DZ AVDD VSS bootsw
-XPTBN TBN VSS cparasitic C=10f
-XPSBN SBN VSS cparasitic C=5f
-XPFBN FBN VSS cparasitic C=5f
 
-* WIRING
-XPOP OPP VSS cparasitic C=10f
-XPON OPN VSS cparasitic C=10f
-XPQP OUTP VSS cparasitic C=20f
-XPQN OUTN VSS cparasitic C=20f
 .ends

@@ -1,0 +1,541 @@
+# Run from build/layout under the kit's ihp-sg13g2.magicrc; writes bootsw, mdac_core_switches
+# and mdac_core as .mag files in the working folder.
+
+# RULES IN USE
+set track_width 0.3
+set track_pitch 0.7
+set stub_width 0.2
+set channel_gap 1.0
+set unit_side 8.11
+set unit_pitch [expr {$unit_side + 1.8}]
+
+# DRAWING PRIMITIVES
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box values $xa $ya $xb $yb
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set half [expr {$side / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# One cut between metal n and metal n+1 (n = 1 to 4), metal patches on both sides.
+proc cut {n x y} {
+    set lower [lindex {- m1 m2 m3 m4} $n]
+    set upper [lindex {- m2 m3 m4 m5} $n]
+    square $lower $x $y 0.4
+    square $upper $x $y 0.4
+    square via$n $x $y 0.2
+}
+
+# Stack of cuts from metal `from` up to metal `to` (6 is TopMetal1).
+proc stack {from to x y} {
+    for {set n $from} {$n < $to} {incr n} {
+        if {$n == 5} {
+            square m5 $x $y 1.0
+            square m6 $x $y 1.7
+            square via5 $x $y 0.62
+        } else {
+            cut $n $x $y
+        }
+    }
+}
+
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hline {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc port_label {name layer x y} {
+    global port_count
+    incr port_count
+    box values [grid [expr {$x - 0.05}]] [grid [expr {$y - 0.05}]] [grid [expr {$x + 0.05}]] [grid [expr {$y + 0.05}]]
+    label $name c $layer
+    port make $port_count
+}
+
+# DEVICES
+# A generated device is made once for each size and placed by its origin, the centre of its ring.
+array set device_cell {}
+
+proc device_def {kind w nf} {
+    global device_cell
+    set key "$kind $w $nf"
+    if {![info exists device_cell($key)]} {
+        box values -200 -200 -200 -200
+        if {$kind eq "cap"} {
+            magic::gencell sg13g2::cap_cmim scratch w $w l $w
+        } else {
+            magic::gencell sg13g2::sg13_lv_$kind scratch w $w l 0.13 nf $nf guard 1 topc 1 botc 1 \
+                viasrc 0 viadrn 0 viagate 0 conn_gates 1
+        }
+        select cell scratch
+        set device_cell($key) [lindex [cellname list self] 0]
+        delete
+    }
+    return $device_cell($key)
+}
+
+proc place {cell x y {orient ""}} {
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [grid $x] [grid $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [grid $x] [grid $y]
+    }
+}
+
+# Half sizes of a MOS with its guard ring, and its terminals relative to its origin. Each
+# terminal is {side x y net}: drain and source columns leave downwards, the gate strip and the
+# ring upwards. Finger pitch and ring offsets are those of the kit's generator at l = 0.13.
+proc mos_half_width {nf} {
+    return [expr {$nf * 0.255 + 0.97}]
+}
+
+proc mos_half_height {w} {
+    return [expr {$w / 2.0 + 1.05}]
+}
+
+proc mos_terminals {w nf drain gate source body} {
+    set found {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set net [expr {$i % 2 ? $source : $drain}]
+        lappend found [list down [expr {($i - $nf / 2.0) * 0.51}] [expr {0.22 - $w / 2.0}] $net]
+    }
+    lappend found [list gate 0 [expr {$w / 2.0 + 0.22}] $gate]
+    lappend found [list ring [expr {$nf * 0.255 + 0.56}] [expr {$w / 2.0 + 0.64}] $body]
+    return $found
+}
+
+# ROW WITH TWO CHANNELS
+# Devices stand in one row. Gates and rings reach horizontal Metal3 tracks above the row, drains
+# and sources reach tracks below it, each by a vertical Metal2 stub. A net on both sides gets a
+# Metal4 riser at the row's end. Entries of `above` and `below` are nets or lists of nets that
+# share one track; `extra` gives x positions that a track must also reach.
+# Each device is {kind name x args}: {mos NAME X pmos|nmos W NF D G S B},
+# {cap NAME X SIDE TOP BOTTOM} or {cell NAME X CELL {PIN NET ...}}.
+proc build_row {devices above below {extra {}} {pins {}}} {
+    global track_width track_pitch stub_width channel_gap cell_pins cell_box
+
+    set terminals {}
+    set top 0
+    set bottom 0
+    set left 1e9
+    set right -1e9
+
+    # DEVICES
+    foreach device $devices {
+        lassign $device kind name x
+        set args [lrange $device 3 end]
+        switch $kind {
+            mos {
+                lassign $args type w nf drain gate source body
+                place [device_def $type $w $nf] $x 0
+                set half_w [mos_half_width $nf]
+                set half_h [mos_half_height $w]
+                foreach terminal [mos_terminals $w $nf $drain $gate $source $body] {
+                    lassign $terminal side dx dy net
+                    lappend terminals [list $side [expr {$x + $dx}] $dy $net]
+                }
+            }
+            cap {
+                lassign $args side net_top net_bottom
+                place [device_def cap $side 1] $x 0
+                set plate [expr {$side / 2.0 + 0.6}]
+                set half_w $plate
+                set half_h [expr {$plate + 3.0}]
+
+                # Bottom plate tab and stack below the plate
+                set y_bottom [expr {-$plate - 1.6}]
+                vline m5 $x -$plate $y_bottom 1.0
+                stack 2 5 $x $y_bottom
+                lappend terminals [list below $x $y_bottom $net_bottom]
+
+                # Top plate strap and stack clear of the bottom plate
+                set y_top [expr {$plate + 2.2}]
+                vline m6 $x 0 [expr {$y_top + 0.85}] 1.7
+                stack 2 6 $x $y_top
+                lappend terminals [list above $x $y_top $net_top]
+            }
+            cell {
+                lassign $args cell map
+                place $cell $x 0
+                lassign $cell_box($cell) bx1 by1 bx2 by2
+                set half_w [expr {max(-$bx1, $bx2)}]
+                set half_h [expr {max(-$by1, $by2)}]
+                foreach {pin net} $map {
+                    lassign [dict get $cell_pins($cell) $pin] side dx dy
+                    set side [expr {$side eq "down" ? "below" : "above"}]
+                    lappend terminals [list $side [expr {$x + $dx}] $dy $net]
+                }
+            }
+        }
+        set top [expr {max($top, $half_h)}]
+        set bottom [expr {min($bottom, -$half_h)}]
+        set left [expr {min($left, $x - $half_w)}]
+        set right [expr {max($right, $x + $half_w)}]
+    }
+
+    # TRACKS
+    set rows(up) {}
+    set rows(down) {}
+    set k 0
+    foreach entry $above {
+        foreach net $entry {dict set rows(up) $net [expr {$top + $channel_gap + $k * $track_pitch}]}
+        incr k
+    }
+    set height_up [expr {$top + $channel_gap + $k * $track_pitch}]
+    set k 0
+    foreach entry $below {
+        foreach net $entry {dict set rows(down) $net [expr {$bottom - $channel_gap - $k * $track_pitch}]}
+        incr k
+    }
+    set height_down [expr {$bottom - $channel_gap - $k * $track_pitch}]
+
+    # Risers for nets on both sides
+    set reach {}
+    set riser_x [expr {$right + 1.0}]
+    foreach net [dict keys $rows(up)] {
+        if {[dict exists $rows(down) $net]} {
+            set y1 [dict get $rows(down) $net]
+            set y2 [dict get $rows(up) $net]
+            vline m4 $riser_x $y1 $y2 $track_width
+            cut 3 $riser_x $y1
+            cut 3 $riser_x $y2
+            dict lappend reach $net $riser_x
+            set riser_x [expr {$riser_x + $track_pitch}]
+        }
+    }
+    set right [expr {max($right, $riser_x)}]
+
+    # STUBS
+    # Every stub starts on its own Via1 (or on a pin or stack of Metal2) and overruns each cut
+    # by 0.05 um, the Metal2 end-cap rule.
+    foreach terminal $terminals {
+        lassign $terminal side x y net
+        set channel [expr {$side in {down below} ? "down" : "up"}]
+        if {![dict exists $rows($channel) $net]} {
+            error "net $net has no track $channel"
+        }
+        set track [dict get $rows($channel) $net]
+        set toward [expr {$track > $y ? 1 : -1}]
+        switch $side {
+            gate {
+                # The unused lower gate strip is too small alone for the Metal1 area rule.
+                foreach strip [list $y [expr {-$y}]] {
+                    rect m1 [expr {$x - 0.15}] [expr {$strip - 0.105}] [expr {$x + 0.15}] [expr {$strip + 0.105}]
+                }
+                square via1 $x $y 0.2
+            }
+            ring {
+                square m1 $x $y 0.3
+                square via1 $x $y 0.2
+            }
+            down {
+                square via1 $x $y 0.2
+            }
+        }
+        vline m2 $x [expr {$y - 0.145 * $toward}] [expr {$track + 0.15 * $toward}] $stub_width
+        square via2 $x $track 0.2
+        dict lappend reach $net $x
+    }
+
+    # PINS
+    # A pin leaves its track by a Metal2 stub to the cell's edge, left of every device.
+    set pin_map {}
+    set pin_x [expr {$left - 1.0}]
+    foreach pin $pins {
+        if {[dict exists $rows(up) $pin]} {
+            set y1 [dict get $rows(up) $pin]
+            set y2 [expr {$height_up + 0.5}]
+            dict set pin_map $pin [list up $pin_x $y2]
+        } else {
+            set y1 [dict get $rows(down) $pin]
+            set y2 [expr {$height_down - 0.5}]
+            dict set pin_map $pin [list down $pin_x $y2]
+        }
+        set toward [expr {$y2 > $y1 ? 1 : -1}]
+        vline m2 $pin_x [expr {$y1 - 0.15 * $toward}] $y2 $stub_width
+        square via2 $pin_x $y1 0.2
+        port_label $pin m2 $pin_x $y1
+        dict lappend reach $pin $pin_x
+        set pin_x [expr {$pin_x - $track_pitch}]
+    }
+    set left [expr {min($left, $pin_x)}]
+
+    # Track ends
+    set ends {}
+    foreach {net xs} $extra {dict lappend reach $net {*}$xs}
+    foreach channel {up down} {
+        dict for {net y} $rows($channel) {
+            if {![dict exists $reach $net]} {continue}
+            set xs [lsort -real [dict get $reach $net]]
+            hline m3 $y [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] $track_width
+            dict set ends $channel $net [list [lindex $xs 0] [lindex $xs end]]
+        }
+    }
+
+    return [dict create up $rows(up) down $rows(down) pins $pin_map ends $ends \
+        box [list $left [expr {$height_down - 0.5}] $right [expr {$height_up + 0.5}]]]
+}
+
+# Pin positions as the parent sees them when it places the cell by its origin.
+proc finish_cell {name layout} {
+    global cell_pins cell_box
+    set cell_pins($name) [dict get $layout pins]
+    set cell_box($name) [dict get $layout box]
+}
+
+# BOOTSTRAPPED SWITCH
+load bootsw -force
+set port_count 0
+set bootsw_devices {
+    {mos MSW    0.0  nmos 4   3 A GATE B VSS}
+    {mos MIN    3.6  nmos 1   1 A GATE BOT VSS}
+    {mos MBOT   6.4  nmos 1   1 BOT CKB VSS VSS}
+    {mos MX1    9.2  nmos 0.5 1 X GATE BOT VSS}
+    {mos MX2   12.0  nmos 0.5 1 X CK BOT VSS}
+    {mos MGC   14.8  nmos 2   1 GATE AVDD MID VSS}
+    {mos MGO   17.6  nmos 2   1 MID CKB VSS VSS}
+    {mos MIN2  20.4  nmos 0.5 1 CKB CK VSS VSS}
+    {mos MIP   24.2  pmos 1   1 CKB CK AVDD AVDD}
+    {mos MXP   28.7  pmos 0.5 1 X CK AVDD AVDD}
+    {mos MTOP  33.2  pmos 2   1 GATE X TOP TOP}
+    {mos MCHG  37.7  pmos 1   1 TOP GATE AVDD TOP}
+    {cap CB    46.0  10 TOP BOT}
+}
+set layout [build_row $bootsw_devices \
+    {CK X CKB GATE TOP AVDD VSS} \
+    {A B BOT GATE X MID CKB TOP AVDD VSS} {} {A B CK AVDD VSS}]
+finish_cell bootsw $layout
+save bootsw
+
+# CAPACITOR ARRAY GEOMETRY
+# Columns 0 and 5 and rows 0 and 9 are dummies. Each active column is one summing node, its
+# Cs and Cf units in the order Cs Cf Cf Cs Cs Cf Cf Cs from the bottom, so that both share the
+# column's centre. P and N columns alternate and mirror about the centre line.
+set columns {1 {A P} 2 {B N} 3 {B P} 4 {A N}}
+proc column_x {c} {
+    global unit_pitch
+    return [expr {($c - 2.5) * $unit_pitch}]
+}
+proc row_y {r} {
+    global unit_pitch
+    return [expr {($r - 4.5) * $unit_pitch}]
+}
+set plate_half [expr {$unit_side / 2.0 + 0.6}]
+set line_offset [expr {$unit_side / 2.0 + 0.3}]
+set array_top [expr {[row_y 9] + $plate_half}]
+set array_bottom [expr {[row_y 0] - $plate_half}]
+
+# Bottom-plate lines: Cs on the outer margin of a P column, mirrored for N.
+set bottom_lines {}
+dict for {c bank_side} $columns {
+    lassign $bank_side bank side
+    set x [column_x $c]
+    set sign [expr {$side eq "P" ? -1 : 1}]
+    dict set bottom_lines S$bank$side [expr {$x + $sign * $line_offset}]
+    dict set bottom_lines F$bank$side [expr {$x - $sign * $line_offset}]
+}
+
+# Links between the two switch channels, left of the array
+set link_x {}
+set x [expr {[column_x 0] - $plate_half - 4.5}]
+foreach net {VSS AVDD OUTP OUTN} {
+    dict set link_x $net $x
+    set x [expr {$x - $track_pitch}]
+}
+set dummy_x [expr {[column_x 0] - $plate_half - 2.0}]
+
+# TOP-PLATE SWITCHES
+load mdac_core_top -force
+set top_devices {}
+dict for {c bank_side} $columns {
+    lassign $bank_side bank side
+    set x [column_x $c]
+    set sign [expr {$side eq "P" ? -1 : 1}]
+    set input [expr {$side eq "P" ? "OPN" : "OPP"}]
+    lappend top_devices [list mos MT$bank$side [expr {$x + 2.3 * $sign}] nmos 4 4 T$bank$side ${bank}_TOP VCMI VSS]
+    lappend top_devices [list mos MO$bank$side [expr {$x - 2.3 * $sign}] nmos 4 4 T$bank$side ${bank}_OPIN $input VSS]
+}
+set reset_x [column_x 0]
+lappend top_devices [list mos MRP $reset_x nmos 2 2 OPP OA_RST VCMI VSS]
+lappend top_devices [list mos MRN [expr {-$reset_x}] nmos 2 2 OPN OA_RST VCMI VSS]
+lassign $cell_box(bootsw) bx1 by1 bx2 by2
+lappend top_devices [list cell Xrst [expr {$reset_x - 3.0 - $bx2}] bootsw {A OUTP B OUTN CK OA_RST AVDD AVDD VSS VSS}]
+
+set summing_x {}
+dict for {c bank_side} $columns {dict set summing_x T[join $bank_side ""] [column_x $c]}
+set top_row [build_row $top_devices \
+    {A_TOP A_OPIN B_TOP B_OPIN OA_RST AVDD VSS} \
+    {OPN OPP VCMI OUTP OUTN AVDD VSS {TAP TBN TBP TAN}} \
+    [dict merge $summing_x $link_x]]
+save mdac_core_top
+
+# BOTTOM-PLATE SWITCHES
+# The P half is placed from the centre outwards, the N half at the mirror positions.
+load mdac_core_switches -force
+set p_half {
+    {mos XDNAP nmos 4 3 SAP A_DN VREFN VSS}
+    {mos XDPAP pmos 5 6 SAP A_DPB VREFP AVDD}
+    {cell XISAP {A INP B SAP CK A_IN}}
+    {cell XIFAP {A INP B FAP CK A_IN}}
+    {cell XOSAP {A OUTP B SAP CK A_CSO}}
+    {cell XOFAP {A OUTP B FAP CK A_CFO}}
+    {cell XDZAP {A VCM B SAP CK A_DZ}}
+    {mos XDNBP nmos 4 3 SBP B_DN VREFN VSS}
+    {mos XDPBP pmos 5 6 SBP B_DPB VREFP AVDD}
+    {cell XOSBP {A OUTP B SBP CK B_CSO}}
+    {cell XOFBP {A OUTP B FBP CK B_CFO}}
+    {cell XDZBP {A VCM B SBP CK B_DZ}}
+}
+set n_half {
+    {mos XDPAN nmos 4 3 SAN A_DP VREFN VSS}
+    {mos XDNAN pmos 5 6 SAN A_DNB VREFP AVDD}
+    {cell XISAN {A INN B SAN CK A_IN}}
+    {cell XIFAN {A INN B FAN CK A_IN}}
+    {cell XOSAN {A OUTN B SAN CK A_CSO}}
+    {cell XOFAN {A OUTN B FAN CK A_CFO}}
+    {cell XDZAN {A VCM B SAN CK A_DZ}}
+    {mos XDPBN nmos 4 3 SBN B_DP VREFN VSS}
+    {mos XDNBN pmos 5 6 SBN B_DNB VREFP AVDD}
+    {cell XOSBN {A OUTN B SBN CK B_CSO}}
+    {cell XOFBN {A OUTN B FBN CK B_CFO}}
+    {cell XDZBN {A VCM B SBN CK B_DZ}}
+}
+set bottom_devices {}
+set cursor -1.0
+foreach p $p_half n $n_half {
+    set name [lindex $p 1]
+    if {[lindex $p 0] eq "mos"} {
+        set gap [expr {[lindex $p 2] eq "pmos" ? 2.0 : 1.5}]
+        set half [mos_half_width [lindex $p 4]]
+        set x [expr {$cursor - $gap - $half}]
+        set cursor [expr {$x - $half}]
+        lappend bottom_devices [linsert [lreplace $p 0 0 mos] 2 $x]
+        lappend bottom_devices [linsert $n 2 [expr {-$x}]]
+    } else {
+        set x [expr {$cursor - 1.5 - $bx2}]
+        set cursor [expr {$x + $bx1}]
+        set map [concat [lindex $p 2] {AVDD AVDD VSS VSS}]
+        lappend bottom_devices [list cell $name $x bootsw $map]
+        set map [concat [lindex $n 2] {AVDD AVDD VSS VSS}]
+        lappend bottom_devices [list cell [lindex $n 1] [expr {-$x - $bx1 - $bx2}] bootsw $map]
+    }
+}
+set switch_row [build_row $bottom_devices \
+    {A_IN A_CSO A_CFO A_DZ A_DP A_DPB A_DN A_DNB B_CSO B_CFO B_DZ B_DP B_DPB B_DN B_DNB AVDD VSS} \
+    {VREFP VREFN VCM INP INN OUTP OUTN AVDD VSS SBP SBN FBP FBN SAP SAN FAP FAN} \
+    [dict merge $bottom_lines $link_x [list VSS [list [dict get $link_x VSS] $dummy_x]]]]
+save mdac_core_switches
+
+# TOP CELL
+load mdac_core -force
+set port_count 0
+set top_y [expr {$array_top + 3.0 - [dict get $top_row down TAP]}]
+set switch_y [expr {$array_bottom - 3.0 + [dict get $switch_row down FAN]}]
+place mdac_core_top 0 $top_y
+place mdac_core_switches 0 $switch_y v
+proc top_track {net} {
+    global top_row top_y
+    return [expr {$top_y + [dict get $top_row down $net]}]
+}
+proc switch_track {net} {
+    global switch_row switch_y
+    return [expr {$switch_y - [dict get $switch_row down $net]}]
+}
+
+# Units, each its own instance for its own mismatch
+set unit [device_def cap $unit_side 1]
+for {set c 0} {$c < 6} {incr c} {
+    for {set r 0} {$r < 10} {incr r} {
+        place $unit [column_x $c] [row_y $r]
+    }
+}
+
+# Active units: bottom plates down to their lines
+set order {S F F S S F F S}
+dict for {c bank_side} $columns {
+    lassign $bank_side bank side
+    set x [column_x $c]
+    for {set r 1} {$r <= 8} {incr r} {
+        set line [dict get $bottom_lines [lindex $order [expr {$r - 1}]]$bank$side]
+        cut 4 $line [row_y $r]
+    }
+
+    # Summing node: one TopMetal1 strap over the column, down to its track above the array
+    set track [top_track T$bank$side]
+    vline m6 $x [expr {[row_y 1] - $unit_side / 2.0 + 0.3}] [expr {$track + 0.85}] 3.0
+    vline m5 $x [expr {[row_y 9] + $plate_half - 0.1}] [expr {$track + 0.5}] 1.0
+    stack 3 6 $x $track
+}
+dict for {net x} $bottom_lines {
+    set track [switch_track $net]
+    vline m4 $x [expr {[row_y 8] + 0.2}] [expr {$track - 0.15}] $track_width
+    cut 3 $x $track
+}
+
+# Dummy ring to VSS, top and bottom plates shorted
+set gap_half [expr {$unit_pitch / 2.0}]
+foreach c {0 5} {
+    set x [column_x $c]
+    vline m6 $x [row_y 0] [row_y 9] 3.0
+    for {set r 0} {$r < 9} {incr r} {
+        vline m5 $x [expr {[row_y $r] + $plate_half - 0.1}] [expr {[row_y [expr {$r + 1}]] - $plate_half + 0.1}] 2.0
+    }
+}
+for {set c 0} {$c < 5} {incr c} {
+    hline m5 [row_y 0] [expr {[column_x $c] + $plate_half - 0.1}] [expr {[column_x [expr {$c + 1}]] - $plate_half + 0.1}] 2.0
+}
+hline m6 [row_y 0] [expr {$dummy_x - 0.85}] [column_x 5] 3.0
+hline m5 [row_y 0] [expr {$dummy_x - 0.5}] [expr {[column_x 0] - $plate_half + 0.1}] 1.0
+stack 4 6 $dummy_x [row_y 0]
+vline m4 $dummy_x [row_y 0] [expr {[switch_track VSS] - 0.15}] $track_width
+cut 3 $dummy_x [switch_track VSS]
+
+# Links between the channels
+dict for {net x} $link_x {
+    set upper [top_track $net]
+    set lower [switch_track $net]
+    vline m4 $x [expr {$lower - 0.15}] [expr {$upper + 0.15}] $track_width
+    cut 3 $x $upper
+    cut 3 $x $lower
+}
+
+# PORTS
+# Each port is labelled on a Metal3 patch drawn over the left end of one of its tracks.
+proc top_port {net y x} {
+    square m3 [expr {$x - 0.1}] $y 0.3
+    port_label $net m3 [expr {$x - 0.1}] $y
+}
+set top_offset(up) 1
+set top_offset(down) 1
+foreach net {INP INN VREFP VREFN VCM VCMI OPP OPN OUTP OUTN
+             A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
+             B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST AVDD VSS} {
+    if {[dict exists $top_row ends down $net] && $net ni {AVDD VSS OUTP OUTN}} {
+        top_port $net [top_track $net] [lindex [dict get $top_row ends down $net] 0]
+    } elseif {[dict exists $top_row ends up $net] && $net ni {AVDD VSS}} {
+        top_port $net [expr {$top_y + [dict get $top_row up $net]}] [lindex [dict get $top_row ends up $net] 0]
+    } elseif {[dict exists $switch_row ends down $net]} {
+        top_port $net [switch_track $net] [lindex [dict get $switch_row ends down $net] 0]
+    } else {
+        top_port $net [expr {$switch_y - [dict get $switch_row up $net]}] [lindex [dict get $switch_row ends up $net] 0]
+    }
+}
+save mdac_core
+writeall force
