@@ -1,10 +1,10 @@
 .subckt mdac_core INP INN VREFP VREFN VCM VCMI OPP OPN OUTP OUTN
 + A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
 + B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
-+ AVDD VSS
++ AVDD_GATED AVDD VSS
 
 * OP-AMP RESET
-Xrst OUTP OUTN OA_RST AVDD VSS bootsw
+Xrst OUTP OUTN OA_RST AVDD_GATED AVDD VSS bootsw
 XMRP OPP OA_RST VCMI VSS sg13_lv_nmos w=4u l=0.13u
 XMRN OPN OA_RST VCMI VSS sg13_lv_nmos w=4u l=0.13u
 
@@ -21,13 +21,13 @@ XCFAP3 TAP FAP cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XCFAP4 TAP FAP cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XMTAP TAP A_TOP VCMI VSS sg13_lv_nmos w=16u l=0.13u
 XMOAP TAP A_OPIN OPN VSS sg13_lv_nmos w=16u l=0.13u
-XISAP INP SAP A_IN AVDD VSS bootsw
-XIFAP INP FAP A_IN AVDD VSS bootsw
-XOSAP OUTP SAP A_CSO AVDD VSS bootsw
-XOFAP OUTP FAP A_CFO AVDD VSS bootsw
+XISAP INP SAP A_IN AVDD_GATED AVDD VSS bootsw
+XIFAP INP FAP A_IN AVDD_GATED AVDD VSS bootsw
+XOSAP OUTP SAP A_CSO AVDD_GATED AVDD VSS bootsw
+XOFAP OUTP FAP A_CFO AVDD_GATED AVDD VSS bootsw
 XDPAP SAP A_DPB VREFP AVDD sg13_lv_pmos w=30u l=0.13u
 XDNAP SAP A_DN VREFN VSS sg13_lv_nmos w=12u l=0.13u
-XDZAP VCM SAP A_DZ AVDD VSS bootsw
+XDZAP VCM SAP A_DZ AVDD_GATED AVDD VSS bootsw
 XCSAN1 TAN SAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XCSAN2 TAN SAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XCSAN3 TAN SAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
@@ -38,13 +38,13 @@ XCFAN3 TAN FAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XCFAN4 TAN FAN cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XMTAN TAN A_TOP VCMI VSS sg13_lv_nmos w=16u l=0.13u
 XMOAN TAN A_OPIN OPP VSS sg13_lv_nmos w=16u l=0.13u
-XISAN INN SAN A_IN AVDD VSS bootsw
-XIFAN INN FAN A_IN AVDD VSS bootsw
-XOSAN OUTN SAN A_CSO AVDD VSS bootsw
-XOFAN OUTN FAN A_CFO AVDD VSS bootsw
+XISAN INN SAN A_IN AVDD_GATED AVDD VSS bootsw
+XIFAN INN FAN A_IN AVDD_GATED AVDD VSS bootsw
+XOSAN OUTN SAN A_CSO AVDD_GATED AVDD VSS bootsw
+XOFAN OUTN FAN A_CFO AVDD_GATED AVDD VSS bootsw
 XDPAN SAN A_DP VREFN VSS sg13_lv_nmos w=12u l=0.13u
 XDNAN SAN A_DNB VREFP AVDD sg13_lv_pmos w=30u l=0.13u
-XDZAN VCM SAN A_DZ AVDD VSS bootsw
+XDZAN VCM SAN A_DZ AVDD_GATED AVDD VSS bootsw
 
 * BANK B
 XCSBP1 TBP SBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
@@ -57,11 +57,11 @@ XCFBP3 TBP FBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XCFBP4 TBP FBP cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XMTBP TBP B_TOP VCMI VSS sg13_lv_nmos w=16u l=0.13u
 XMOBP TBP B_OPIN OPN VSS sg13_lv_nmos w=16u l=0.13u
-XOSBP OUTP SBP B_CSO AVDD VSS bootsw
-XOFBP OUTP FBP B_CFO AVDD VSS bootsw
+XOSBP OUTP SBP B_CSO AVDD_GATED AVDD VSS bootsw
+XOFBP OUTP FBP B_CFO AVDD_GATED AVDD VSS bootsw
 XDPBP SBP B_DPB VREFP AVDD sg13_lv_pmos w=30u l=0.13u
 XDNBP SBP B_DN VREFN VSS sg13_lv_nmos w=12u l=0.13u
-XDZBP VCM SBP B_DZ AVDD VSS bootsw
+XDZBP VCM SBP B_DZ AVDD_GATED AVDD VSS bootsw
 XCSBN1 TBN SBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XCSBN2 TBN SBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XCSBN3 TBN SBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
@@ -72,10 +72,10 @@ XCFBN3 TBN FBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XCFBN4 TBN FBN cap_cmim w=8.11e-6 l=8.11e-6 m=1
 XMTBN TBN B_TOP VCMI VSS sg13_lv_nmos w=16u l=0.13u
 XMOBN TBN B_OPIN OPP VSS sg13_lv_nmos w=16u l=0.13u
-XOSBN OUTN SBN B_CSO AVDD VSS bootsw
-XOFBN OUTN FBN B_CFO AVDD VSS bootsw
+XOSBN OUTN SBN B_CSO AVDD_GATED AVDD VSS bootsw
+XOFBN OUTN FBN B_CFO AVDD_GATED AVDD VSS bootsw
 XDPBN SBN B_DP VREFN VSS sg13_lv_nmos w=12u l=0.13u
 XDNBN SBN B_DNB VREFP AVDD sg13_lv_pmos w=30u l=0.13u
-XDZBN VCM SBN B_DZ AVDD VSS bootsw
+XDZBN VCM SBN B_DZ AVDD_GATED AVDD VSS bootsw
 
 .ends
