@@ -311,16 +311,17 @@ set bootsw_devices {
     {mos MX2   12.0  nmos 0.5 1 X CK BOT VSS}
     {mos MGC   14.8  nmos 2   1 GATE AVDD MID VSS}
     {mos MGO   17.6  nmos 2   1 MID CKB VSS VSS}
-    {mos MIN2  20.4  nmos 0.5 1 CKB CK VSS VSS}
-    {mos MIP   24.2  pmos 1   1 CKB CK AVDD AVDD}
-    {mos MXP   28.7  pmos 0.5 1 X CK AVDD AVDD}
-    {mos MTOP  33.2  pmos 2   1 GATE X TOP TOP}
-    {mos MCHG  37.7  pmos 1   1 TOP GATE AVDD TOP}
-    {cap CB    46.0  10 TOP BOT}
+    {mos MIN2  20.4  nmos 1   1 CKB CK STACK VSS}
+    {mos MIN3  23.2  nmos 1   1 STACK CK VSS VSS}
+    {mos MIP   27.0  pmos 1   1 CKB CK AVDD AVDD}
+    {mos MXP   31.5  pmos 0.5 1 X CK CHARGE CHARGE}
+    {mos MTOP  36.0  pmos 2   1 GATE X TOP TOP}
+    {mos MCHG  40.5  pmos 1   1 TOP GATE CHARGE TOP}
+    {cap CB    48.8  10 TOP BOT}
 }
 set layout [build_row $bootsw_devices \
-    {CK X CKB GATE TOP AVDD VSS} \
-    {A B BOT GATE X MID CKB TOP AVDD VSS} {} {A B CK AVDD VSS}]
+    {CK X CKB GATE TOP CHARGE AVDD VSS} \
+    {A B BOT GATE X MID CKB STACK TOP CHARGE AVDD VSS} {} {A B CK CHARGE AVDD VSS}]
 finish_cell bootsw $layout
 save bootsw
 
@@ -355,7 +356,7 @@ dict for {c bank_side} $columns {
 # Links between the two switch channels, left of the array
 set link_x {}
 set x [expr {[column_x 0] - $plate_half - 4.5}]
-foreach net {VSS AVDD OUTP OUTN} {
+foreach net {VSS AVDD AVDD_GATED OUTP OUTN} {
     dict set link_x $net $x
     set x [expr {$x - $track_pitch}]
 }
@@ -376,13 +377,13 @@ set reset_x [column_x 0]
 lappend top_devices [list mos MRP $reset_x nmos 2 2 OPP OA_RST VCMI VSS]
 lappend top_devices [list mos MRN [expr {-$reset_x}] nmos 2 2 OPN OA_RST VCMI VSS]
 lassign $cell_box(bootsw) bx1 by1 bx2 by2
-lappend top_devices [list cell Xrst [expr {$reset_x - 3.0 - $bx2}] bootsw {A OUTP B OUTN CK OA_RST AVDD AVDD VSS VSS}]
+lappend top_devices [list cell Xrst [expr {$reset_x - 3.0 - $bx2}] bootsw {A OUTP B OUTN CK OA_RST CHARGE AVDD_GATED AVDD AVDD VSS VSS}]
 
 set summing_x {}
 dict for {c bank_side} $columns {dict set summing_x T[join $bank_side ""] [column_x $c]}
 set top_row [build_row $top_devices \
-    {A_TOP A_OPIN B_TOP B_OPIN OA_RST AVDD VSS} \
-    {OPN OPP VCMI OUTP OUTN AVDD VSS {TAP TBN TBP TAN}} \
+    {A_TOP A_OPIN B_TOP B_OPIN OA_RST AVDD_GATED AVDD VSS} \
+    {OPN OPP VCMI OUTP OUTN AVDD_GATED AVDD VSS {TAP TBN TBP TAN}} \
     [dict merge $summing_x $link_x]]
 save mdac_core_top
 
@@ -431,15 +432,15 @@ foreach p $p_half n $n_half {
     } else {
         set x [expr {$cursor - 1.5 - $bx2}]
         set cursor [expr {$x + $bx1}]
-        set map [concat [lindex $p 2] {AVDD AVDD VSS VSS}]
+        set map [concat [lindex $p 2] {CHARGE AVDD_GATED AVDD AVDD VSS VSS}]
         lappend bottom_devices [list cell $name $x bootsw $map]
-        set map [concat [lindex $n 2] {AVDD AVDD VSS VSS}]
+        set map [concat [lindex $n 2] {CHARGE AVDD_GATED AVDD AVDD VSS VSS}]
         lappend bottom_devices [list cell [lindex $n 1] [expr {-$x - $bx1 - $bx2}] bootsw $map]
     }
 }
 set switch_row [build_row $bottom_devices \
-    {A_IN A_CSO A_CFO A_DZ A_DP A_DPB A_DN A_DNB B_CSO B_CFO B_DZ B_DP B_DPB B_DN B_DNB AVDD VSS} \
-    {VREFP VREFN VCM INP INN OUTP OUTN AVDD VSS SBP SBN FBP FBN SAP SAN FAP FAN} \
+    {A_IN A_CSO A_CFO A_DZ A_DP A_DPB A_DN A_DNB B_CSO B_CFO B_DZ B_DP B_DPB B_DN B_DNB AVDD_GATED AVDD VSS} \
+    {VREFP VREFN VCM INP INN OUTP OUTN AVDD_GATED AVDD VSS SBP SBN FBP FBN SAP SAN FAP FAN} \
     [dict merge $bottom_lines $link_x [list VSS [list [dict get $link_x VSS] $dummy_x]]]]
 save mdac_core_switches
 
@@ -526,10 +527,10 @@ set top_offset(up) 1
 set top_offset(down) 1
 foreach net {INP INN VREFP VREFN VCM VCMI OPP OPN OUTP OUTN
              A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
-             B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST AVDD VSS} {
-    if {[dict exists $top_row ends down $net] && $net ni {AVDD VSS OUTP OUTN}} {
+             B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST AVDD_GATED AVDD VSS} {
+    if {[dict exists $top_row ends down $net] && $net ni {AVDD_GATED AVDD VSS OUTP OUTN}} {
         top_port $net [top_track $net] [lindex [dict get $top_row ends down $net] 0]
-    } elseif {[dict exists $top_row ends up $net] && $net ni {AVDD VSS}} {
+    } elseif {[dict exists $top_row ends up $net] && $net ni {AVDD_GATED AVDD VSS}} {
         top_port $net [expr {$top_y + [dict get $top_row up $net]}] [lindex [dict get $top_row ends up $net] 0]
     } elseif {[dict exists $switch_row ends down $net]} {
         top_port $net [switch_track $net] [lindex [dict get $switch_row ends down $net] 0]
