@@ -8,9 +8,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist rtl test convert clean
+.PHONY: all netlist rtl layout test convert clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # LEAF NETLISTS
 # xschem exits 1 without a netlist when HOME has no .xschem, and runs that start
@@ -27,6 +27,21 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 clean:
 	rm -rf $(BUILD)
+
+# DRAWN MDAC CORE
+# The drawn bootsw carries its wiring in the extraction, so its LVS netlist drops the
+# estimated wire loads. Magic goes on after a Tcl error, so its log is checked.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/mdac_core.mag
+
+$(BUILD)/layout/mdac_core.mag: layout/mdac_core.tcl $(BUILD)/xschem/bootsw.spice
+	@rm -rf $(@D) && mkdir -p $(@D)
+	grep -v cparasitic $(BUILD)/xschem/bootsw.spice >$(@D)/bootsw.spice
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/mdac_core.tcl) \
+	  </dev/null >magic.log 2>&1
+	@! grep -n "^Error\|error while\|invalid command" $(@D)/magic.log
+	@test -s $@ || { echo "mdac_core layout was not written"; exit 1; }
 
 # SEQUENCER FOR THE COSIMULATION
 rtl: $(BUILD)/rtl/seq_cosim.vvp

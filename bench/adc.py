@@ -21,7 +21,7 @@ FIRST_FRAME = 700e-9                        # 2 synchroniser clocks and WAIT = 8
 EDGE = 0.5e-9
 SUPPLY_RAMP = 20e-9
 SOURCE_OHMS = 50
-LEVELS = ["kayshape_ana", "mdac", "mdac_core", "subadc", "dsm"]
+LEVELS = ["kayshape_ana", "mdac", "subadc", "dsm"]  # mdac_core comes drawn in $SIGNOFF_NETLIST
 PARTS = 3                                   # runs in parallel, each with its own share of the inputs
 STALL_SECONDS = 120                         # a run whose CPU time stands still this long has stalled
 RESTARTS = 2

@@ -78,7 +78,7 @@ proc device_def {kind w nf} {
     if {![info exists device_cell($key)]} {
         box values -200 -200 -200 -200
         if {$kind eq "cap"} {
-            magic::gencell sg13g2::cap_cmim scratch w $w l $w
+            magic::gencell sg13g2::cap_cmim scratch w $w l $w ccov $nf
         } else {
             magic::gencell sg13g2::sg13_lv_$kind scratch w $w l 0.13 nf $nf guard 1 topc 1 botc 1 \
                 viasrc 0 viadrn 0 viagate 0 conn_gates 1
@@ -154,7 +154,7 @@ proc build_row {devices above below {extra {}} {pins {}}} {
             }
             cap {
                 lassign $args side net_top net_bottom
-                place [device_def cap $side 1] $x 0
+                place [device_def cap $side 100] $x 0
                 set plate [expr {$side / 2.0 + 0.6}]
                 set half_w $plate
                 set half_h [expr {$plate + 3.0}]
@@ -380,7 +380,10 @@ lassign $cell_box(bootsw) bx1 by1 bx2 by2
 lappend top_devices [list cell Xrst [expr {$reset_x - 3.0 - $bx2}] bootsw {A OUTP B OUTN CK OA_RST CHARGE AVDD_GATED AVDD AVDD VSS VSS}]
 
 set summing_x {}
-dict for {c bank_side} $columns {dict set summing_x T[join $bank_side ""] [column_x $c]}
+dict for {c bank_side} $columns {
+    set sign [expr {[lindex $bank_side 1] eq "P" ? -1 : 1}]
+    dict set summing_x T[join $bank_side ""] [expr {[column_x $c] + $sign * 2.98}]
+}
 set top_row [build_row $top_devices \
     {A_TOP A_OPIN B_TOP B_OPIN OA_RST AVDD_GATED AVDD VSS} \
     {OPN OPP VCMI OUTP OUTN AVDD_GATED AVDD VSS {TAP TBN TBP TAN}} \
@@ -460,11 +463,17 @@ proc switch_track {net} {
     return [expr {$switch_y - [dict get $switch_row down $net]}]
 }
 
-# Units, each its own instance for its own mismatch
-set unit [device_def cap $unit_side 1]
+# Units, each its own instance for its own mismatch. The top dummies of the active columns
+# have their top contact on the side away from the summing-node strap, which passes over them.
+set unit [device_def cap $unit_side 100]
 for {set c 0} {$c < 6} {incr c} {
     for {set r 0} {$r < 10} {incr r} {
-        place $unit [column_x $c] [row_y $r]
+        if {$r == 9 && [dict exists $columns $c]} {
+            set coverage [string map {P -30 N +30} [lindex [dict get $columns $c] 1]]
+            place [device_def cap $unit_side $coverage] [column_x $c] [row_y $r]
+        } else {
+            place $unit [column_x $c] [row_y $r]
+        }
     }
 }
 
@@ -473,16 +482,25 @@ set order {S F F S S F F S}
 dict for {c bank_side} $columns {
     lassign $bank_side bank side
     set x [column_x $c]
+    set sign [expr {$side eq "P" ? -1 : 1}]
     for {set r 1} {$r <= 8} {incr r} {
         set line [dict get $bottom_lines [lindex $order [expr {$r - 1}]]$bank$side]
         cut 4 $line [row_y $r]
     }
 
-    # Summing node: one TopMetal1 strap over the column, down to its track above the array
+    # Summing node: one TopMetal1 strap along the column's outer side, over the top dummy
+    # and down to its track above the array
+    set strap_x [expr {$x + $sign * 2.98}]
     set track [top_track T$bank$side]
-    vline m6 $x [expr {[row_y 1] - $unit_side / 2.0 + 0.3}] [expr {$track + 0.85}] 3.0
-    vline m5 $x [expr {[row_y 9] + $plate_half - 0.1}] [expr {$track + 0.5}] 1.0
-    stack 3 6 $x $track
+    vline m6 $strap_x [expr {[row_y 1] - $unit_side / 2.0 + 0.3}] [expr {$track + 0.85}] 1.64
+    stack 3 6 $strap_x $track
+
+    # Top dummy: its contact shorted to its plate beyond the array's edge
+    set tab_x [expr {$x - $sign * 2.7}]
+    set tab_y [expr {[row_y 9] + $plate_half + 1.7}]
+    vline m6 $tab_x [row_y 9] [expr {$tab_y + 0.85}] 1.7
+    vline m5 $tab_x [expr {[row_y 9] + $plate_half - 0.1}] [expr {$tab_y + 0.5}] 1.0
+    stack 5 6 $tab_x $tab_y
 }
 dict for {net x} $bottom_lines {
     set track [switch_track $net]
@@ -500,7 +518,9 @@ foreach c {0 5} {
     }
 }
 for {set c 0} {$c < 5} {incr c} {
-    hline m5 [row_y 0] [expr {[column_x $c] + $plate_half - 0.1}] [expr {[column_x [expr {$c + 1}]] - $plate_half + 0.1}] 2.0
+    foreach r {0 9} {
+        hline m5 [row_y $r] [expr {[column_x $c] + $plate_half - 0.1}] [expr {[column_x [expr {$c + 1}]] - $plate_half + 0.1}] 2.0
+    }
 }
 hline m6 [row_y 0] [expr {$dummy_x - 0.85}] [column_x 5] 3.0
 hline m5 [row_y 0] [expr {$dummy_x - 0.5}] [expr {[column_x 0] - $plate_half + 0.1}] 1.0
