@@ -121,101 +121,156 @@ proc mos_terminals {w nf drain gate source body} {
     return $found
 }
 
-# ROW WITH TWO CHANNELS
-# Devices stand in one row. Gates and rings reach horizontal Metal3 tracks above the row, drains
-# and sources reach tracks below it, each by a vertical Metal2 stub. A net on both sides gets a
-# Metal4 riser at the row's end. Entries of `above` and `below` are nets or lists of nets that
-# share one track; `extra` gives x positions that a track must also reach.
+# ROWS AND CHANNELS
+# Devices stand in rows, and horizontal Metal3 tracks run in channels between them. Each device
+# terminal reaches its track by a vertical Metal2 stub: drains and sources go to the channel on
+# the row's drain side, gates and rings to the other. A row is either upright (drains below) or
+# flipped (drains above), and `stack` lists rows and channels from top to bottom:
+# {channel NETS} or {row DEVICES upright|flipped}. An entry of NETS is a net or a list of nets
+# that share one track. A net in more than one channel gets a Metal4 riser at the right end.
+# `extra` gives x positions that a net's tracks must also reach, `pins` the nets that leave the
+# cell by Metal2 at its left, up from the first channel or down from the last.
 # Each device is {kind name x args}: {mos NAME X pmos|nmos W NF D G S B},
 # {cap NAME X SIDE TOP BOTTOM} or {cell NAME X CELL {PIN NET ...}}.
-proc build_row {devices above below {extra {}} {pins {}}} {
-    global track_width track_pitch stub_width channel_gap cell_pins cell_box
 
+# Terminals and extents of one device placed at (x, 0), upright.
+proc device_terminals {device} {
+    global cell_pins cell_box
+    lassign $device kind name x
+    set args [lrange $device 3 end]
     set terminals {}
-    set top 0
-    set bottom 0
+    switch $kind {
+        mos {
+            lassign $args type w nf drain gate source body
+            foreach terminal [mos_terminals $w $nf $drain $gate $source $body] {
+                lassign $terminal side dx dy net
+                lappend terminals [list $side [expr {$x + $dx}] $dy $net]
+            }
+            return [list $terminals [mos_half_width $nf] [mos_half_height $w]]
+        }
+        cap {
+            lassign $args side net_top net_bottom
+            set plate [expr {$side / 2.0 + 0.6}]
+            lappend terminals [list below $x [expr {-$plate - 1.6}] $net_bottom]
+            lappend terminals [list above $x [expr {$plate + 2.2}] $net_top]
+            return [list $terminals $plate [expr {$plate + 3.0}]]
+        }
+        cell {
+            lassign $args cell map
+            lassign $cell_box($cell) bx1 by1 bx2 by2
+            set centre [expr {($by1 + $by2) / 2.0}]
+            foreach {pin net} $map {
+                lassign [dict get $cell_pins($cell) $pin] side dx dy
+                set side [expr {$side eq "down" ? "below" : "above"}]
+                lappend terminals [list $side [expr {$x + $dx}] [expr {$dy - $centre}] $net]
+            }
+            return [list $terminals [expr {max(-$bx1, $bx2)}] [expr {($by2 - $by1) / 2.0}]]
+        }
+    }
+}
+
+# Draw one device with its origin at (x, y), flipped upside down or not.
+proc draw_device {device y flip} {
+    lassign $device kind name x
+    set args [lrange $device 3 end]
+    set orient [expr {$flip ? "v" : ""}]
+    switch $kind {
+        mos {
+            lassign $args type w nf
+            place [device_def $type $w $nf] $x $y $orient
+        }
+        cap {
+            lassign $args side
+            set plate [expr {$side / 2.0 + 0.6}]
+            set sign [expr {$flip ? -1 : 1}]
+            place [device_def cap $side 100] $x $y
+            set y_bottom [expr {$y - $sign * ($plate + 1.6)}]
+            vline m5 $x [expr {$y - $sign * $plate}] $y_bottom 1.0
+            stack 2 5 $x $y_bottom
+            set y_top [expr {$y + $sign * ($plate + 2.2)}]
+            vline m6 $x $y [expr {$y_top + $sign * 0.85}] 1.7
+            stack 2 6 $x $y_top
+        }
+        cell {
+            # A cell is placed with the centre of its box on the row's axis.
+            global cell_box
+            lassign $args cell
+            lassign $cell_box($cell) bx1 by1 bx2 by2
+            set centre [expr {($by1 + $by2) / 2.0}]
+            place $cell $x [expr {$flip ? $y + $centre : $y - $centre}] $orient
+        }
+    }
+}
+
+proc build_stack {stack {extra {}} {pins {}}} {
+    global track_width track_pitch stub_width channel_gap
+
+    # ROWS AND TRACKS, TOP DOWN
+    set cursor 0.0
+    set channels {}
+    set tracks {}
+    set terminals {}
     set left 1e9
     set right -1e9
-
-    # DEVICES
-    foreach device $devices {
-        lassign $device kind name x
-        set args [lrange $device 3 end]
-        switch $kind {
-            mos {
-                lassign $args type w nf drain gate source body
-                place [device_def $type $w $nf] $x 0
-                set half_w [mos_half_width $nf]
-                set half_h [mos_half_height $w]
-                foreach terminal [mos_terminals $w $nf $drain $gate $source $body] {
-                    lassign $terminal side dx dy net
-                    lappend terminals [list $side [expr {$x + $dx}] $dy $net]
+    set index 0
+    foreach element $stack {
+        if {[lindex $element 0] eq "channel"} {
+            set name channel$index
+            set k 0
+            foreach entry [lindex $element 1] {
+                foreach net $entry {
+                    dict set tracks $name $net [expr {$cursor - $channel_gap - $k * $track_pitch}]
                 }
+                incr k
             }
-            cap {
-                lassign $args side net_top net_bottom
-                place [device_def cap $side 100] $x 0
-                set plate [expr {$side / 2.0 + 0.6}]
-                set half_w $plate
-                set half_h [expr {$plate + 3.0}]
-
-                # Bottom plate tab and stack below the plate
-                set y_bottom [expr {-$plate - 1.6}]
-                vline m5 $x -$plate $y_bottom 1.0
-                stack 2 5 $x $y_bottom
-                lappend terminals [list below $x $y_bottom $net_bottom]
-
-                # Top plate strap and stack clear of the bottom plate
-                set y_top [expr {$plate + 2.2}]
-                vline m6 $x 0 [expr {$y_top + 0.85}] 1.7
-                stack 2 6 $x $y_top
-                lappend terminals [list above $x $y_top $net_top]
+            lappend channels $name
+            set cursor [expr {$cursor - $channel_gap - ($k - 1) * $track_pitch}]
+        } else {
+            lassign $element - devices orientation
+            set flip [expr {$orientation eq "flipped"}]
+            set half_h 0
+            set found {}
+            foreach device $devices {
+                lassign [device_terminals $device] device_terminals half_w half
+                set half_h [expr {max($half_h, $half)}]
+                set x [lindex $device 2]
+                set left [expr {min($left, $x - $half_w)}]
+                set right [expr {max($right, $x + $half_w)}]
+                lappend found {*}$device_terminals
             }
-            cell {
-                lassign $args cell map
-                place $cell $x 0
-                lassign $cell_box($cell) bx1 by1 bx2 by2
-                set half_w [expr {max(-$bx1, $bx2)}]
-                set half_h [expr {max(-$by1, $by2)}]
-                foreach {pin net} $map {
-                    lassign [dict get $cell_pins($cell) $pin] side dx dy
-                    set side [expr {$side eq "down" ? "below" : "above"}]
-                    lappend terminals [list $side [expr {$x + $dx}] $dy $net]
-                }
+            set axis [expr {$cursor - $channel_gap - $half_h}]
+            foreach device $devices {draw_device $device $axis $flip}
+            set above channel[expr {$index - 1}]
+            set below channel[expr {$index + 1}]
+            foreach terminal $found {
+                lassign $terminal side x y net
+                set drain_side [expr {$side in {down below}}]
+                set channel [expr {$drain_side != $flip ? $below : $above}]
+                set y [expr {$axis + ($flip ? -$y : $y)}]
+                lappend terminals [list $side $x $y $net $channel $axis]
             }
+            set cursor [expr {$axis - $half_h}]
         }
-        set top [expr {max($top, $half_h)}]
-        set bottom [expr {min($bottom, -$half_h)}]
-        set left [expr {min($left, $x - $half_w)}]
-        set right [expr {max($right, $x + $half_w)}]
+        incr index
     }
+    set bottom [expr {$cursor - $channel_gap}]
 
-    # TRACKS
-    set rows(up) {}
-    set rows(down) {}
-    set k 0
-    foreach entry $above {
-        foreach net $entry {dict set rows(up) $net [expr {$top + $channel_gap + $k * $track_pitch}]}
-        incr k
-    }
-    set height_up [expr {$top + $channel_gap + $k * $track_pitch}]
-    set k 0
-    foreach entry $below {
-        foreach net $entry {dict set rows(down) $net [expr {$bottom - $channel_gap - $k * $track_pitch}]}
-        incr k
-    }
-    set height_down [expr {$bottom - $channel_gap - $k * $track_pitch}]
-
-    # Risers for nets on both sides
+    # Risers for nets in more than one channel
     set reach {}
     set riser_x [expr {$right + 1.0}]
-    foreach net [dict keys $rows(up)] {
-        if {[dict exists $rows(down) $net]} {
-            set y1 [dict get $rows(down) $net]
-            set y2 [dict get $rows(up) $net]
-            vline m4 $riser_x $y1 $y2 $track_width
-            cut 3 $riser_x $y1
-            cut 3 $riser_x $y2
+    set seen {}
+    foreach channel $channels {
+        foreach net [dict keys [dict get $tracks $channel]] {
+            if {$net in $seen} {continue}
+            set ys {}
+            foreach other $channels {
+                if {[dict exists $tracks $other $net]} {lappend ys [dict get $tracks $other $net]}
+            }
+            lappend seen $net
+            if {[llength $ys] < 2} {continue}
+            set ys [lsort -real $ys]
+            vline m4 $riser_x [lindex $ys 0] [lindex $ys end] $track_width
+            foreach y $ys {cut 3 $riser_x $y}
             dict lappend reach $net $riser_x
             set riser_x [expr {$riser_x + $track_pitch}]
         }
@@ -226,17 +281,17 @@ proc build_row {devices above below {extra {}} {pins {}}} {
     # Every stub starts on its own Via1 (or on a pin or stack of Metal2) and overruns each cut
     # by 0.05 um, the Metal2 end-cap rule.
     foreach terminal $terminals {
-        lassign $terminal side x y net
-        set channel [expr {$side in {down below} ? "down" : "up"}]
-        if {![dict exists $rows($channel) $net]} {
-            error "net $net has no track $channel"
+        lassign $terminal side x y net channel
+        if {![dict exists $tracks $channel $net]} {
+            error "net $net has no track in $channel"
         }
-        set track [dict get $rows($channel) $net]
+        set track [dict get $tracks $channel $net]
         set toward [expr {$track > $y ? 1 : -1}]
         switch $side {
             gate {
-                # The unused lower gate strip is too small alone for the Metal1 area rule.
-                foreach strip [list $y [expr {-$y}]] {
+                # The unused far gate strip is too small alone for the Metal1 area rule.
+                set axis [lindex $terminal 5]
+                foreach strip [list $y [expr {2 * $axis - $y}]] {
                     rect m1 [expr {$x - 0.15}] [expr {$strip - 0.105}] [expr {$x + 0.15}] [expr {$strip + 0.105}]
                 }
                 square via1 $x $y 0.2
@@ -258,14 +313,16 @@ proc build_row {devices above below {extra {}} {pins {}}} {
     # A pin leaves its track by a Metal2 stub to the cell's edge, left of every device.
     set pin_map {}
     set pin_x [expr {$left - 1.0}]
+    set first [lindex $channels 0]
+    set last [lindex $channels end]
     foreach pin $pins {
-        if {[dict exists $rows(up) $pin]} {
-            set y1 [dict get $rows(up) $pin]
-            set y2 [expr {$height_up + 0.5}]
+        if {[dict exists $tracks $first $pin]} {
+            set y1 [dict get $tracks $first $pin]
+            set y2 0.5
             dict set pin_map $pin [list up $pin_x $y2]
         } else {
-            set y1 [dict get $rows(down) $pin]
-            set y2 [expr {$height_down - 0.5}]
+            set y1 [dict get $tracks $last $pin]
+            set y2 [expr {$bottom - 0.5}]
             dict set pin_map $pin [list down $pin_x $y2]
         }
         set toward [expr {$y2 > $y1 ? 1 : -1}]
@@ -280,8 +337,8 @@ proc build_row {devices above below {extra {}} {pins {}}} {
     # Track ends
     set ends {}
     foreach {net xs} $extra {dict lappend reach $net {*}$xs}
-    foreach channel {up down} {
-        dict for {net y} $rows($channel) {
+    foreach channel $channels {
+        dict for {net y} [dict get $tracks $channel] {
             if {![dict exists $reach $net]} {continue}
             set xs [lsort -real [dict get $reach $net]]
             hline m3 $y [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] $track_width
@@ -289,8 +346,8 @@ proc build_row {devices above below {extra {}} {pins {}}} {
         }
     }
 
-    return [dict create up $rows(up) down $rows(down) pins $pin_map ends $ends \
-        box [list $left [expr {$height_down - 0.5}] $right [expr {$height_up + 0.5}]]]
+    return [dict create tracks $tracks channels $channels pins $pin_map ends $ends \
+        box [list $left [expr {$bottom - 0.5}] $right 0.5]]
 }
 
 # Pin positions as the parent sees them when it places the cell by its origin.
@@ -319,9 +376,10 @@ set bootsw_devices {
     {mos MCHG  40.5  pmos 1   1 TOP GATE CHARGE TOP}
     {cap CB    48.8  10 TOP BOT}
 }
-set layout [build_row $bootsw_devices \
-    {CK X CKB GATE TOP CHARGE AVDD VSS} \
-    {A B BOT GATE X MID CKB STACK TOP CHARGE AVDD VSS} {} {A B CK CHARGE AVDD VSS}]
+set layout [build_stack [list \
+    {channel {VSS AVDD CHARGE TOP GATE CKB X CK}} \
+    [list row $bootsw_devices upright] \
+    {channel {A B BOT GATE X MID CKB STACK TOP CHARGE AVDD VSS}}] {} {A B CK CHARGE AVDD VSS}]
 finish_cell bootsw $layout
 save bootsw
 
@@ -343,7 +401,7 @@ set line_offset [expr {$unit_side / 2.0 + 0.3}]
 set array_top [expr {[row_y 9] + $plate_half}]
 set array_bottom [expr {[row_y 0] - $plate_half}]
 
-# Bottom-plate lines: Cs on the outer margin of a P column, mirrored for N.
+# Bottom-plate lines: Cs on the left margin of a P column, mirrored for N.
 set bottom_lines {}
 dict for {c bank_side} $columns {
     lassign $bank_side bank side
@@ -377,90 +435,115 @@ set reset_x [column_x 0]
 lappend top_devices [list mos MRP $reset_x nmos 2 2 OPP OA_RST VCMI VSS]
 lappend top_devices [list mos MRN [expr {-$reset_x}] nmos 2 2 OPN OA_RST VCMI VSS]
 lassign $cell_box(bootsw) bx1 by1 bx2 by2
-lappend top_devices [list cell Xrst [expr {$reset_x - 3.0 - $bx2}] bootsw {A OUTP B OUTN CK OA_RST CHARGE AVDD_GATED AVDD AVDD VSS VSS}]
+lappend top_devices [list cell Xrst [expr {$reset_x - 3.0 - $bx2}] bootsw \
+    {A OUTP B OUTN CK OA_RST CHARGE AVDD_GATED AVDD AVDD VSS VSS}]
 
 set summing_x {}
 dict for {c bank_side} $columns {
     set sign [expr {[lindex $bank_side 1] eq "P" ? -1 : 1}]
     dict set summing_x T[join $bank_side ""] [expr {[column_x $c] + $sign * 2.98}]
 }
-set top_row [build_row $top_devices \
-    {A_TOP A_OPIN B_TOP B_OPIN OA_RST AVDD_GATED AVDD VSS} \
-    {OPN OPP VCMI OUTP OUTN AVDD_GATED AVDD VSS {TAP TBN TBP TAN}} \
+set top_row [build_stack [list \
+    {channel {VSS AVDD AVDD_GATED OA_RST B_OPIN B_TOP A_OPIN A_TOP}} \
+    [list row $top_devices upright] \
+    {channel {OPN OPP VCMI OUTP OUTN AVDD_GATED AVDD VSS {TAP TBN TBP TAN}}}] \
     [dict merge $summing_x $link_x]]
 save mdac_core_top
 
 # BOTTOM-PLATE SWITCHES
-# The P half is placed from the centre outwards, the N half at the mirror positions.
+# Two rows share the channel of the bottom plates. The row nearer the array leaves a corridor
+# at the centre for the bottom-plate lines, where the DAC switches stand. Each N device sits at
+# the mirror position of its P device.
 load mdac_core_switches -force
-set p_half {
-    {mos XDNAP nmos 4 3 SAP A_DN VREFN VSS}
-    {mos XDPAP pmos 5 6 SAP A_DPB VREFP AVDD}
-    {cell XISAP {A INP B SAP CK A_IN}}
-    {cell XIFAP {A INP B FAP CK A_IN}}
-    {cell XOSAP {A OUTP B SAP CK A_CSO}}
-    {cell XOFAP {A OUTP B FAP CK A_CFO}}
-    {cell XDZAP {A VCM B SAP CK A_DZ}}
-    {mos XDNBP nmos 4 3 SBP B_DN VREFN VSS}
-    {mos XDPBP pmos 5 6 SBP B_DPB VREFP AVDD}
-    {cell XOSBP {A OUTP B SBP CK B_CSO}}
-    {cell XOFBP {A OUTP B FBP CK B_CFO}}
-    {cell XDZBP {A VCM B SBP CK B_DZ}}
+set p_dac {
+    {XDNAP nmos 4 3 SAP A_DN VREFN VSS}
+    {XDPAP pmos 5 6 SAP A_DPB VREFP AVDD}
+    {XDNBP nmos 4 3 SBP B_DN VREFN VSS}
+    {XDPBP pmos 5 6 SBP B_DPB VREFP AVDD}
 }
-set n_half {
-    {mos XDPAN nmos 4 3 SAN A_DP VREFN VSS}
-    {mos XDNAN pmos 5 6 SAN A_DNB VREFP AVDD}
-    {cell XISAN {A INN B SAN CK A_IN}}
-    {cell XIFAN {A INN B FAN CK A_IN}}
-    {cell XOSAN {A OUTN B SAN CK A_CSO}}
-    {cell XOFAN {A OUTN B FAN CK A_CFO}}
-    {cell XDZAN {A VCM B SAN CK A_DZ}}
-    {mos XDPBN nmos 4 3 SBN B_DP VREFN VSS}
-    {mos XDNBN pmos 5 6 SBN B_DNB VREFP AVDD}
-    {cell XOSBN {A OUTN B SBN CK B_CSO}}
-    {cell XOFBN {A OUTN B FBN CK B_CFO}}
-    {cell XDZBN {A VCM B SBN CK B_DZ}}
+set n_dac {
+    {XDPAN nmos 4 3 SAN A_DP VREFN VSS}
+    {XDNAN pmos 5 6 SAN A_DNB VREFP AVDD}
+    {XDPBN nmos 4 3 SBN B_DP VREFN VSS}
+    {XDNBN pmos 5 6 SBN B_DNB VREFP AVDD}
 }
-set bottom_devices {}
-set cursor -1.0
-foreach p $p_half n $n_half {
-    set name [lindex $p 1]
-    if {[lindex $p 0] eq "mos"} {
-        set gap [expr {[lindex $p 2] eq "pmos" ? 2.0 : 1.5}]
-        set half [mos_half_width [lindex $p 4]]
+set p_near {
+    {XISAP {A INP B SAP CK A_IN}}
+    {XOSAP {A OUTP B SAP CK A_CSO}}
+    {XDZAP {A VCM B SAP CK A_DZ}}
+    {XOSBP {A OUTP B SBP CK B_CSO}}
+}
+set n_near {
+    {XISAN {A INN B SAN CK A_IN}}
+    {XOSAN {A OUTN B SAN CK A_CSO}}
+    {XDZAN {A VCM B SAN CK A_DZ}}
+    {XOSBN {A OUTN B SBN CK B_CSO}}
+}
+set p_far {
+    {XIFAP {A INP B FAP CK A_IN}}
+    {XOFAP {A OUTP B FAP CK A_CFO}}
+    {XDZBP {A VCM B SBP CK B_DZ}}
+    {XOFBP {A OUTP B FBP CK B_CFO}}
+}
+set n_far {
+    {XIFAN {A INN B FAN CK A_IN}}
+    {XOFAN {A OUTN B FAN CK A_CFO}}
+    {XDZBN {A VCM B SBN CK B_DZ}}
+    {XOFBN {A OUTN B FBN CK B_CFO}}
+}
+
+# DAC switches from the centre outwards, then switched cells beyond the corridor
+proc mirrored_row {p_mos n_mos p_cells n_cells start} {
+    global bx1 bx2
+    set devices {}
+    set cursor -1.0
+    foreach p $p_mos n $n_mos {
+        set gap [expr {[lindex $p 1] eq "pmos" ? 2.0 : 1.5}]
+        set half [mos_half_width [lindex $p 3]]
         set x [expr {$cursor - $gap - $half}]
         set cursor [expr {$x - $half}]
-        lappend bottom_devices [linsert [lreplace $p 0 0 mos] 2 $x]
-        lappend bottom_devices [linsert $n 2 [expr {-$x}]]
-    } else {
+        lappend devices [list mos [lindex $p 0] $x {*}[lrange $p 1 end]]
+        lappend devices [list mos [lindex $n 0] [expr {-$x}] {*}[lrange $n 1 end]]
+    }
+    set cursor [expr {min($cursor, -$start)}]
+    foreach p $p_cells n $n_cells {
         set x [expr {$cursor - 1.5 - $bx2}]
         set cursor [expr {$x + $bx1}]
-        set map [concat [lindex $p 2] {CHARGE AVDD_GATED AVDD AVDD VSS VSS}]
-        lappend bottom_devices [list cell $name $x bootsw $map]
-        set map [concat [lindex $n 2] {CHARGE AVDD_GATED AVDD AVDD VSS VSS}]
-        lappend bottom_devices [list cell [lindex $n 1] [expr {-$x - $bx1 - $bx2}] bootsw $map]
+        set supplies {CHARGE AVDD_GATED AVDD AVDD VSS VSS}
+        lappend devices [list cell [lindex $p 0] $x bootsw [concat [lindex $p 1] $supplies]]
+        lappend devices [list cell [lindex $n 0] [expr {-$x - $bx1 - $bx2}] bootsw [concat [lindex $n 1] $supplies]]
     }
+    return $devices
 }
-set switch_row [build_row $bottom_devices \
-    {A_IN A_CSO A_CFO A_DZ A_DP A_DPB A_DN A_DNB B_CSO B_CFO B_DZ B_DP B_DPB B_DN B_DNB AVDD_GATED AVDD VSS} \
-    {VREFP VREFN VCM INP INN OUTP OUTN AVDD_GATED AVDD VSS SBP SBN FBP FBN SAP SAN FAP FAN} \
+set corridor [expr {[column_x 0] + $plate_half + 1.0}]
+set switch_row [build_stack [list \
+    {channel {AVDD_GATED AVDD VSS B_CFO B_DZ A_CFO A_IN}} \
+    [list row [mirrored_row {} {} $p_far $n_far 0] upright] \
+    {channel {VREFP VREFN VCM INP INN OUTP OUTN SBP SBN FBP FBN SAP SAN FAP FAN}} \
+    [list row [mirrored_row $p_dac $n_dac $p_near $n_near [expr {-$corridor}]] flipped] \
+    {channel {A_IN A_CSO A_DZ B_CSO A_DP A_DPB A_DN A_DNB B_DP B_DPB B_DN B_DNB OUTN OUTP AVDD_GATED AVDD VSS}}] \
     [dict merge $bottom_lines $link_x [list VSS [list [dict get $link_x VSS] $dummy_x]]]]
 save mdac_core_switches
 
 # TOP CELL
 load mdac_core -force
 set port_count 0
-set top_y [expr {$array_top + 3.0 - [dict get $top_row down TAP]}]
-set switch_y [expr {$array_bottom - 3.0 + [dict get $switch_row down FAN]}]
+set top_channel [lindex [dict get $top_row channels] end]
+set switch_channel [lindex [dict get $switch_row channels] 1]
+set link_channel [lindex [dict get $switch_row channels] end]
+set top_y [expr {$array_top + 3.0 - [dict get $top_row tracks $top_channel TAP]}]
+set switch_y [expr {$array_bottom - 3.0 + [dict get $switch_row tracks $link_channel VSS]}]
 place mdac_core_top 0 $top_y
 place mdac_core_switches 0 $switch_y v
-proc top_track {net} {
-    global top_row top_y
-    return [expr {$top_y + [dict get $top_row down $net]}]
+proc top_track {net {channel ""}} {
+    global top_row top_y top_channel
+    if {$channel eq ""} {set channel $top_channel}
+    return [expr {$top_y + [dict get $top_row tracks $channel $net]}]
 }
-proc switch_track {net} {
-    global switch_row switch_y
-    return [expr {$switch_y - [dict get $switch_row down $net]}]
+proc switch_track {net {channel ""}} {
+    global switch_row switch_y switch_channel
+    if {$channel eq ""} {set channel $switch_channel}
+    return [expr {$switch_y - [dict get $switch_row tracks $channel $net]}]
 }
 
 # Units, each its own instance for its own mismatch. The top dummies of the active columns
@@ -525,13 +608,13 @@ for {set c 0} {$c < 5} {incr c} {
 hline m6 [row_y 0] [expr {$dummy_x - 0.85}] [column_x 5] 3.0
 hline m5 [row_y 0] [expr {$dummy_x - 0.5}] [expr {[column_x 0] - $plate_half + 0.1}] 1.0
 stack 4 6 $dummy_x [row_y 0]
-vline m4 $dummy_x [row_y 0] [expr {[switch_track VSS] - 0.15}] $track_width
-cut 3 $dummy_x [switch_track VSS]
+vline m4 $dummy_x [row_y 0] [expr {[switch_track VSS $link_channel] - 0.15}] $track_width
+cut 3 $dummy_x [switch_track VSS $link_channel]
 
 # Links between the channels
 dict for {net x} $link_x {
     set upper [top_track $net]
-    set lower [switch_track $net]
+    set lower [switch_track $net $link_channel]
     vline m4 $x [expr {$lower - 0.15}] [expr {$upper + 0.15}] $track_width
     cut 3 $x $upper
     cut 3 $x $lower
@@ -543,19 +626,21 @@ proc top_port {net y x} {
     square m3 [expr {$x - 0.1}] $y 0.3
     port_label $net m3 [expr {$x - 0.1}] $y
 }
-set top_offset(up) 1
-set top_offset(down) 1
 foreach net {INP INN VREFP VREFN VCM VCMI OPP OPN OUTP OUTN
              A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
              B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST AVDD_GATED AVDD VSS} {
-    if {[dict exists $top_row ends down $net] && $net ni {AVDD_GATED AVDD VSS OUTP OUTN}} {
-        top_port $net [top_track $net] [lindex [dict get $top_row ends down $net] 0]
-    } elseif {[dict exists $top_row ends up $net] && $net ni {AVDD_GATED AVDD VSS}} {
-        top_port $net [expr {$top_y + [dict get $top_row up $net]}] [lindex [dict get $top_row ends up $net] 0]
-    } elseif {[dict exists $switch_row ends down $net]} {
-        top_port $net [switch_track $net] [lindex [dict get $switch_row ends down $net] 0]
-    } else {
-        top_port $net [expr {$switch_y - [dict get $switch_row up $net]}] [lindex [dict get $switch_row ends up $net] 0]
+    set done 0
+    foreach channel [dict get $top_row channels] {
+        if {!$done && [dict exists $top_row ends $channel $net]} {
+            top_port $net [top_track $net $channel] [lindex [dict get $top_row ends $channel $net] 0]
+            set done 1
+        }
+    }
+    foreach channel [dict get $switch_row channels] {
+        if {!$done && [dict exists $switch_row ends $channel $net]} {
+            top_port $net [switch_track $net $channel] [lindex [dict get $switch_row ends $channel $net] 0]
+            set done 1
+        }
     }
 }
 save mdac_core
