@@ -8,7 +8,7 @@ VSS vss 0 0
 * LEVELS
 * VREFP ramps by 0.2 V and the outputs by 0.5 V over 50 ns in each window, so the charge
 * arrives as a smooth current that the integral resolves.
-VREFP vrefp 0 pwl(0 0.86 150n 0.86 200n 0.66 600n 0.66 650n 0.86)
+VREFP vrefp 0 pwl(0 0.86 160n 0.86 210n 0.66 560n 0.66 610n 0.86)
 VREFN vrefn 0 0.34
 VCM vcm 0 0.6
 VINP inp 0 0.6
@@ -19,29 +19,29 @@ VCMI vcmi 0 {vcmi}
 * into these sources is the charge that the bank's capacitors move.
 VOPP opp 0 {vcmi}
 VOPN opn 0 {vcmi}
-VOUTP outpv 0 pwl(0 0.35 300n 0.35 350n 0.85 750n 0.85 800n 0.35)
-VOUTN outnv 0 pwl(0 0.35 300n 0.35 350n 0.85 750n 0.85 800n 0.35)
+VOUTP outpv 0 pwl(0 0.35 260n 0.35 310n 0.85 660n 0.85 710n 0.35)
+VOUTN outnv 0 pwl(0 0.35 260n 0.35 310n 0.85 660n 0.85 710n 0.35)
 ROUTP outpv outp 50
 ROUTN outnv outn 50
 
 * CONTROLS
-* Bank A is measured from 140 to 440 ns, its Cs bottom plates on VREFP and bank B's top
-* plates on VCMI. Bank B is measured from 590 to 890 ns the other way round.
+* Bank A is measured from 50 to 350 ns, its Cs bottom plates on VREFP and bank B's top
+* plates on VCMI. Bank B is measured from 450 to 750 ns the other way round.
 .param h={vdd}
-VATOP a_top 0 pwl(0 0 450n 0 {450n+tr} {h})
-VAOPIN a_opin 0 pwl(0 {h} 455n {h} {455n+tr} 0)
-VBTOP b_top 0 pwl(0 {h} 455n {h} {455n+tr} 0)
-VBOPIN b_opin 0 pwl(0 0 460n 0 {460n+tr} {h})
-VACFO a_cfo 0 pwl(0 0 20n 0 {20n+tr} {h} 465n {h} {465n+tr} 0)
-VBCFO b_cfo 0 pwl(0 0 480n 0 {480n+tr} {h})
-VADPB a_dpb 0 pwl(0 0 470n 0 {470n+tr} {h})
-VADNB a_dnb 0 pwl(0 0 470n 0 {470n+tr} {h})
-VADN a_dn 0 pwl(0 0 472n 0 {472n+tr} {h})
-VADP a_dp 0 pwl(0 0 472n 0 {472n+tr} {h})
-VBDN b_dn 0 pwl(0 {h} 470n {h} {470n+tr} 0)
-VBDP b_dp 0 pwl(0 {h} 470n {h} {470n+tr} 0)
-VBDPB b_dpb 0 pwl(0 {h} 472n {h} {472n+tr} 0)
-VBDNB b_dnb 0 pwl(0 {h} 472n {h} {472n+tr} 0)
+VATOP a_top 0 pwl(0 0 360n 0 {360n+tr} {h})
+VAOPIN a_opin 0 pwl(0 {h} 365n {h} {365n+tr} 0)
+VBTOP b_top 0 pwl(0 {h} 365n {h} {365n+tr} 0)
+VBOPIN b_opin 0 pwl(0 0 370n 0 {370n+tr} {h})
+VACFO a_cfo 0 pwl(0 0 20n 0 {20n+tr} {h} 375n {h} {375n+tr} 0)
+VBCFO b_cfo 0 pwl(0 0 390n 0 {390n+tr} {h})
+VADPB a_dpb 0 pwl(0 0 380n 0 {380n+tr} {h})
+VADNB a_dnb 0 pwl(0 0 380n 0 {380n+tr} {h})
+VADN a_dn 0 pwl(0 0 382n 0 {382n+tr} {h})
+VADP a_dp 0 pwl(0 0 382n 0 {382n+tr} {h})
+VBDN b_dn 0 pwl(0 {h} 380n {h} {380n+tr} 0)
+VBDP b_dp 0 pwl(0 {h} 380n {h} {380n+tr} 0)
+VBDPB b_dpb 0 pwl(0 {h} 382n {h} {382n+tr} 0)
+VBDNB b_dnb 0 pwl(0 {h} 382n {h} {382n+tr} 0)
 VOFF off 0 0
 
 Xcore inp inn vrefp vrefn vcm vcmi opp opn outp outn
@@ -52,17 +52,31 @@ Xcore inp inn vrefp vrefn vcm vcmi opp opn outp outn
 .control
 set num_threads=1
 option method=gear reltol=1e-5
-tran 0.1n 900n
+tran 0.1n 760n
 
 * CHARGE PER STEP
-meas tran qs_ap integ i(vopn) from=140n to=290n
-meas tran qf_ap integ i(vopn) from=290n to=440n
-meas tran qs_an integ i(vopp) from=140n to=290n
-meas tran qf_an integ i(vopp) from=290n to=440n
-meas tran qs_bp integ i(vopn) from=590n to=740n
-meas tran qf_bp integ i(vopn) from=740n to=890n
-meas tran qs_bn integ i(vopp) from=590n to=740n
-meas tran qf_bn integ i(vopp) from=740n to=890n
+* A quiet window of the same length before each pair of steps gives the leakage into the
+* held inputs, about 0.7 nA at ff_hot, which is taken off each step's charge.
+meas tran leak_ap integ i(vopn) from=50n to=150n
+meas tran leak_an integ i(vopp) from=50n to=150n
+meas tran leak_bp integ i(vopn) from=450n to=550n
+meas tran leak_bn integ i(vopp) from=450n to=550n
+meas tran step_s_ap integ i(vopn) from=150n to=250n
+meas tran step_f_ap integ i(vopn) from=250n to=350n
+meas tran step_s_an integ i(vopp) from=150n to=250n
+meas tran step_f_an integ i(vopp) from=250n to=350n
+meas tran step_s_bp integ i(vopn) from=550n to=650n
+meas tran step_f_bp integ i(vopn) from=650n to=750n
+meas tran step_s_bn integ i(vopp) from=550n to=650n
+meas tran step_f_bn integ i(vopp) from=650n to=750n
+let qs_ap = step_s_ap - leak_ap
+let qf_ap = step_f_ap - leak_ap
+let qs_an = step_s_an - leak_an
+let qf_an = step_f_an - leak_an
+let qs_bp = step_s_bp - leak_bp
+let qf_bp = step_f_bp - leak_bp
+let qs_bn = step_s_bn - leak_bn
+let qf_bn = step_f_bn - leak_bn
 
 * RATIOS
 * Each capacitance is its charge over its own step, and each step changes sign in bank B.

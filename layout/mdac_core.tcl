@@ -24,6 +24,8 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc square {layer x y side} {
+    set x [grid $x]
+    set y [grid $y]
     set half [expr {$side / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -51,11 +53,13 @@ proc stack {from to x y} {
 }
 
 proc vline {layer x y1 y2 width} {
+    set x [grid $x]
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 proc hline {layer y x1 x2 width} {
+    set y [grid $y]
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
@@ -255,9 +259,11 @@ proc build_stack {stack {extra {}} {pins {}}} {
     }
     set bottom [expr {$cursor - $channel_gap}]
 
-    # Risers for nets in more than one channel
+    # Risers for nets in more than one channel, at the end nearer the net's own terminals
     set reach {}
-    set riser_x [expr {$right + 1.0}]
+    set centre [expr {($left + $right) / 2.0}]
+    set riser(right) [expr {$right + 1.0}]
+    set riser(left) [expr {$left - 1.0}]
     set seen {}
     foreach channel $channels {
         foreach net [dict keys [dict get $tracks $channel]] {
@@ -268,14 +274,23 @@ proc build_stack {stack {extra {}} {pins {}}} {
             }
             lappend seen $net
             if {[llength $ys] < 2} {continue}
+            set xs {}
+            foreach terminal $terminals {
+                if {[lindex $terminal 3] eq $net} {lappend xs [lindex $terminal 1]}
+            }
+            if {[dict exists $extra $net]} {lappend xs {*}[dict get $extra $net]}
+            set mean [expr {[llength $xs] ? [tcl::mathop::+ {*}$xs] / [llength $xs] : $centre}]
+            set end [expr {$mean < $centre ? "left" : "right"}]
+            set x $riser($end)
             set ys [lsort -real $ys]
-            vline m4 $riser_x [lindex $ys 0] [lindex $ys end] $track_width
-            foreach y $ys {cut 3 $riser_x $y}
-            dict lappend reach $net $riser_x
-            set riser_x [expr {$riser_x + $track_pitch}]
+            vline m4 $x [lindex $ys 0] [lindex $ys end] $track_width
+            foreach y $ys {cut 3 $x $y}
+            dict lappend reach $net $x
+            set riser($end) [expr {$x + ($end eq "left" ? -1 : 1) * $track_pitch}]
         }
     }
-    set right [expr {max($right, $riser_x)}]
+    set left [expr {min($left, $riser(left))}]
+    set right [expr {max($right, $riser(right))}]
 
     # STUBS
     # Every stub starts on its own Via1 (or on a pin or stack of Metal2) and overruns each cut
@@ -312,7 +327,7 @@ proc build_stack {stack {extra {}} {pins {}}} {
     # PINS
     # A pin leaves its track by a Metal2 stub to the cell's edge, left of every device.
     set pin_map {}
-    set pin_x [expr {$left - 1.0}]
+    set pin_x [expr {$left - 0.3}]
     set first [lindex $channels 0]
     set last [lindex $channels end]
     foreach pin $pins {
@@ -411,10 +426,10 @@ dict for {c bank_side} $columns {
     dict set bottom_lines F$bank$side [expr {$x - $sign * $line_offset}]
 }
 
-# Links between the two switch channels, left of the array
+# Links from the top-plate switches to the bottom-plate switches, left of the array
 set link_x {}
 set x [expr {[column_x 0] - $plate_half - 4.5}]
-foreach net {VSS AVDD AVDD_GATED OUTP OUTN} {
+foreach net {VSS OA_RST} {
     dict set link_x $net $x
     set x [expr {$x - $track_pitch}]
 }
@@ -434,9 +449,6 @@ dict for {c bank_side} $columns {
 set reset_x [column_x 0]
 lappend top_devices [list mos MRP $reset_x nmos 2 2 OPP OA_RST VCMI VSS]
 lappend top_devices [list mos MRN [expr {-$reset_x}] nmos 2 2 OPN OA_RST VCMI VSS]
-lassign $cell_box(bootsw) bx1 by1 bx2 by2
-lappend top_devices [list cell Xrst [expr {$reset_x - 3.0 - $bx2}] bootsw \
-    {A OUTP B OUTN CK OA_RST CHARGE AVDD_GATED AVDD AVDD VSS VSS}]
 
 set summing_x {}
 dict for {c bank_side} $columns {
@@ -444,9 +456,9 @@ dict for {c bank_side} $columns {
     dict set summing_x T[join $bank_side ""] [expr {[column_x $c] + $sign * 2.98}]
 }
 set top_row [build_stack [list \
-    {channel {VSS AVDD AVDD_GATED OA_RST B_OPIN B_TOP A_OPIN A_TOP}} \
+    {channel {VSS OA_RST B_OPIN B_TOP A_OPIN A_TOP}} \
     [list row $top_devices upright] \
-    {channel {OPN OPP VCMI OUTP OUTN AVDD_GATED AVDD VSS {TAP TBN TBP TAN}}}] \
+    {channel {OPN OPP VCMI {TAP TBN TBP TAN}}}] \
     [dict merge $summing_x $link_x]]
 save mdac_core_top
 
@@ -455,6 +467,7 @@ save mdac_core_top
 # at the centre for the bottom-plate lines, where the DAC switches stand. Each N device sits at
 # the mirror position of its P device.
 load mdac_core_switches -force
+lassign $cell_box(bootsw) bx1 by1 bx2 by2
 set p_dac {
     {XDNAP nmos 4 3 SAP A_DN VREFN VSS}
     {XDPAP pmos 5 6 SAP A_DPB VREFP AVDD}
@@ -467,29 +480,31 @@ set n_dac {
     {XDPBN nmos 4 3 SBN B_DP VREFN VSS}
     {XDNBN pmos 5 6 SBN B_DNB VREFP AVDD}
 }
+# The switches to the op-amp outputs stand nearest the centre, where the reset switch
+# joins OUTP and OUTN, to keep the output tracks short.
 set p_near {
-    {XISAP {A INP B SAP CK A_IN}}
     {XOSAP {A OUTP B SAP CK A_CSO}}
-    {XDZAP {A VCM B SAP CK A_DZ}}
+    {XISAP {A INP B SAP CK A_IN}}
     {XOSBP {A OUTP B SBP CK B_CSO}}
+    {XDZAP {A VCM B SAP CK A_DZ}}
 }
 set n_near {
-    {XISAN {A INN B SAN CK A_IN}}
     {XOSAN {A OUTN B SAN CK A_CSO}}
-    {XDZAN {A VCM B SAN CK A_DZ}}
+    {XISAN {A INN B SAN CK A_IN}}
     {XOSBN {A OUTN B SBN CK B_CSO}}
+    {XDZAN {A VCM B SAN CK A_DZ}}
 }
 set p_far {
-    {XIFAP {A INP B FAP CK A_IN}}
     {XOFAP {A OUTP B FAP CK A_CFO}}
-    {XDZBP {A VCM B SBP CK B_DZ}}
+    {XIFAP {A INP B FAP CK A_IN}}
     {XOFBP {A OUTP B FBP CK B_CFO}}
+    {XDZBP {A VCM B SBP CK B_DZ}}
 }
 set n_far {
-    {XIFAN {A INN B FAN CK A_IN}}
     {XOFAN {A OUTN B FAN CK A_CFO}}
-    {XDZBN {A VCM B SBN CK B_DZ}}
+    {XIFAN {A INN B FAN CK A_IN}}
     {XOFBN {A OUTN B FBN CK B_CFO}}
+    {XDZBN {A VCM B SBN CK B_DZ}}
 }
 
 # DAC switches from the centre outwards, then switched cells beyond the corridor
@@ -500,28 +515,31 @@ proc mirrored_row {p_mos n_mos p_cells n_cells start} {
     foreach p $p_mos n $n_mos {
         set gap [expr {[lindex $p 1] eq "pmos" ? 2.0 : 1.5}]
         set half [mos_half_width [lindex $p 3]]
-        set x [expr {$cursor - $gap - $half}]
+        set x [grid [expr {$cursor - $gap - $half}]]
         set cursor [expr {$x - $half}]
         lappend devices [list mos [lindex $p 0] $x {*}[lrange $p 1 end]]
         lappend devices [list mos [lindex $n 0] [expr {-$x}] {*}[lrange $n 1 end]]
     }
     set cursor [expr {min($cursor, -$start)}]
     foreach p $p_cells n $n_cells {
-        set x [expr {$cursor - 1.5 - $bx2}]
+        set x [grid [expr {$cursor - 1.5 - $bx2}]]
         set cursor [expr {$x + $bx1}]
         set supplies {CHARGE AVDD_GATED AVDD AVDD VSS VSS}
         lappend devices [list cell [lindex $p 0] $x bootsw [concat [lindex $p 1] $supplies]]
-        lappend devices [list cell [lindex $n 0] [expr {-$x - $bx1 - $bx2}] bootsw [concat [lindex $n 1] $supplies]]
+        lappend devices [list cell [lindex $n 0] [grid [expr {-$x - $bx1 - $bx2}]] bootsw [concat [lindex $n 1] $supplies]]
     }
     return $devices
 }
 set corridor [expr {[column_x 0] + $plate_half + 1.0}]
+set far_row [mirrored_row {} {} $p_far $n_far [expr {($bx2 - $bx1) / 2.0 + 1.5}]]
+lappend far_row [list cell Xrst [grid [expr {-($bx1 + $bx2) / 2.0}]] bootsw \
+    {A OUTP B OUTN CK OA_RST CHARGE AVDD_GATED AVDD AVDD VSS VSS}]
 set switch_row [build_stack [list \
-    {channel {AVDD_GATED AVDD VSS B_CFO B_DZ A_CFO A_IN}} \
-    [list row [mirrored_row {} {} $p_far $n_far 0] upright] \
+    {channel {AVDD_GATED AVDD VSS OA_RST B_CFO B_DZ A_CFO A_IN}} \
+    [list row $far_row upright] \
     {channel {VREFP VREFN VCM INP INN OUTP OUTN SBP SBN FBP FBN SAP SAN FAP FAN}} \
     [list row [mirrored_row $p_dac $n_dac $p_near $n_near [expr {-$corridor}]] flipped] \
-    {channel {A_IN A_CSO A_DZ B_CSO A_DP A_DPB A_DN A_DNB B_DP B_DPB B_DN B_DNB OUTN OUTP AVDD_GATED AVDD VSS}}] \
+    {channel {A_IN A_CSO A_DZ B_CSO A_DP A_DPB A_DN A_DNB B_DP B_DPB B_DN B_DNB AVDD_GATED AVDD OA_RST VSS}}] \
     [dict merge $bottom_lines $link_x [list VSS [list [dict get $link_x VSS] $dummy_x]]]]
 save mdac_core_switches
 
@@ -613,7 +631,7 @@ cut 3 $dummy_x [switch_track VSS $link_channel]
 
 # Links between the channels
 dict for {net x} $link_x {
-    set upper [top_track $net]
+    set upper [top_track $net [lindex [dict get $top_row channels] 0]]
     set lower [switch_track $net $link_channel]
     vline m4 $x [expr {$lower - 0.15}] [expr {$upper + 0.15}] $track_width
     cut 3 $x $upper
