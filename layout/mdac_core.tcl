@@ -373,28 +373,121 @@ proc finish_cell {name layout} {
 }
 
 # BOOTSTRAPPED SWITCH
+# bootsw is drawn from its own netlist (bootsw.spice in the working folder, the schematic's
+# without wire loads), so a change of its schematic needs no change here. NMOS come first,
+# then PMOS grouped by well, then the capacitor, each in netlist order.
+proc read_subckt {path name} {
+    set file [open $path]
+    set text [string map {"\n+" " "} [read $file]]
+    close $file
+    set ports {}
+    set devices {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set ports [lrange $words 2 end]
+        } elseif {$inside && $first eq ".ends"} {
+            return [list $ports $devices]
+        } elseif {$inside && [string match x* $first]} {
+            lappend devices $words
+        }
+    }
+    error "$path has no subcircuit $name"
+}
+
+proc microns {value} {
+    if {![regexp {^([0-9.eE+-]+?)(u|e-6)?$} $value - number unit]} {error "size $value"}
+    return [expr {$unit eq "" ? $number * 1e6 : $number}]
+}
+
+proc size_of {words key} {
+    foreach word $words {
+        if {[string match -nocase $key=* $word]} {return [microns [lindex [split $word =] 1]]}
+    }
+    error "[lindex $words 0] has no $key"
+}
+
+# Fingers of at most 4 um, each a multiple of 10 nm
+proc fingers {w} {
+    set nf [expr {int(ceil($w / 4.0 - 1e-9))}]
+    while {abs(round($w * 100.0 / $nf) - $w * 100.0 / $nf) > 1e-6} {incr nf}
+    return $nf
+}
+
+proc netlist_row {path name} {
+    lassign [read_subckt $path $name] ports devices
+    set nmos {}
+    set pmos {}
+    set caps {}
+    foreach words $devices {
+        set model [lindex $words end]
+        foreach word $words {if {![string match *=* $word]} {set model $word}}
+        set name [string range [lindex $words 0] 1 end]
+        switch $model {
+            sg13_lv_nmos - sg13_lv_pmos {
+                lassign [lrange $words 1 4] drain gate source body
+                if {abs([size_of $words l] - 0.13) > 1e-6} {error "$name is not at l = 0.13 um"}
+                set w [size_of $words w]
+                set nf [fingers $w]
+                set entry [list $name [string map {sg13_lv_ ""} $model] [expr {$w / $nf}] $nf $drain $gate $source $body]
+                if {$model eq "sg13_lv_nmos"} {lappend nmos $entry} else {lappend pmos $entry}
+            }
+            cap_cmim {
+                lassign [lrange $words 1 2] top bottom
+                if {abs([size_of $words w] - [size_of $words l]) > 1e-6} {error "$name is not square"}
+                lappend caps [list $name [size_of $words w] $top $bottom]
+            }
+            default {error "$name: no generator for $model"}
+        }
+    }
+    set pmos [lsort -index 7 $pmos]
+
+    # Left to right, 0.35 um between rings, 2 um around each well
+    set row {}
+    set cursor 0.0
+    set last ""
+    foreach entry [concat $nmos $pmos] {
+        lassign $entry name type w nf drain gate source body
+        set half [mos_half_width $nf]
+        set gap [expr {$last eq "" ? 0 : ($type eq "pmos" || $last eq "pmos" ? 2.0 : 0.35)}]
+        set x [grid [expr {$cursor + $gap + $half}]]
+        lappend row [list mos $name $x $type $w $nf $drain $gate $source $body]
+        set cursor [expr {$x + $half}]
+        set last $type
+    }
+    foreach entry $caps {
+        lassign $entry name side top bottom
+        set half [expr {$side / 2.0 + 0.6}]
+        set x [grid [expr {$cursor + 2.0 + $half}]]
+        lappend row [list cap $name $x $side $top $bottom]
+        set cursor [expr {$x + $half}]
+    }
+
+    # Gates, rings and capacitor tops above, drains, sources and capacitor bottoms below
+    set above {}
+    set below {}
+    foreach device $row {
+        lassign [device_terminals $device] terminals
+        foreach terminal $terminals {
+            lassign $terminal side - - net
+            if {$side in {down below}} {
+                if {$net ni $below} {lappend below $net}
+            } elseif {$net ni $above} {
+                lappend above $net
+            }
+        }
+    }
+    return [list $ports $row [lreverse $above] $below]
+}
+
 load bootsw -force
 set port_count 0
-set bootsw_devices {
-    {mos MSW    0.0  nmos 4   3 A GATE B VSS}
-    {mos MIN    3.6  nmos 1   1 A GATE BOT VSS}
-    {mos MBOT   6.4  nmos 1   1 BOT CKB VSS VSS}
-    {mos MX1    9.2  nmos 0.5 1 X GATE BOT VSS}
-    {mos MX2   12.0  nmos 0.5 1 X CK BOT VSS}
-    {mos MGC   14.8  nmos 2   1 GATE AVDD MID VSS}
-    {mos MGO   17.6  nmos 2   1 MID CKB VSS VSS}
-    {mos MIN2  20.4  nmos 1   1 CKB CK STACK VSS}
-    {mos MIN3  23.2  nmos 1   1 STACK CK VSS VSS}
-    {mos MIP   27.0  pmos 1   1 CKB CK AVDD AVDD}
-    {mos MXP   31.5  pmos 0.5 1 X CK CHARGE CHARGE}
-    {mos MTOP  36.0  pmos 2   1 GATE X TOP TOP}
-    {mos MCHG  40.5  pmos 1   1 TOP GATE CHARGE TOP}
-    {cap CB    48.8  10 TOP BOT}
-}
-set layout [build_stack [list \
-    {channel {VSS AVDD CHARGE TOP GATE CKB X CK}} \
-    [list row $bootsw_devices upright] \
-    {channel {A B BOT GATE X MID CKB STACK TOP CHARGE AVDD VSS}}] {} {A B CK CHARGE AVDD VSS}]
+lassign [netlist_row bootsw.spice bootsw] bootsw_ports bootsw_devices above below
+set layout [build_stack [list [list channel $above] [list row $bootsw_devices upright] [list channel $below]] \
+    {} $bootsw_ports]
 finish_cell bootsw $layout
 save bootsw
 
