@@ -150,14 +150,15 @@ proc device_terminals {device} {
                 lassign $terminal side dx dy net
                 lappend terminals [list $side [expr {$x + $dx}] $dy $net]
             }
-            return [list $terminals [mos_half_width $nf] [mos_half_height $w]]
+            set half [mos_half_width $nf]
+            return [list $terminals -$half $half [mos_half_height $w]]
         }
         cap {
             lassign $args side net_top net_bottom
             set plate [expr {$side / 2.0 + 0.6}]
             lappend terminals [list below $x [expr {-$plate - 1.6}] $net_bottom]
             lappend terminals [list above $x [expr {$plate + 2.2}] $net_top]
-            return [list $terminals $plate [expr {$plate + 3.0}]]
+            return [list $terminals -$plate $plate [expr {$plate + 3.0}]]
         }
         cell {
             lassign $args cell map
@@ -168,7 +169,7 @@ proc device_terminals {device} {
                 set side [expr {$side eq "down" ? "below" : "above"}]
                 lappend terminals [list $side [expr {$x + $dx}] [expr {$dy - $centre}] $net]
             }
-            return [list $terminals [expr {max(-$bx1, $bx2)}] [expr {($by2 - $by1) / 2.0}]]
+            return [list $terminals $bx1 $bx2 [expr {($by2 - $by1) / 2.0}]]
         }
     }
 }
@@ -235,11 +236,11 @@ proc build_stack {stack {extra {}} {pins {}}} {
             set half_h 0
             set found {}
             foreach device $devices {
-                lassign [device_terminals $device] device_terminals half_w half
+                lassign [device_terminals $device] device_terminals low high half
                 set half_h [expr {max($half_h, $half)}]
                 set x [lindex $device 2]
-                set left [expr {min($left, $x - $half_w)}]
-                set right [expr {max($right, $x + $half_w)}]
+                set left [expr {min($left, $x + $low)}]
+                set right [expr {max($right, $x + $high)}]
                 lappend found {*}$device_terminals
             }
             set axis [expr {$cursor - $channel_gap - $half_h}]
