@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist rtl layout test convert clean
+.PHONY: all netlist rtl layout picture test convert clean
 
 all: netlist rtl layout
 
@@ -42,6 +42,12 @@ $(BUILD)/layout/mdac_core.mag: layout/mdac_core.tcl $(BUILD)/xschem/bootsw.spice
 	  </dev/null >magic.log 2>&1
 	@! grep -n "^Error\|error while\|invalid command" $(@D)/magic.log
 	@test -s $@ || { echo "mdac_core layout was not written"; exit 1; }
+
+# LAYOUT PICTURE FOR THE DOCUMENTS
+picture: layout
+	signoff extract signoff/mdac_core.toml mdac_core
+	klayout -zz -r layout/plot.py -rd gds=$(BUILD)/extracted/mdac_core.gds \
+	  -rd png=doc/mdac_core_layout.png -rd width=1600
 
 # SEQUENCER FOR THE COSIMULATION
 rtl: $(BUILD)/rtl/seq_cosim.vvp

@@ -67,6 +67,42 @@ MDAC
   cascode misses Vdsat + 50 mV by 18 mV at 0.85 V. At 1.14 V the top of the
   swing does not fit, and the resistor level shifts do not track Vdsat.
 
+MDAC core layout
+----------------
+
+- **pSD errors at the far gate end.** With the gate contacted at one end only,
+  the generator's guard ring sits about 0.2 um from the other end of the gate,
+  and the kit's deck flagged pSD.i and pSD.j on every device under 2 um wide.
+  Gates are now contacted at both ends. The unused strip gets a Metal1 patch,
+  since alone it misses the 0.09 um2 area rule.
+- **Metal2 spacing inside small devices.** The generator's own vias on the gate
+  and on the diffusion columns left about 0.12 um of Metal2 between them on
+  0.5 um devices. The script now draws each Via1 itself, on the gate strip and
+  low on each column.
+- **bootsw failed LVS on its wire loads.** Its schematic carries two estimated
+  wire loads, which LVS refuses as ideal elements. ``make layout`` writes the
+  LVS netlist of the drawn bootsw without them; the extraction carries the real
+  wiring.
+- **The ratio deck scattered by 0.07 %.** With 0.5 ns DAC and output edges, the
+  integral of the charge current moved by up to 0.07 % between solver settings,
+  on the schematic too. The steps are now 50 ns ramps of VREFP and of the
+  outputs, and the schematic reads 2.0000 for both banks.
+- **Ratios of 2.0015 and 2.0017 from the top dummies.** The top dummies of the
+  active columns first had both plates on the summing node, so that the strap
+  could cross them. Their bottom plates sat 0.6 um from the top Cs unit and
+  added about 0.65 fF to Cs alone. They are now VSS dummies with their contact
+  moved aside from the strap, and the ratios read 1.9997 and 1.9996 at tt.
+- **Ratios 0.12 % apart at ff_hot.** About 0.7 nA leaks into the held op-amp
+  inputs at ff_hot, and the integral counted it with opposite signs on the Cs
+  and Cf steps. The deck now takes the charge of an equal quiet window off each
+  step.
+- **One row of switches 1 mm wide.** The first floorplan put all sixteen
+  bottom-plate bootstrapped switches in one row: 0.25 mm2, up to 173 fF of
+  wiring on a bottom plate and 129 to 152 fF on each op-amp output. Two rows
+  around one channel with the output switches nearest the centre, the output
+  reset switch beside them, and risers at the nearer end of each row bring the
+  outputs to 77 fF each and the core to about 0.14 mm2.
+
 Comparators and loop
 --------------------
 
