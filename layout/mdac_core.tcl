@@ -1,6 +1,3 @@
-# Run from build/layout under the kit's ihp-sg13g2.magicrc; writes bootsw, mdac_core_switches
-# and mdac_core as .mag files in the working folder.
-
 # RULES IN USE
 set track_width 0.3
 set track_pitch 0.7
@@ -74,17 +71,18 @@ proc port_label {name layer x y} {
 
 # DEVICES
 # A generated device is made once for each size and placed by its origin, the centre of its ring.
+# `option` is the number of fingers of a MOS, and the top contact's coverage of a capacitor.
 array set device_cell {}
 
-proc device_def {kind w nf} {
+proc device_def {kind w option} {
     global device_cell
-    set key "$kind $w $nf"
+    set key "$kind $w $option"
     if {![info exists device_cell($key)]} {
         box values -200 -200 -200 -200
         if {$kind eq "cap"} {
-            magic::gencell sg13g2::cap_cmim scratch w $w l $w ccov $nf
+            magic::gencell sg13g2::cap_cmim scratch w $w l $w ccov $option
         } else {
-            magic::gencell sg13g2::sg13_lv_$kind scratch w $w l 0.13 nf $nf guard 1 topc 1 botc 1 \
+            magic::gencell sg13g2::sg13_lv_$kind scratch w $w l 0.13 nf $option guard 1 topc 1 botc 1 \
                 viasrc 0 viadrn 0 viagate 0 conn_gates 1
         }
         select cell scratch
@@ -131,7 +129,7 @@ proc mos_terminals {w nf drain gate source body} {
 # the row's drain side, gates and rings to the other. A row is either upright (drains below) or
 # flipped (drains above), and `stack` lists rows and channels from top to bottom:
 # {channel NETS} or {row DEVICES upright|flipped}. An entry of NETS is a net or a list of nets
-# that share one track. A net in more than one channel gets a Metal4 riser at the right end.
+# that share one track. A net in more than one channel gets a Metal4 riser at one end.
 # `extra` gives x positions that a net's tracks must also reach, `pins` the nets that leave the
 # cell by Metal2 at its left, up from the first channel or down from the last.
 # Each device is {kind name x args}: {mos NAME X pmos|nmos W NF D G S B},
@@ -366,7 +364,7 @@ proc build_stack {stack {extra {}} {pins {}}} {
         box [list $left [expr {$bottom - 0.5}] $right 0.5]]
 }
 
-# Pin positions as the parent sees them when it places the cell by its origin.
+# Pins and box of a built cell, for the rows that place it
 proc finish_cell {name layout} {
     global cell_pins cell_box
     set cell_pins($name) [dict get $layout pins]

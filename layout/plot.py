@@ -1,5 +1,3 @@
-# Draws a GDS into a PNG with the kit's layer colours: klayout -zz -r layout/plot.py
-# -rd gds=FILE -rd png=FILE -rd width=PIXELS
 import os
 
 import pya
