@@ -40,7 +40,7 @@ $(BUILD)/layout/mdac_core.mag: layout/mdac_core.tcl $(BUILD)/xschem/bootsw.spice
 	grep -v cparasitic $(BUILD)/xschem/bootsw.spice >$(@D)/bootsw.spice
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/mdac_core.tcl) \
 	  </dev/null >magic.log 2>&1
-	@! grep -n "^Error\|error while\|invalid command" $(@D)/magic.log
+	@! grep -n "^Error\|error while\|invalid command" $(@D)/magic.log || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "mdac_core layout was not written"; exit 1; }
 
 # LAYOUT PICTURE FOR THE DOCUMENTS
