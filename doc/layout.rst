@@ -66,9 +66,10 @@ Wiring on OPP, OPN             20.3 and 16.2 fF
 
 The wiring figures are the sum of every extracted wire capacitance on the net,
 to ground and to other nets, with the devices' own capacitance excluded. The
-largest part of a summing node's is to VSS (12 fF), to VCMI (5.6 fF), to the
-neighbouring column's summing node (4 to 5.9 fF) and to the op-amp input
-(3.8 fF); its own bottom plates add 3.1 fF (Cs) and 3.3 fF (Cf).
+largest parts of a summing node's are to VSS (6.3 to 12.2 fF), to VCMI
+(5.6 fF), to each neighbouring column's summing node (4.0 to 5.9 fF) and to
+the op-amp input (3.8 to 4.0 fF). Its own bottom plates add 3.1 fF (Cs) and
+3.3 fF (Cf), which the ratio deck counts.
 
 Each bank's (Cs + Cf) / Cf, P and N summed, from the deck
 ``bench/mdac_core_ratio.sp`` on the extracted array without mismatch:
