@@ -39,8 +39,8 @@ Floorplan
   vertical Metal2 stubs; a net in several channels has a Metal4 riser at the
   nearer end of its rows. No router is used.
 - bootsw is drawn once, from its own netlist, and placed 17 times. A change of
-  its schematic changes its layout at the next ``make layout``; a new device
-  model or a device length other than 0.13 um stops the script.
+  its schematic changes its layout at the next ``make layout``; a device model
+  with no generator in the script stops it.
 
 Figures
 -------

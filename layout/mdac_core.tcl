@@ -74,15 +74,15 @@ proc port_label {name layer x y} {
 # `option` is the number of fingers of a MOS, and the top contact's coverage of a capacitor.
 array set device_cell {}
 
-proc device_def {kind w option} {
+proc device_def {kind w option {l 0.13}} {
     global device_cell
-    set key "$kind $w $option"
+    set key "$kind $w $option $l"
     if {![info exists device_cell($key)]} {
         box values -200 -200 -200 -200
         if {$kind eq "cap"} {
             magic::gencell sg13g2::cap_cmim scratch w $w l $w ccov $option
         } else {
-            magic::gencell sg13g2::sg13_lv_$kind scratch w $w l 0.13 nf $option guard 1 topc 1 botc 1 \
+            magic::gencell sg13g2::sg13_lv_$kind scratch w $w l $l nf $option guard 1 topc 1 botc 1 \
                 viasrc 0 viadrn 0 viagate 0 conn_gates 1
         }
         select cell scratch
@@ -103,23 +103,25 @@ proc place {cell x y {orient ""}} {
 
 # Half sizes of a MOS with its guard ring, and its terminals relative to its origin. Each
 # terminal is {side x y net}: drain and source columns leave downwards, the gate strip and the
-# ring upwards. Finger pitch and ring offsets are those of the kit's generator at l = 0.13.
-proc mos_half_width {nf} {
-    return [expr {$nf * 0.255 + 0.97}]
+# ring upwards. The finger pitch is l + 0.38 um and the ring offsets are those of the kit's
+# generator.
+proc mos_half_width {nf {l 0.13}} {
+    return [expr {$nf * ($l + 0.38) / 2.0 + 0.97}]
 }
 
 proc mos_half_height {w} {
     return [expr {$w / 2.0 + 1.05}]
 }
 
-proc mos_terminals {w nf drain gate source body} {
+proc mos_terminals {w nf drain gate source body {l 0.13}} {
+    set pitch [expr {$l + 0.38}]
     set found {}
     for {set i 0} {$i <= $nf} {incr i} {
         set net [expr {$i % 2 ? $source : $drain}]
-        lappend found [list down [expr {($i - $nf / 2.0) * 0.51}] [expr {0.22 - $w / 2.0}] $net]
+        lappend found [list down [expr {($i - $nf / 2.0) * $pitch}] [expr {0.22 - $w / 2.0}] $net]
     }
     lappend found [list gate 0 [expr {$w / 2.0 + 0.22}] $gate]
-    lappend found [list ring [expr {$nf * 0.255 + 0.56}] [expr {$w / 2.0 + 0.64}] $body]
+    lappend found [list ring [expr {$nf * $pitch / 2.0 + 0.56}] [expr {$w / 2.0 + 0.64}] $body]
     return $found
 }
 
@@ -132,7 +134,7 @@ proc mos_terminals {w nf drain gate source body} {
 # that share one track. A net in more than one channel gets a Metal4 riser at one end.
 # `extra` gives x positions that a net's tracks must also reach, `pins` the nets that leave the
 # cell by Metal2 at its left, up from the first channel or down from the last.
-# Each device is {kind name x args}: {mos NAME X pmos|nmos W NF D G S B},
+# Each device is {kind name x args}: {mos NAME X pmos|nmos W NF D G S B ?L?} (L 0.13 um unless given),
 # {cap NAME X SIDE TOP BOTTOM} or {cell NAME X CELL {PIN NET ...}}.
 
 # Terminals and extents of one device placed at (x, 0), upright.
@@ -143,12 +145,13 @@ proc device_terminals {device} {
     set terminals {}
     switch $kind {
         mos {
-            lassign $args type w nf drain gate source body
-            foreach terminal [mos_terminals $w $nf $drain $gate $source $body] {
+            lassign $args type w nf drain gate source body l
+            if {$l eq ""} {set l 0.13}
+            foreach terminal [mos_terminals $w $nf $drain $gate $source $body $l] {
                 lassign $terminal side dx dy net
                 lappend terminals [list $side [expr {$x + $dx}] $dy $net]
             }
-            set half [mos_half_width $nf]
+            set half [mos_half_width $nf $l]
             return [list $terminals -$half $half [mos_half_height $w]]
         }
         cap {
@@ -179,8 +182,9 @@ proc draw_device {device y flip} {
     set orient [expr {$flip ? "v" : ""}]
     switch $kind {
         mos {
-            lassign $args type w nf
-            place [device_def $type $w $nf] $x $y $orient
+            lassign $args type w nf - - - - l
+            if {$l eq ""} {set l 0.13}
+            place [device_def $type $w $nf $l] $x $y $orient
         }
         cap {
             lassign $args side
@@ -428,10 +432,10 @@ proc netlist_row {path name} {
         switch $model {
             sg13_lv_nmos - sg13_lv_pmos {
                 lassign [lrange $words 1 4] drain gate source body
-                if {abs([size_of $words l] - 0.13) > 1e-6} {error "$name is not at l = 0.13 um"}
+                set l [grid [size_of $words l]]
                 set w [size_of $words w]
                 set nf [fingers $w]
-                set entry [list $name [string map {sg13_lv_ ""} $model] [expr {$w / $nf}] $nf $drain $gate $source $body]
+                set entry [list $name [string map {sg13_lv_ ""} $model] [grid [expr {$w / $nf}]] $nf $drain $gate $source $body $l]
                 if {$model eq "sg13_lv_nmos"} {lappend nmos $entry} else {lappend pmos $entry}
             }
             cap_cmim {
@@ -449,11 +453,11 @@ proc netlist_row {path name} {
     set cursor 0.0
     set last ""
     foreach entry [concat $nmos $pmos] {
-        lassign $entry name type w nf drain gate source body
-        set half [mos_half_width $nf]
+        lassign $entry name type w nf drain gate source body l
+        set half [mos_half_width $nf $l]
         set gap [expr {$last eq "" ? 0 : ($type eq "pmos" || $last eq "pmos" ? 2.0 : 0.35)}]
         set x [grid [expr {$cursor + $gap + $half}]]
-        lappend row [list mos $name $x $type $w $nf $drain $gate $source $body]
+        lappend row [list mos $name $x $type $w $nf $drain $gate $source $body $l]
         set cursor [expr {$x + $half}]
         set last $type
     }
