@@ -126,6 +126,26 @@ Comparators and loop
   replica's inputs are swapped instead, which leaves that mismatch as a
   constant offset.
 
+- **Loop full scale spread 0.969 to 1.005 over mismatch.** ifb_ratio with 10
+  samples at ss_cold had a sigma of about 1.2 %, almost all from transistor
+  mismatch (resistor mismatch alone gave 0.1 %). A 2 % width step on single
+  devices showed why. Each cell made its own tail bias from a 4u/2u PMOS copy
+  of IB and a 5u/2u diode, and a 2 % error there moved the ratio by 0.4 to
+  0.6 %, while a whole tail moved it by 0.35 %. The replica now takes VBN from
+  the main transconductor, so that part is common to both. The spread is
+  0.997 to 1.006 at every corner.
+- **Loop full scale 1.7 % low at every corner.** The replica's inputs sit at
+  VREFP and VCM, a common mode of 0.73 V against 0.6 V for the main pair, and
+  the main pair's Gm falls by 1.7 % when its input is moved there. The
+  replica's degeneration is 2.5 % shorter (146.2 um), which centres the ratio
+  at 0.9993, 1.0004 and 0.9994 at tt, ss_cold and ff_hot.
+- **Gm Ro of 2.7 at the edge of the state swing.** gmc_loop read Gm Ro at the
+  centre only (49, 33 and 74). With its servo holding the state at -0.4 V and
+  +0.4 V it reads 2.7 and 15.8 at tt, 3.4 and 14.5 at ss_cold and 8.3 at
+  ff_hot, against 20. One output branch leaves saturation near one end of the
+  swing. The bench's servo first had a gain of 0.02, which with a Gm Ro near 50
+  left the state at half its target, so it now has 0.5. Still open.
+
 Clocking, switch drivers and bias
 ---------------------------------
 
@@ -210,3 +230,20 @@ are named.
    op-amp input charge carried from one bank to the next (see the MDAC
    notes). With OPIN opened on the early phase the per-cycle errors are about 1 mV
    or less, and the end points sit where Vref at the pins puts them.
+
+Measurement code
+----------------
+
+- **The wake time could not fail.** The adc bench judged each word against the
+  end-point line of the twelve judged codes, and that line passes through the
+  second word of the first run. A first run whose words 0 to 2 were all far
+  off still gave the time of the first VALID, 0.863 us at every corner. Each
+  run's words are now judged against a least-squares line through the other
+  runs' judged codes, the wake is the first word after which every word stays
+  within 2 LSB, and the worst run counts. EN rises 0.75 ns after a rising clock
+  edge, which is the slowest case for the synchroniser.
+- **A stalled cosimulation ran on to the time limit.** After its two restarts a
+  stalled run was left alone until signoff stopped the bench. It now stops
+  every run at once and fails, and the bench prints the restart count as
+  cosim_restarts.
+
