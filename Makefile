@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlist rtl layout picture test convert clean
+.PHONY: all netlist rtl layout picture test convert crossings clean
 
 all: netlist rtl layout
 
@@ -63,3 +63,12 @@ test: all
 # CONVERSION AT THE TYPICAL CORNER
 convert: all
 	signoff sim signoff/kayshape.toml adc --corner tt
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rc_best,ff_hot_rc_worst
+CROSSED_BENCHES := opamp_loop gmc_loop ifb_ratio comparator bias_start switch_ron phasegen mdac_gain adc_off
+
+crossings: all
+	signoff sim signoff/crossed/kayshape_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 \
+	  -j 4 --out $(BUILD)/crossed
