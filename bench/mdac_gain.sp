@@ -82,12 +82,12 @@ RHS hs_s hs 50
 * DEVICE UNDER TEST
 Xdut inp inn vrefp vrefn vcm vcmi ib en ph pl outp outn
 + a_top a_opin a_in a_cso a_cfo a_dp a_dpb a_dn a_dnb a_dz
-+ b_top b_opin b_cso b_cfo b_dp b_dpb b_dn b_dnb b_dz oa_rst avdd vss mdac
++ b_top b_opin b_cso b_cfo b_dp b_dpb b_dn b_dnb b_dz oa_rst avdd avdd vss mdac
 
 * NEXT STAGES
 * The comparator pair is a 30 fF stand-in per side until subadc exists.
-XHSP outp holdp hs avdd vss bootsw
-XHSN outn holdn hs avdd vss bootsw
+XHSP outp holdp hs avdd avdd vss bootsw
+XHSN outn holdn hs avdd avdd vss bootsw
 XHP holdp vss cap_cmim w=18.26e-6 l=18.26e-6 m=1
 XHN holdn vss cap_cmim w=18.26e-6 l=18.26e-6 m=1
 XSUBP outp vss cap_cmim w=4.47e-6 l=4.47e-6 m=1

@@ -29,7 +29,7 @@ VCK ckv 0 pulse(0 {vdd} 20n 0.5n 0.5n 1u 2u)
 RCK ckv ck 50
 VA av 0 pwl(0 0.3 40n 0.3 340n 0.9 400n 0.9)
 RA av ain 1
-Xbs ain bbs ck avdd vss bootsw
+Xbs ain bbs ck avdd avdd vss bootsw
 EBS bbsm 0 ain 0 1
 VBS bbs bbsx 0
 VBSO bbsm bbsx {probe}

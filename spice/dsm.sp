@@ -2,10 +2,10 @@
 .subckt dsm OUTP OUTN VREFP VCM IB_DSM EN HS0 HS1 HG0 HG1 INT_RST LSTB DS_BIT AVDD VSS
 
 * hold capacitors, 0.6 pF per side
-xs0p OUTP H0P HS0 AVDD VSS bootsw
-xs0n OUTN H0N HS0 AVDD VSS bootsw
-xs1p OUTP H1P HS1 AVDD VSS bootsw
-xs1n OUTN H1N HS1 AVDD VSS bootsw
+xs0p OUTP H0P HS0 AVDD AVDD VSS bootsw
+xs0n OUTN H0N HS0 AVDD AVDD VSS bootsw
+xs1p OUTP H1P HS1 AVDD AVDD VSS bootsw
+xs1n OUTN H1N HS1 AVDD AVDD VSS bootsw
 xh0p H0P VSS cap_cmim w=20u l=20u m=1
 xh0n H0N VSS cap_cmim w=20u l=20u m=1
 xh1p H1P VSS cap_cmim w=20u l=20u m=1
@@ -35,7 +35,7 @@ xcip INTP VSS cap_cmim w=32.5u l=32.5u m=1
 xcin INTN VSS cap_cmim w=32.5u l=32.5u m=1
 xwip INTP VSS cparasitic C=20f
 xwin INTN VSS cparasitic C=20f
-xrst INTP INTN INT_RST AVDD VSS bootsw
+xrst INTP INTN INT_RST AVDD AVDD VSS bootsw
 
 * loop comparator, threshold zero
 xlc INTP INTN VCM VCM LSTB DS_BIT DS_BITB AVDD VSS strongarm

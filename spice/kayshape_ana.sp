@@ -22,7 +22,7 @@ xdrive ROLE0 ROLE1 ROLE2 ROLE3 ROLE4 ROLE5 ROLE6 ROLE7 ROLE8 ROLE9 ROLE10 ROLE11
 xmdac INP INN VREFP VREFN VCM VCMI IB_OPA EN PH PL OUTP OUTN
 + A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
 + B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
-+ AVDD VSS mdac
++ AVDD AVDD VSS mdac
 
 * COMPARATOR PAIR
 xsub INP INN OUTP OUTN VREFP VREFN SUB_IN SUB_RES STB EN HI LO AVDD VSS subadc

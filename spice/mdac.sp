@@ -1,7 +1,7 @@
 .subckt mdac INP INN VREFP VREFN VCM VCMI IB_OPA EN PH PL OUTP OUTN
 + A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
 + B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
-+ AVDD VSS
++ AVDD_GATED AVDD VSS
 
 * OP-AMP AND CMFB
 Xamp OPP OPN OUTP OUTN CMFB IB_OPA EN AVDD VSS opamp_fc
@@ -11,5 +11,5 @@ Xcmfb OUTP OUTN VCM IB_OPA CMFB PH PL EN AVDD VSS cmfb_sc
 Xcore INP INN VREFP VREFN VCM VCMI OPP OPN OUTP OUTN
 + A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
 + B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
-+ AVDD VSS mdac_core
++ AVDD_GATED AVDD VSS mdac_core
 .ends

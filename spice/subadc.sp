@@ -2,10 +2,10 @@
 .subckt subadc INP INN OUTP OUTN VREFP VREFN SUB_IN SUB_RES STB EN HI LO AVDD VSS
 
 * input and residue mux
-xin_p INP CMP_P SUB_IN AVDD VSS bootsw
-xin_n INN CMP_N SUB_IN AVDD VSS bootsw
-xres_p OUTP CMP_P SUB_RES AVDD VSS bootsw
-xres_n OUTN CMP_N SUB_RES AVDD VSS bootsw
+xin_p INP CMP_P SUB_IN AVDD AVDD VSS bootsw
+xin_n INN CMP_N SUB_IN AVDD AVDD VSS bootsw
+xres_p OUTP CMP_P SUB_RES AVDD AVDD VSS bootsw
+xres_n OUTN CMP_N SUB_RES AVDD AVDD VSS bootsw
 
 * Parked at AVDD while EN is low, so the inputs never float between strobes.
 xpark_p CMP_P EN AVDD AVDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
@@ -30,10 +30,10 @@ xdec5 TAP5 VSS cap_cmim w=36.5u l=36.5u m=1
 * same controls, parked and wired alike. The tail step and the mux turn-off then
 * move both gate pairs of each StrongARM by the same common-mode step, which a
 * 2 pF tap alone does not.
-xrin_p TAP5 REF_P SUB_IN AVDD VSS bootsw
-xrin_n TAP3 REF_N SUB_IN AVDD VSS bootsw
-xrres_p TAP5 REF_P SUB_RES AVDD VSS bootsw
-xrres_n TAP3 REF_N SUB_RES AVDD VSS bootsw
+xrin_p TAP5 REF_P SUB_IN AVDD AVDD VSS bootsw
+xrin_n TAP3 REF_N SUB_IN AVDD AVDD VSS bootsw
+xrres_p TAP5 REF_P SUB_RES AVDD AVDD VSS bootsw
+xrres_n TAP3 REF_N SUB_RES AVDD AVDD VSS bootsw
 xrpark_p REF_P EN AVDD AVDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
 xrpark_n REF_N EN AVDD AVDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
 xrwire_p REF_P VSS cparasitic C=15f

@@ -20,11 +20,14 @@ T {B} 55 15 0 1 0.15 0.15 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=CK dir=in}
 L 4 -80 0 -60 0 {}
 T {CK} -55 -5 0 0 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=AVDD dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=CHARGE dir=inout}
 L 4 60 40 80 40 {}
-T {AVDD} 55 35 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
+T {CHARGE} 55 35 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=AVDD dir=inout}
 L 4 60 60 80 60 {}
-T {VSS} 55 55 0 1 0.15 0.15 {}
+T {AVDD} 55 55 0 1 0.15 0.15 {}
+B 5 77.5 77.5 82.5 82.5 {name=VSS dir=inout}
+L 4 60 80 80 80 {}
+T {VSS} 55 75 0 1 0.15 0.15 {}
 T {@symname} -40 105 0 0 0.2 0.2 {}
 T {@name} -40 -40 0 0 0.2 0.2 {}
