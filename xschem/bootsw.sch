@@ -32,12 +32,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=GATE}
 C {lab_pin.sym} 1220 30 0 1 {name=l17 lab=TOP}
 C {lab_pin.sym} 1220 0 0 1 {name=l18 lab=TOP}
 T {recharge from the gated rail, well on TOP} 1230 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MBOT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MBOT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l19 lab=BOT}
 C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=CKB}
 C {lab_pin.sym} 1520 30 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 1520 0 0 1 {name=l22 lab=VSS}
-T {recharge bottom} 1530 40 0 0 0.2 0.2 {}
+T {recharge bottom, 0.5 ns on the capacitor} 1530 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MX1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l23 lab=X}
 C {lab_pin.sym} -20 220 0 0 {name=l24 lab=GATE}
@@ -56,31 +56,31 @@ C {lab_pin.sym} 580 220 0 0 {name=l32 lab=CK}
 C {lab_pin.sym} 620 250 0 1 {name=l33 lab=X}
 C {lab_pin.sym} 620 220 0 1 {name=l34 lab=CHARGE}
 T {turns MTOP off, falls with the gated rail} 630 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MGC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 220 0 0 {name=MGC l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 190 0 1 {name=l35 lab=GATE}
 C {lab_pin.sym} 880 220 0 0 {name=l36 lab=AVDD}
 C {lab_pin.sym} 920 250 0 1 {name=l37 lab=MID}
 C {lab_pin.sym} 920 220 0 1 {name=l38 lab=VSS}
 T {cascode keeps Vds under AVDD} 930 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 220 0 0 {name=MGO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 220 0 0 {name=MGO l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 190 0 1 {name=l39 lab=MID}
 C {lab_pin.sym} 1180 220 0 0 {name=l40 lab=CKB}
 C {lab_pin.sym} 1220 250 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 1220 220 0 1 {name=l42 lab=VSS}
-T {gate discharge, holds VSS when off} 1230 260 0 0 0.2 0.2 {}
+T {gate discharge and hold while off, 1.5 um for less gate leakage at 15 ps more turn-off} 1230 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 220 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 190 0 1 {name=l43 lab=AVDD}
 C {lab_pin.sym} 1480 220 0 0 {name=l44 lab=CK}
 C {lab_pin.sym} 1520 250 0 1 {name=l45 lab=CKB}
 C {lab_pin.sym} 1520 220 0 1 {name=l46 lab=AVDD}
 T {own inverter on live AVDD} 1530 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MIN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l47 lab=CKB}
 C {lab_pin.sym} -20 440 0 0 {name=l48 lab=CK}
 C {lab_pin.sym} 20 470 0 1 {name=l49 lab=STACK}
 C {lab_pin.sym} 20 440 0 1 {name=l50 lab=VSS}
-T {stacked pair, a fifth of one device's leakage while off} 30 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MIN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stacked pair, about a quarter of one device's leakage while off} 30 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=MIN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l55 lab=STACK}
 C {lab_pin.sym} -20 660 0 0 {name=l56 lab=CK}
 C {lab_pin.sym} 20 690 0 1 {name=l57 lab=VSS}
