@@ -83,31 +83,65 @@ xadc avdd dvdd 0 inp inn vrefp vrefn vcm clk en
 
 .options method=gear reltol=1e-4
 
-* Each StrongARM's SR latch holds its last decision through power-down. A transient that starts
-* from a failed operating point leaves it metastable, drawing crowbar current, so one state is set.
-.ic v(xadc.xsub.xhi.q)=0 v(xadc.xsub.xhi.qb)={vdd} v(xadc.xsub.xlo.q)=0 v(xadc.xsub.xlo.qb)={vdd}
-+ v(xadc.xloop.xlc.q)=0 v(xadc.xloop.xlc.qb)={vdd}
-
 .control
-save i(vavdd) i(vdvdd)
-tran 1n 6u
+set num_threads=1
+save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vvcm) i(vinp) i(vinn)
+save @n.xadc.xgate_mdac.xupper.nsg13_lv_pmos[ids] @n.xadc.xgate_sub.xupper.nsg13_lv_pmos[ids]
+save @n.xadc.xgate_loop.xupper.nsg13_lv_pmos[ids]
+tran 10n 6u
+
+* AVDD IN EACH CLOCK STATE
 meas tran ia_run avg i(vavdd) from=1u to=2u
 meas tran ia_high avg i(vavdd) from=3u to=4u
 meas tran ia_low avg i(vavdd) from=5u to=6u
-meas tran id_run avg i(vdvdd) from=1u to=2u
-meas tran id_low avg i(vdvdd) from=5u to=6u
 let worst = max(-ia_run, max(-ia_high, -ia_low))
 let run_na = -ia_run * 1e9
 let high_na = -ia_high * 1e9
 let low_na = -ia_low * 1e9
 let worst_na = worst * 1e9
-let dvdd_run_na = -id_run * 1e9
-let dvdd_low_na = -id_low * 1e9
+
+* DVDD
+meas tran id_run avg i(vdvdd) from=1u to=2u
+meas tran id_high avg i(vdvdd) from=3u to=4u
+meas tran id_low avg i(vdvdd) from=5u to=6u
+let dvdd_worst_na = max(-id_run, max(-id_high, -id_low)) * 1e9
+
+* AVDD BY RAIL, CLOCK STOPPED LOW
+* Each gated rail is the current through its supply gate; the rest is drawn from live AVDD by
+* the bias, the bootstrapped switches' gate hold, the reference switch wells and ENB.
+meas tran ig_mdac avg @n.xadc.xgate_mdac.xupper.nsg13_lv_pmos[ids] from=5u to=6u
+meas tran ig_sub avg @n.xadc.xgate_sub.xupper.nsg13_lv_pmos[ids] from=5u to=6u
+meas tran ig_loop avg @n.xadc.xgate_loop.xupper.nsg13_lv_pmos[ids] from=5u to=6u
+let mdac_na = abs(ig_mdac) * 1e9
+let sub_na = abs(ig_sub) * 1e9
+let loop_na = abs(ig_loop) * 1e9
+let live_na = low_na - mdac_na - sub_na - loop_na
+
+* REFERENCES AND INPUT, CLOCK STOPPED LOW
+meas tran ir_p avg i(vrefp) from=5u to=6u
+meas tran ir_n avg i(vrefn) from=5u to=6u
+meas tran ir_cm avg i(vvcm) from=5u to=6u
+meas tran ii_p avg i(vinp) from=5u to=6u
+meas tran ii_n avg i(vinn) from=5u to=6u
+let refp_na = -ir_p * 1e9
+let refn_na = -ir_n * 1e9
+let vcm_na = -ir_cm * 1e9
+let inp_na = -ii_p * 1e9
+let inn_na = -ii_n * 1e9
+
 echo "iavdd_clk_running_na = $&run_na"
 echo "iavdd_clk_high_na = $&high_na"
 echo "iavdd_clk_low_na = $&low_na"
-echo "idvdd_clk_running_na = $&dvdd_run_na"
-echo "idvdd_clk_low_na = $&dvdd_low_na"
+echo "iavdd_gated_mdac_na = $&mdac_na"
+echo "iavdd_gated_sub_na = $&sub_na"
+echo "iavdd_gated_loop_na = $&loop_na"
+echo "iavdd_live_na = $&live_na"
+echo "iref_p_na = $&refp_na"
+echo "iref_n_na = $&refn_na"
+echo "ivcm_na = $&vcm_na"
+echo "iinp_na = $&inp_na"
+echo "iinn_na = $&inn_na"
+echo "idvdd_na = $&dvdd_worst_na"
 echo "iavdd_na = $&worst_na"
 .endc
 .end

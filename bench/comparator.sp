@@ -43,7 +43,7 @@ bvn inn_s 0 v = {vcm} - v(vd) / 2
 rinp inp_s inp 50
 rinn inn_s inn 50
 
-xdut inp inn op on refp refn subin subres stb en hi lo avdd 0 subadc
+xdut inp inn op on refp refn subin subres stb en 0 hi lo avdd avdd 0 subadc
 
 * NEXT STAGE
 chi hi 0 10f

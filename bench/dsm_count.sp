@@ -40,7 +40,7 @@ rlstb lstb_s lstb 50
 vrst rst_s 0 pwl(0 {vdd} {t0 + frame - 0.5n} {vdd} {t0 + frame} 0)
 rrst rst_s rst 50
 
-xdut op on vrefp vcm ib_dsm en hs0 hs1 hg0 hg1 rst lstb ds_bit avdd 0 dsm
+xdut op on vrefp vcm ib_dsm en 0 hs0 hs1 hg0 hg1 rst lstb ds_bit avdd avdd 0 dsm
 
 * NEXT STAGE
 cbit ds_bit 0 10f

@@ -27,7 +27,7 @@ rinp inp_s inp 50
 rinn inn_s inn 50
 xgm inp inn outp outn cmfb_rx ib en avdd 0 gm_deg
 xcm outp outn vcm cmfb_tx ib en avdd 0 gmc_cmfb
-xfb vrefp vcm bit outp outn ib en avdd 0 ifb_cell
+xfb vrefp vcm bit outp outn ib en avdd avdd 0 ifb_cell
 xcintp outp 0 cap_cmim w=32.5u l=32.5u m=1
 xcintn outn 0 cap_cmim w=32.5u l=32.5u m=1
 vck ck 0 0

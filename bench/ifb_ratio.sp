@@ -29,7 +29,7 @@ vcmp cmp 0 {vcm}
 vcmn cmn 0 {vcm}
 
 * FEEDBACK CELL, OUTPUTS HELD AT VCM
-xfb vrefp vcm bit fp fn ib en avdd 0 ifb_cell
+xfb vrefp vcm bit fp fn ib en avdd avdd 0 ifb_cell
 vfp fp_s 0 {vcm}
 rfp fp_s fp 50
 vfn fn_s 0 {vcm}

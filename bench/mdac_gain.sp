@@ -80,9 +80,13 @@ VHS hs_s 0 pwl(0 0 350.5n 0 351n {vdd} 374n {vdd} 374.5n 0 400.5n 0 401n {vdd} 4
 RHS hs_s hs 50
 
 * DEVICE UNDER TEST
-Xdut inp inn vrefp vrefn vcm vcmi ib en ph pl outp outn
+Xdut inp inn vrefp vrefn vcm vcmi ib en enb ph pl outp outn
 + a_top a_opin a_in a_cso a_cfo a_dp a_dpb a_dn a_dnb a_dz
-+ b_top b_opin b_cso b_cfo b_dp b_dpb b_dn b_dnb b_dz oa_rst avdd avdd vss mdac
++ b_top b_opin b_cso b_cfo b_dp b_dpb b_dn b_dnb b_dz oa_rst avdd_mdac avdd vss mdac
+
+* The op-amp and CMFB take their supply through the converter's supply gate.
+Venb enb 0 0
+Xgate enb avdd avdd_mdac vss supply_gate fingers={fingers_mdac}
 
 * NEXT STAGES
 * The comparator pair is a 30 fF stand-in per side until subadc exists.
@@ -95,6 +99,7 @@ XSUBN outn vss cap_cmim w=4.47e-6 l=4.47e-6 m=1
 
 .include spice/mdac.sp
 .include spice/mdac_core.sp
+.include spice/kayshape_ana.sp
 
 * The SC CMFB settles its DC level over tens of phases, so its node starts near the typical level.
 * The banks toggle with the op-amp in reset for the first 300 ns, because at ff_hot the CMFB was

@@ -1,5 +1,21 @@
 * kayshape_ana: every analog block and the switch drivers
 
+* SUPPLY GATE OF THE POWER-DOWN
+* A stacked pair of lv PMOS headers feeds a block's gated rail from AVDD, and a clamp holds the
+* rail at VSS while ENB is high. Headers are 5 um fingers at L = 0.3 um, where a stacked pair
+* gives the least leakage for its resistance; fingers sets the width.
+.subckt supply_gate ENB AVDD AVDD_GATED VSS fingers=20
+xupper MID ENB AVDD AVDD sg13_lv_pmos w={5u*fingers} l=0.3u ng={fingers} m=1
+xlower AVDD_GATED ENB MID AVDD sg13_lv_pmos w={5u*fingers} l=0.3u ng={fingers} m=1
+xclamp AVDD_GATED ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends supply_gate
+
+* Widths of the supply gates in 5 um fingers. At ss_cold the MDAC's gate is 24 ohm, 31 mV at the
+* op-amp's 1.3 mA, the comparator pair's 150 ohm and the loop's 113 ohm, about 20 mV at their
+* average currents. Each gate leaks about 0.19 nA per um of width at ff_hot, so these widths
+* set most of the powered-down current. Benches that load a block through its gate use these.
+.param fingers_mdac=75 fingers_sub=12 fingers_loop=16
+
 .subckt kayshape_ana AVDD DVDD VSS INP INN VREFP VREFN VCM CLK EN
 + ROLE0 ROLE1 ROLE2 ROLE3 ROLE4 ROLE5 ROLE6 ROLE7 ROLE8 ROLE9 ROLE10 ROLE11 ROLE12
 + ROLE13 ROLE14 ROLE15 ROLE16 ROLE17 ROLE18 ROLE19 ROLE20 ROLE21 ROLE22 ROLE23 ROLE24 ROLE25
@@ -7,6 +23,22 @@
 
 * BIAS
 xbias EN IB_OPA IB_DSM VCMI AVDD VSS bias_beta
+
+* POWER-DOWN
+* ENB drives the header gates, the clamps and the parks. The stacked pull-down leaks a fifth of
+* a single device while EN is low.
+xenb_p ENB EN AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xenb_n ENB EN ENB_STACK VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xenb_s ENB_STACK EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+* supply gates
+xgate_mdac ENB AVDD AVDD_MDAC VSS supply_gate fingers={fingers_mdac}
+xgate_sub ENB AVDD AVDD_SUB VSS supply_gate fingers={fingers_sub}
+xgate_loop ENB AVDD AVDD_LOOP VSS supply_gate fingers={fingers_loop}
+
+* rail decoupling for the comparators' strobe current
+xdec_sub AVDD_SUB VSS cap_cmim w=36.5u l=36.5u m=1
+xdec_loop AVDD_LOOP VSS cap_cmim w=36.5u l=36.5u m=1
 
 * PHASES AND SWITCH DRIVERS
 xphase CLK EN PH PL PHE PLE STBH STBL LSTB DVDD VSS phasegen
@@ -19,15 +51,15 @@ xdrive ROLE0 ROLE1 ROLE2 ROLE3 ROLE4 ROLE5 ROLE6 ROLE7 ROLE8 ROLE9 ROLE10 ROLE11
 + CMP_HI0 CMP_HI1 CMP_LO0 CMP_LO1 DVDD VSS swdrv
 
 * MDAC
-xmdac INP INN VREFP VREFN VCM VCMI IB_OPA EN PH PL OUTP OUTN
+xmdac INP INN VREFP VREFN VCM VCMI IB_OPA EN ENB PH PL OUTP OUTN
 + A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
 + B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
-+ AVDD AVDD VSS mdac
++ AVDD_MDAC AVDD VSS mdac
 
 * COMPARATOR PAIR
-xsub INP INN OUTP OUTN VREFP VREFN SUB_IN SUB_RES STB EN HI LO AVDD VSS subadc
+xsub INP INN OUTP OUTN VREFP VREFN SUB_IN SUB_RES STB EN ENB HI LO AVDD_SUB AVDD VSS subadc
 
 * RESIDUE LOOP
-xloop OUTP OUTN VREFP VCM IB_DSM EN HS0 HS1 HG0 HG1 INT_RST LSTB DS_BIT AVDD VSS dsm
+xloop OUTP OUTN VREFP VCM IB_DSM EN ENB HS0 HS1 HG0 HG1 INT_RST LSTB DS_BIT AVDD_LOOP AVDD VSS dsm
 
 .ends kayshape_ana

@@ -7,14 +7,14 @@ E {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MBN1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XBN}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=AVDD_GATED}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=AVDD_GATED}
 T {2.5 uA copy} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MBN3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=XBN}
-C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=AVDD_GATED}
 T {held on: a gate on VCP deadlocks at start-up, since VCP needs this branch} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MBN2 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=VBN}
@@ -31,20 +31,20 @@ T {2.5 uA} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MBC2 l=3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l17 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1580 0 0 1 {name=l18 sig_type=std_logic lab=VCP}
-C {lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=AVDD_GATED}
+C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=AVDD_GATED}
 T {long diode sets the cascode gate} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MBK1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l21 sig_type=std_logic lab=XBK}
 C {lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 2020 -30 0 0 {name=l23 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2020 -30 0 0 {name=l23 sig_type=std_logic lab=AVDD_GATED}
+C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=AVDD_GATED}
 T {2.5 uA} 2040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MBK3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l25 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2380 0 0 1 {name=l26 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2420 -30 0 0 {name=l27 sig_type=std_logic lab=XBK}
-C {lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=AVDD_GATED}
 T {cascode} 2440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MBK2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l29 sig_type=std_logic lab=VCN}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 20 330 0 0 {name=l33 sig_type=std_logic lab=BITB}
 C {lab_pin.sym} -20 300 0 1 {name=l34 sig_type=std_logic lab=BIT}
 C {lab_pin.sym} 20 270 0 0 {name=l35 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=AVDD}
-T {BIT inverter} 40 340 0 0 0.2 0.2 {}
+T {BIT inverter on live AVDD, so that no swap joins VREFP to VCM while off} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MIB2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 sig_type=std_logic lab=BITB}
 C {lab_pin.sym} 380 300 0 1 {name=l38 sig_type=std_logic lab=BIT}
@@ -74,6 +74,7 @@ C {lab_pin.sym} 1220 330 0 0 {name=l45 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 1180 300 0 1 {name=l46 sig_type=std_logic lab=BITB}
 C {lab_pin.sym} 1220 270 0 0 {name=l47 sig_type=std_logic lab=RA}
 C {lab_pin.sym} 1220 300 0 0 {name=l48 sig_type=std_logic lab=AVDD}
+T {wells of the swap on live AVDD} 1240 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MSN02 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l49 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1580 300 0 1 {name=l50 sig_type=std_logic lab=BITB}
@@ -142,26 +143,26 @@ T {matched} 2840 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPR1 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l93 sig_type=std_logic lab=FR1}
 C {lab_pin.sym} -20 900 0 1 {name=l94 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 20 870 0 0 {name=l95 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 20 900 0 0 {name=l96 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 20 870 0 0 {name=l95 sig_type=std_logic lab=AVDD_GATED}
+C {lab_pin.sym} 20 900 0 0 {name=l96 sig_type=std_logic lab=AVDD_GATED}
 T {20 uA, 10 uA left for the cascode} 40 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MPR2 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 0 {name=l97 sig_type=std_logic lab=FR2}
 C {lab_pin.sym} 380 900 0 1 {name=l98 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 420 870 0 0 {name=l99 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 420 900 0 0 {name=l100 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 420 870 0 0 {name=l99 sig_type=std_logic lab=AVDD_GATED}
+C {lab_pin.sym} 420 900 0 0 {name=l100 sig_type=std_logic lab=AVDD_GATED}
 T {matched} 440 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MCR1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 930 0 0 {name=l101 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 780 900 0 1 {name=l102 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 820 870 0 0 {name=l103 sig_type=std_logic lab=FR1}
-C {lab_pin.sym} 820 900 0 0 {name=l104 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 820 900 0 0 {name=l104 sig_type=std_logic lab=AVDD_GATED}
 T {cascode, 5 uA out} 840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MCR2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=l105 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1180 900 0 1 {name=l106 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1220 870 0 0 {name=l107 sig_type=std_logic lab=FR2}
-C {lab_pin.sym} 1220 900 0 0 {name=l108 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1220 900 0 0 {name=l108 sig_type=std_logic lab=AVDD_GATED}
 T {matched} 1240 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=CWR1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 0 {name=l109 sig_type=std_logic lab=FR1}
@@ -174,8 +175,8 @@ T {fold wire} 2040 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=MZF1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 930 0 0 {name=l113 sig_type=std_logic lab=FZF}
 C {lab_pin.sym} 2380 900 0 1 {name=l114 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 2420 870 0 0 {name=l115 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 2420 900 0 0 {name=l116 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2420 870 0 0 {name=l115 sig_type=std_logic lab=AVDD_GATED}
+C {lab_pin.sym} 2420 900 0 0 {name=l116 sig_type=std_logic lab=AVDD_GATED}
 T {quarter of a top} 2440 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 900 0 0 {name=MZF5 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 870 0 0 {name=l117 sig_type=std_logic lab=FZF}
@@ -193,7 +194,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MZF3 l=1u w=2u ng=1 m=1 model=
 C {lab_pin.sym} 420 1230 0 0 {name=l125 sig_type=std_logic lab=ZDF}
 C {lab_pin.sym} 380 1200 0 1 {name=l126 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 420 1170 0 0 {name=l127 sig_type=std_logic lab=FZF}
-C {lab_pin.sym} 420 1200 0 0 {name=l128 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 420 1200 0 0 {name=l128 sig_type=std_logic lab=AVDD_GATED}
 T {quarter of a cascode} 440 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MZF4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l129 sig_type=std_logic lab=ZSF}
@@ -234,8 +235,8 @@ T {matched} 2840 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MEP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l153 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -20 1500 0 1 {name=l154 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 1470 0 0 {name=l155 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 20 1500 0 0 {name=l156 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 20 1470 0 0 {name=l155 sig_type=std_logic lab=AVDD_GATED}
+C {lab_pin.sym} 20 1500 0 0 {name=l156 sig_type=std_logic lab=AVDD_GATED}
 T {long L, low leakage} 40 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MEN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l157 sig_type=std_logic lab=ENB}
@@ -245,8 +246,8 @@ C {lab_pin.sym} 420 1500 0 0 {name=l160 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=MU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 0 {name=l161 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 780 1500 0 1 {name=l162 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 820 1470 0 0 {name=l163 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 820 1500 0 0 {name=l164 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 820 1470 0 0 {name=l163 sig_type=std_logic lab=AVDD_GATED}
+C {lab_pin.sym} 820 1500 0 0 {name=l164 sig_type=std_logic lab=AVDD_GATED}
 T {off clamp} 840 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 0 {name=l165 sig_type=std_logic lab=VBN}
@@ -273,5 +274,6 @@ C {iopin.sym} -400 60 0 0 {name=p4 lab=OUTP}
 C {iopin.sym} -400 80 0 0 {name=p5 lab=OUTN}
 C {iopin.sym} -400 100 0 0 {name=p6 lab=IB}
 C {ipin.sym} -400 120 0 0 {name=p7 lab=EN}
-C {iopin.sym} -400 140 0 0 {name=p8 lab=AVDD}
+C {iopin.sym} -400 140 0 0 {name=p10 lab=AVDD_GATED}
+C {iopin.sym} -400 150 0 0 {name=p8 lab=AVDD}
 C {iopin.sym} -400 160 0 0 {name=p9 lab=VSS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 180 60 180 {}
-L 4 -60 -20 -60 180 {}
-L 4 60 -20 60 180 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -20 -60 200 {}
+L 4 60 -20 60 200 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VREFP dir=in}
 L 4 -80 0 -60 0 {}
 T {VREFP} -55 -6 0 0 0.2 0.2 {}
@@ -32,11 +32,14 @@ T {IB} -55 94 0 0 0.2 0.2 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=EN dir=in}
 L 4 -80 120 -60 120 {}
 T {EN} -55 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=AVDD dir=inout}
+B 5 -82.5 137.5 -77.5 142.5 {name=AVDD_GATED dir=inout}
 L 4 -80 140 -60 140 {}
-T {AVDD} -55 134 0 0 0.2 0.2 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=VSS dir=inout}
+T {AVDD_GATED} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=AVDD dir=inout}
 L 4 -80 160 -60 160 {}
-T {VSS} -55 154 0 0 0.2 0.2 {}
-T {@symname} -40 185 0 0 0.2 0.2 {}
+T {AVDD} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=VSS dir=inout}
+L 4 -80 180 -60 180 {}
+T {VSS} -55 174 0 0 0.2 0.2 {}
+T {@symname} -40 205 0 0 0.2 0.2 {}
 T {@name} -40 -40 0 0 0.2 0.2 {}
