@@ -34,6 +34,19 @@ EBS bbsm 0 ain 0 1
 VBS bbs bbsx 0
 VBSO bbsm bbsx {probe}
 
+* BOOTSTRAPPED SWITCH POWERED DOWN
+* CK toggles twice and stays low; then the CHARGE rail falls to VSS as the supply gate opens.
+* The switch has its own AVDD source so that its off current is read alone.
+VDDOFF avdd_off 0 {vdd}
+VCHG chg 0 pwl(0 {vdd} 300n {vdd} 400n 0)
+RCHG chg charge_off 1k
+VCKO ckov 0 pwl(0 0 20n 0 20.5n {vdd} 100n {vdd} 100.5n 0 140n 0 140.5n {vdd} 180n {vdd} 180.5n 0)
+RCKO ckov ck_off 50
+VAO aov 0 0.6
+RAO aov a_off 50
+Xoff a_off b_off ck_off charge_off avdd_off vss bootsw
+CBO b_off 0 0.5p
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -61,5 +74,18 @@ tran 0.2n 400n
 let ron_bs = 1e-3/abs(i(vbs))
 meas tran ron_bootsw_max_ohm max ron_bs from=40n to=340n
 meas tran ron_bootsw_min_ohm min ron_bs from=40n to=340n
+
+* POWERED DOWN
+tran 1n 3u
+meas tran off_gate find v(xoff.gate) at=3u
+meas tran off_top find v(xoff.top) at=3u
+meas tran off_bottom find v(xoff.bot) at=3u
+meas tran off_current avg i(VDDOFF) from=2u to=3u
+let bootsw_off_gate_mv = off_gate*1e3
+let bootsw_off_cap_mv = (off_top - off_bottom)*1e3
+let bootsw_off_na = -off_current*1e9
+echo "bootsw_off_gate_mv = $&bootsw_off_gate_mv"
+echo "bootsw_off_cap_mv = $&bootsw_off_cap_mv"
+echo "bootsw_off_na = $&bootsw_off_na"
 .endc
 .end

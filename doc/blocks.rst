@@ -27,9 +27,41 @@ IB_DSM      10 uA   sunk by bias_beta from the loop's own PMOS diode
 
 Each bias output of bias_beta is an NMOS mirror drain that sinks 10 uA while EN
 is high and nothing while EN is low. The block that receives it ties the pin to
-a diode-connected PMOS with its source on AVDD and builds its other biases from
-there. Every block also pulls its own bias gates to the off rail while EN is
-low, because a floating gate leaks.
+a diode-connected PMOS with its source on the block's supply and builds its
+other biases from there. Every block also pulls its own bias gates to the off
+rail while EN is low, because a floating gate leaks.
+
+Power-down
+----------
+
+kayshape_ana makes ENB from EN with an inverter on AVDD. ENB drives three supply
+gates, each a stacked pair of sg13_lv PMOS headers with a clamp to VSS, and
+every park. AVDD itself stays live while EN is low. It feeds bias_beta, the gate
+hold of every bootstrapped switch and every PMOS well that touches VREFP, VCM or
+VREFN.
+
+============ ============================= ======================================
+Rail         Feeds                         Supply gate at ss_cold
+============ ============================= ======================================
+AVDD         bias_beta, bootsw gate hold,  live
+             reference switch wells, ENB
+AVDD_MDAC    opamp_fc, cmfb_sc, recharge   24 ohm, 375 um per device
+             of the MDAC's switches
+AVDD_SUB     both StrongARMs, recharge of  150 ohm, 60 um per device
+             the pair's input switches
+AVDD_LOOP    gm_deg, gmc_cmfb, ifb_cell    113 ohm, 80 um per device
+             bias, hold mux, loop
+             comparator, recharge of the
+             hold switches
+============ ============================= ======================================
+
+With EN low every gated rail sits at VSS. Each bootstrapped switch then holds
+its gate at VSS from AVDD and its capacitor discharges into its CHARGE rail.
+The parks are minimum NMOS to VSS on ENB: the comparator inputs and reference
+inputs, the integrator outputs, the Gm inputs and the decisions HI, LO and
+DS_BIT, since the switch drivers and the sequencer read those. The threshold
+ladder opens at both ends, and the CMFB reaches VCM through a gate that opens
+with EN low.
 
 Phases
 ------
@@ -173,13 +205,14 @@ Ports
 Cell         Ports, in order
 ============ ===================================================================
 tgate        A B EN ENB AVDD VSS
-bootsw       A B CK AVDD VSS (A is the driven side, B the capacitor side)
+bootsw       A B CK CHARGE AVDD VSS (A is the driven side, B the capacitor
+             side, CHARGE the gated rail that recharges the capacitor)
 opamp_fc     INP INN OUTP OUTN CMFB IB EN AVDD VSS
 cmfb_sc      OUTP OUTN VCM IBREF CMFB PH PL EN AVDD VSS
 strongarm    INP INN REFP REFN CK OUTP OUTN AVDD VSS
 gm_deg       INP INN OUTP OUTN CMFB IB EN AVDD VSS
 gmc_cmfb     OUTP OUTN VCM CMFB IB EN AVDD VSS
-ifb_cell     VREFP VCM BIT OUTP OUTN IB EN AVDD VSS
+ifb_cell     VREFP VCM BIT OUTP OUTN IB EN AVDD_GATED AVDD VSS
 bias_beta    EN IB_OPA IB_DSM VCMI AVDD VSS
 phasegen     CLK EN PH PL PHE PLE STBH STBL LSTB DVDD VSS
 swdrv        ROLE0 ... ROLE25 PH PL PHE PLE STBH STBL HI LO
@@ -187,16 +220,23 @@ swdrv        ROLE0 ... ROLE25 PH PL PHE PLE STBH STBL HI LO
              B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
              SUB_IN SUB_RES STB HS0 HS1 HG0 HG1 INT_RST
              CMP_HI0 CMP_HI1 CMP_LO0 CMP_LO1 DVDD VSS
-mdac_core    INP INN VREFP VREFN VCM VCMI IB_OPA EN PH PL OUTP OUTN
+mdac_core    INP INN VREFP VREFN VCM VCMI OPP OPN OUTP OUTN
              A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
              B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
-             AVDD VSS
-subadc       INP INN OUTP OUTN VREFP VREFN SUB_IN SUB_RES STB EN HI LO AVDD VSS
-dsm          OUTP OUTN VREFP VCM IB_DSM EN HS0 HS1 HG0 HG1 INT_RST LSTB
-             DS_BIT AVDD VSS
+             AVDD_GATED AVDD VSS
+mdac         INP INN VREFP VREFN VCM VCMI IB_OPA EN ENB PH PL OUTP OUTN
+             A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
+             B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
+             AVDD_GATED AVDD VSS
+subadc       INP INN OUTP OUTN VREFP VREFN SUB_IN SUB_RES STB EN ENB HI LO
+             AVDD_GATED AVDD VSS
+dsm          OUTP OUTN VREFP VCM IB_DSM EN ENB HS0 HS1 HG0 HG1 INT_RST LSTB
+             DS_BIT AVDD_GATED AVDD VSS
 kayshape_ana AVDD DVDD VSS INP INN VREFP VREFN VCM CLK EN ROLE[25:0]
              CMP_HI0 CMP_HI1 CMP_LO0 CMP_LO1 DS_BIT
 ============ ===================================================================
 
 The ports of cmfb_sc, strongarm, gm_deg, gmc_cmfb and ifb_cell are the ones
 their levels above use; a cell's symbol is the final word on its own order.
+Where a block has both, AVDD is the live supply and AVDD_GATED the block's
+gated rail. The leaf cells without AVDD_GATED take their gated rail on AVDD.

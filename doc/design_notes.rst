@@ -133,7 +133,7 @@ Whole converter
   bench now sets one. The current is then 1343.5 nA at ff_hot: 620 nA in the
   loop, 520 nA in the MDAC and 220 nA in the comparator pair. An off
   bootstrapped switch alone leaks about 11 nA at ff_hot, and the converter
-  has about forty. Still open.
+  has about forty. The power-down notes below close it.
 - **Time step too small at ff_hot.** One of the three conversion runs at
   ff_hot stopped 0.2 ns after a role edge, first with the trapezoidal method
   and later with Gear. A 1 Tohm shunt from every node to ground
@@ -146,6 +146,76 @@ Whole converter
   device evaluation. The default tolerances, the KLU solver and a 1 ns step
   limit cut it to about 4 minutes a microsecond while idle. The 12 inputs run
   as three parallel runs of four, each from its own wake.
+
+Power-down
+----------
+
+The figures below are ``signoff sim signoff/kayshape.toml adc_off --corner
+ff_hot`` unless another run is named.
+
+- **A bootstrapped switch on a gated rail kept a live gate.** Our first trial
+  fed the whole switch from the gated rail, which needs no new port. With the
+  rail at VSS and A at 0.6 V, a scratch deck of the switch at ff_hot showed the
+  gate at 0.37 V after 3 us. A leaked through the tracking device onto the
+  capacitor's bottom plate, and MTOP, whose gate X fell with the rail, passed
+  the capacitor's top onto the gate, so the bootstrap loop closed again on
+  leakage. The switch now has a sixth port, CHARGE. Only the recharge of the
+  capacitor and the pull-up of X come from CHARGE, which is gated. The gate
+  discharge and the switch's own CK inverter stay on AVDD, so the gate is held
+  at VSS. The switch_ron deck now powers one switch down the same way: at
+  ff_hot its gate reads 0.0009 mV, its capacitor 6.9 mV and its AVDD current
+  1.08 nA, mostly gate leakage of its discharge pair.
+- **VCM fed the MDAC's gated rail: 147.5 uA from VCM.** The CMFB's VCM switches
+  have their PMOS wells on the op-amp's supply. With that rail clamped at VSS,
+  their junctions sat 0.6 V forward. VCM now reaches the CMFB through a
+  transmission gate in mdac that opens with EN low, whose PMOS well is on
+  AVDD; VCM then supplies 25.9 nA.
+- **sg13_lv leakage depends on length and finger width.** At ff_hot, with
+  Vgs = 0 and 1.26 V across, one 1 um NMOS leaks 1.8 nA at L = 0.13 um and
+  12.8 nA at L = 0.5 um. A PMOS in 5 um fingers leaks 3.2 nA/um at
+  L = 0.13 um, 0.41 nA/um at 0.3 um, 0.26 nA/um at 0.5 um and 0.09 nA/um at
+  2 um. An NMOS that is on, with its gate at 1.26 V, leaks about 1.7 nA per
+  um2 of gate through the oxide. The parks, clamps and switch holds are
+  therefore minimum devices.
+- **No sg13_lv header beats 1800 ohm nA.** The product of a header's
+  resistance at ss_cold and its leakage at ff_hot is 1770 to 1940 ohm nA for a
+  single PMOS at L = 0.5 um, for stacked pairs at L = 0.25 to 0.4 um and for
+  stacks of three; a stacked pair at L = 0.13 um gives 4200 ohm nA. A
+  sg13_hv_pmos at L = 0.45 um gives about 210 ohm nA. An lv header of
+  resistance R therefore leaks about 1800 nA ohm / R.
+- **Headers sized for 15 ohm read 201.9 nA.** With the MDAC's gate at 15 ohm
+  and the comparator and loop gates at 100 ohm, the MDAC's gate alone leaked
+  113 nA. The residue bench at ss_cold, which feeds the op-amp and CMFB through
+  the supply gate, read a bank A gain of 1.99543 at 15 ohm and 1.99526 at
+  30 ohm, so the drop costs under 0.01 % of gain. The gates are now 24, 150
+  and 113 ohm at ss_cold, and the converter draws 147.9 nA with EN low, met
+  with sg13_lv headers.
+
+With EN low at ff_hot the AVDD current splits as follows.
+
+=============================================== ===========
+Part                                            nA
+=============================================== ===========
+MDAC supply gate (op-amp, CMFB, MDAC switches)  70.8
+comparator pair supply gate                     11.3
+loop supply gate                                15.1
+live AVDD: bias, switch gate hold, ENB, wells   50.7
+total                                           147.9
+=============================================== ===========
+
+DVDD draws 1023.9 nA in the same run, all of it in the kit cells of phasegen
+and swdrv. The references and the input supply 3.7 nA (VREFP), 39.3 nA
+(VREFN), 25.9 nA (VCM) and 50.7 and 35.2 nA (INP, INN), mostly through the off
+sampling switches into the parked comparator inputs.
+
+- **Bias start-up with the cells' own loads.** bias_start now ramps both
+  supplies over 100 us and loads each bias line with copies of the devices on
+  it behind real supply gates. The bias starts within the ramp at every corner
+  and 112 to 169 ns after EN. A DC sweep of the start node's pull-up, release
+  and kick devices alone, against a copy of the core's unit device, shows the kick
+  released only once the core's unit device carries 5 % (ff_hot) to 24 %
+  (ss_cold) of its running current, so a core held near zero by leakage is
+  still kicked. bias_beta is unchanged.
 
 Attempts on the DC code rows
 ----------------------------
