@@ -6,17 +6,19 @@
 .include spice/kayshape_ana.sp
 
 * SUPPLIES AND REFERENCES
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vrefp refp_src 0 0.86
+* Everything rises from zero over 5 ns. The switch drivers' latches have no unique DC state,
+* and at ss_cold the operating point at full supply fails.
+vavdd avdd 0 pwl(0 0 5n {vdd})
+vdvdd dvdd 0 pwl(0 0 5n {dvdd})
+vrefp refp_src 0 pwl(0 0 5n 0.86)
 rrefp refp_src vrefp 50
-vrefn refn_src 0 0.34
+vrefn refn_src 0 pwl(0 0 5n 0.34)
 rrefn refn_src vrefn 50
-vvcm vcm_src 0 0.6
+vvcm vcm_src 0 pwl(0 0 5n 0.6)
 rvcm vcm_src vcm 50
-vinp inp_src 0 0.8
+vinp inp_src 0 pwl(0 0 5n 0.8)
 rinp inp_src inp 50
-vinn inn_src 0 0.4
+vinn inn_src 0 pwl(0 0 5n 0.4)
 rinn inn_src inn 50
 ven en_src 0 0
 ren en_src en 50
@@ -86,8 +88,8 @@ xadc avdd dvdd 0 inp inn vrefp vrefn vcm clk en
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vvcm) i(vinp) i(vinn)
-save @n.xadc.xgate_mdac.xupper.nsg13_lv_pmos[ids] @n.xadc.xgate_sub.xupper.nsg13_lv_pmos[ids]
-save @n.xadc.xgate_loop.xupper.nsg13_lv_pmos[ids]
+save @n.xadc.xgate_mdac.xheader.nsg13_hv_pmos[ids] @n.xadc.xgate_sub.xheader.nsg13_hv_pmos[ids]
+save @n.xadc.xgate_loop.xheader.nsg13_hv_pmos[ids]
 tran 10n 6u
 
 * AVDD IN EACH CLOCK STATE
@@ -109,9 +111,9 @@ let dvdd_worst_na = max(-id_run, max(-id_high, -id_low)) * 1e9
 * AVDD BY RAIL, CLOCK STOPPED LOW
 * Each gated rail is the current through its supply gate; the rest is drawn from live AVDD by
 * the bias, the bootstrapped switches' gate hold, the reference switch wells and ENB.
-meas tran ig_mdac avg @n.xadc.xgate_mdac.xupper.nsg13_lv_pmos[ids] from=5u to=6u
-meas tran ig_sub avg @n.xadc.xgate_sub.xupper.nsg13_lv_pmos[ids] from=5u to=6u
-meas tran ig_loop avg @n.xadc.xgate_loop.xupper.nsg13_lv_pmos[ids] from=5u to=6u
+meas tran ig_mdac avg @n.xadc.xgate_mdac.xheader.nsg13_hv_pmos[ids] from=5u to=6u
+meas tran ig_sub avg @n.xadc.xgate_sub.xheader.nsg13_hv_pmos[ids] from=5u to=6u
+meas tran ig_loop avg @n.xadc.xgate_loop.xheader.nsg13_hv_pmos[ids] from=5u to=6u
 let mdac_na = abs(ig_mdac) * 1e9
 let sub_na = abs(ig_sub) * 1e9
 let loop_na = abs(ig_loop) * 1e9

@@ -1,20 +1,21 @@
 * kayshape_ana: every analog block and the switch drivers
 
 * SUPPLY GATE OF THE POWER-DOWN
-* A stacked pair of lv PMOS headers feeds a block's gated rail from AVDD, and a clamp holds the
-* rail at VSS while ENB is high. Headers are 5 um fingers at L = 0.3 um, where a stacked pair
-* gives the least leakage for its resistance; fingers sets the width.
+* One thick-oxide sg13_hv_pmos, used only as a power switch, feeds a block's gated rail from
+* AVDD, and a clamp holds the rail at VSS while ENB is high. It is the one device outside
+* sg13_lv: an sg13_lv header leaks about ten times more for the same resistance, and at a
+* resistance that leaves the op-amp's settling alone it breaks the powered-down limit. The
+* header is 10 um fingers at L = 0.45 um; fingers sets the width.
 .subckt supply_gate ENB AVDD AVDD_GATED VSS fingers=20
-xupper MID ENB AVDD AVDD sg13_lv_pmos w={5u*fingers} l=0.3u ng={fingers} m=1
-xlower AVDD_GATED ENB MID AVDD sg13_lv_pmos w={5u*fingers} l=0.3u ng={fingers} m=1
+xheader AVDD_GATED ENB AVDD AVDD sg13_hv_pmos w={10u*fingers} l=0.45u ng={fingers} m=1
 xclamp AVDD_GATED ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends supply_gate
 
-* Widths of the supply gates in 5 um fingers. At ss_cold the MDAC's gate is 24 ohm, 31 mV at the
-* op-amp's 1.3 mA, the comparator pair's 150 ohm and the loop's 113 ohm, about 20 mV at their
-* average currents. Each gate leaks about 0.19 nA per um of width at ff_hot, so these widths
-* set most of the powered-down current. Benches that load a block through its gate use these.
-.param fingers_mdac=75 fingers_sub=12 fingers_loop=16
+* Widths of the supply gates in 10 um fingers. At ss_cold the MDAC's gate is 7.4 ohm, 10 mV at
+* the op-amp's 1.3 mA, and the comparator pair's and the loop's are 74 ohm, under 4 mV and
+* 11 mV at their average currents of 50 and 150 uA. Each gate leaks about 9 pA per um of width
+* at ff_hot. Benches that load a block through its gate use these.
+.param fingers_mdac=300 fingers_sub=30 fingers_loop=30
 
 .subckt kayshape_ana AVDD DVDD VSS INP INN VREFP VREFN VCM CLK EN
 + ROLE0 ROLE1 ROLE2 ROLE3 ROLE4 ROLE5 ROLE6 ROLE7 ROLE8 ROLE9 ROLE10 ROLE11 ROLE12
@@ -25,8 +26,8 @@ xclamp AVDD_GATED ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xbias EN IB_OPA IB_DSM VCMI AVDD VSS bias_beta
 
 * POWER-DOWN
-* ENB drives the header gates, the clamps and the parks. The stacked pull-down leaks a fifth of
-* a single device while EN is low.
+* ENB drives the header gates, the clamps and the parks. The stacked pull-down leaks about a
+* quarter of a single device while EN is low.
 xenb_p ENB EN AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xenb_n ENB EN ENB_STACK VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xenb_s ENB_STACK EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
