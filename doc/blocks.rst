@@ -35,8 +35,9 @@ Power-down
 ----------
 
 kayshape_ana makes ENB from EN with an inverter on AVDD. ENB drives three supply
-gates, each a stacked pair of sg13_lv PMOS headers with a clamp to VSS, and
-every park. AVDD itself stays live while EN is low. It feeds bias_beta, the gate
+gates, each one sg13_hv_pmos header with an sg13_lv clamp to VSS, and every
+park. The headers are the only devices outside sg13_lv; they serve only as power
+switches. AVDD itself stays live while EN is low. It feeds bias_beta, the gate
 hold of every bootstrapped switch and every PMOS well that touches VREFP, VCM or
 VREFN.
 
@@ -45,11 +46,11 @@ Rail         Feeds                         Supply gate at ss_cold
 ============ ============================= ======================================
 AVDD         bias_beta, bootsw gate hold,  live
              reference switch wells, ENB
-AVDD_MDAC    opamp_fc, cmfb_sc, recharge   24 ohm, 375 um per device
+AVDD_MDAC    opamp_fc, cmfb_sc, recharge   7.4 ohm, 3000 um
              of the MDAC's switches
-AVDD_SUB     both StrongARMs, recharge of  150 ohm, 60 um per device
+AVDD_SUB     both StrongARMs, recharge of  74 ohm, 300 um
              the pair's input switches
-AVDD_LOOP    gm_deg, gmc_cmfb, ifb_cell    113 ohm, 80 um per device
+AVDD_LOOP    gm_deg, gmc_cmfb, ifb_cell    74 ohm, 300 um
              bias, hold mux, loop
              comparator, recharge of the
              hold switches

@@ -169,7 +169,7 @@ ff_hot`` unless another run is named.
   have their PMOS wells on the op-amp's supply. With that rail clamped at VSS,
   their junctions sat 0.6 V forward. VCM now reaches the CMFB through a
   transmission gate in mdac that opens with EN low, whose PMOS well is on
-  AVDD; VCM then supplies 25.9 nA.
+  AVDD. VCM then supplied 25.9 nA.
 - **sg13_lv leakage depends on length and finger width.** At ff_hot, with
   Vgs = 0 and 1.26 V across, one 1 um NMOS leaks 1.8 nA at L = 0.13 um and
   12.8 nA at L = 0.5 um. A PMOS in 5 um fingers leaks 3.2 nA/um at
@@ -183,35 +183,40 @@ ff_hot`` unless another run is named.
   stacks of three; a stacked pair at L = 0.13 um gives 4200 ohm nA. A
   sg13_hv_pmos at L = 0.45 um gives about 210 ohm nA. An lv header of
   resistance R therefore leaks about 1800 nA ohm / R.
-- **Headers sized for 15 ohm read 201.9 nA.** With the MDAC's gate at 15 ohm
-  and the comparator and loop gates at 100 ohm, the MDAC's gate alone leaked
-  113 nA. The residue bench at ss_cold, which feeds the op-amp and CMFB through
-  the supply gate, read a bank A gain of 1.99543 at 15 ohm and 1.99526 at
-  30 ohm, so the drop costs under 0.01 % of gain. The gates are now 24, 150
-  and 113 ohm at ss_cold, and the converter draws 147.9 nA with EN low, met
-  with sg13_lv headers.
+- **sg13_lv headers met the limit only by costing residue gain.** With the
+  MDAC's gate at 15 ohm and the comparator and loop gates at 100 ohm (stacked
+  pairs at L = 0.3 um) the converter drew 201.9 nA, 113 nA of it in the MDAC's
+  gate. With 24, 150 and 113 ohm it drew 147.9 nA. The residue bench feeds the
+  op-amp and CMFB through the supply gate; at tt without mismatch it read a
+  bank A gain of 1.99316 with a 0.75 ohm gate, 1.99309 at 7.5 ohm and 1.99292
+  at 24 ohm, so the drop costs about 0.0005 % of gain per ohm at the op-amp's 718 uA.
+  An lv gate of 5 ohm, which costs no more gain than the thick-oxide gate
+  below, drew 437.97 nA (``--at fingers_mdac=360``). The supply gates are therefore single
+  sg13_hv_pmos headers, used only as power switches: 7.4 ohm for the MDAC and
+  74 ohm for the comparator pair and for the loop at ss_cold. The residue bench
+  reads 1.99310 at tt, and the converter draws 75.6 nA with EN low.
 
 With EN low at ff_hot the AVDD current splits as follows.
 
 =============================================== ===========
 Part                                            nA
 =============================================== ===========
-MDAC supply gate (op-amp, CMFB, MDAC switches)  70.8
-comparator pair supply gate                     11.3
-loop supply gate                                15.1
-live AVDD: bias, switch gate hold, ENB, wells   50.7
-total                                           147.9
+MDAC supply gate (op-amp, CMFB, MDAC switches)  26.6
+comparator pair supply gate                     2.7
+loop supply gate                                2.7
+live AVDD: bias, switch gate hold, ENB, wells   43.6
+total                                           75.6
 =============================================== ===========
 
-DVDD draws 1023.9 nA in the same run, all of it in the kit cells of phasegen
-and swdrv. The references and the input supply 3.7 nA (VREFP), 39.3 nA
-(VREFN), 25.9 nA (VCM) and 50.7 and 35.2 nA (INP, INN), mostly through the off
-sampling switches into the parked comparator inputs.
+DVDD draws 1026.7 nA in the same run, all of it in phasegen and swdrv. The
+references and the input supply 3.7 nA (VREFP), 40.6 nA (VREFN), 26.6 nA
+(VCM) and 51.4 and 35.6 nA (INP, INN), mostly through the off sampling
+switches into the parked comparator inputs.
 
 - **Bias start-up with the cells' own loads.** bias_start now ramps both
   supplies over 100 us and loads each bias line with copies of the devices on
   it behind real supply gates. The bias starts within the ramp at every corner
-  and 112 to 169 ns after EN. A DC sweep of the start node's pull-up, release
+  and 118 to 169 ns after EN. A DC sweep of the start node's pull-up, release
   and kick devices alone, against a copy of the core's unit device, shows the kick
   released only once the core's unit device carries 5 % (ff_hot) to 24 %
   (ss_cold) of its running current, so a core held near zero by leakage is
