@@ -4,8 +4,8 @@
 * One thick-oxide sg13_hv_pmos, used only as a power switch, feeds a block's gated rail from
 * AVDD, and a clamp holds the rail at VSS while ENB is high. It is the one device outside
 * sg13_lv: an sg13_lv header leaks about ten times more for the same resistance, and at the
-* resistance the op-amp needs it breaks the powered-down limit. The
-* header is 10 um fingers at L = 0.45 um; fingers sets the width.
+* resistance the op-amp needs it breaks the powered-down limit. The header is 10 um fingers
+* at L = 0.45 um; fingers sets the width.
 .subckt supply_gate ENB AVDD AVDD_GATED VSS fingers=20
 xheader AVDD_GATED ENB AVDD AVDD sg13_hv_pmos w={10u*fingers} l=0.45u ng={fingers} m=1
 xclamp AVDD_GATED ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
