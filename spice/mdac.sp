@@ -11,8 +11,8 @@ Xcmfb OUTP OUTN VCM_CMFB IB_OPA CMFB PH PL EN AVDD_GATED VSS cmfb_sc
 
 * CMFB REFERENCE SWITCH
 * The CMFB's switches have their wells on AVDD_GATED, so VCM reaches them through this gate,
-* which opens with EN low. Else VCM would feed the gated rail through their wells. Minimum
-* NMOS for the least leakage while off; the CMFB's own switches dominate its resistance.
+* which opens with EN low. Else VCM would feed the gated rail through their wells. The NMOS is
+* minimum for the least leakage while off, and the CMFB's own switches set the resistance.
 xvcm_n VCM EN VCM_CMFB VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xvcm_p VCM_CMFB ENB VCM AVDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
