@@ -180,21 +180,22 @@ ff_hot`` unless another run is named.
 - **No sg13_lv header beats 1800 ohm nA.** The product of a header's
   resistance at ss_cold and its leakage at ff_hot is 1770 to 1940 ohm nA for a
   single PMOS at L = 0.5 um, for stacked pairs at L = 0.25 to 0.4 um and for
-  stacks of three; a stacked pair at L = 0.13 um gives 4200 ohm nA. A
-  sg13_hv_pmos at L = 0.45 um gives about 210 ohm nA. An lv header of
-  resistance R therefore leaks about 1800 nA ohm / R.
+  stacks of three. A stacked pair at L = 0.13 um gives 4200 ohm nA, and a
+  sg13_hv_pmos at L = 0.45 um about 210 ohm nA. An lv header of resistance R
+  therefore leaks about 1800 nA ohm / R.
 - **sg13_lv headers met the limit only by costing residue gain.** With the
-  MDAC's gate at 15 ohm and the comparator and loop gates at 100 ohm (stacked
-  pairs at L = 0.3 um) the converter drew 201.9 nA, 113 nA of it in the MDAC's
-  gate. With 24, 150 and 113 ohm it drew 147.9 nA. The residue bench feeds the
-  op-amp and CMFB through the supply gate; at tt without mismatch it read a
-  bank A gain of 1.99316 with a 0.75 ohm gate, 1.99309 at 7.5 ohm and 1.99292
-  at 24 ohm, so the drop costs about 0.0005 % of gain per ohm at the op-amp's 718 uA.
-  An lv gate of 5 ohm, which costs no more gain than the thick-oxide gate
-  below, drew 437.97 nA (``--at fingers_mdac=360``). The supply gates are therefore single
-  sg13_hv_pmos headers, used only as power switches: 7.4 ohm for the MDAC and
-  74 ohm for the comparator pair and for the loop at ss_cold. The residue bench
-  reads 1.99310 at tt, and the converter draws 75.6 nA with EN low.
+  MDAC's gate at 15 ohm and the comparator and loop gates at 100 ohm, all
+  stacked pairs at L = 0.3 um, the converter drew 201.9 nA, 113 nA of it in the
+  MDAC's gate. With 24, 150 and 113 ohm it drew 147.9 nA. The residue bench
+  feeds the op-amp and CMFB through the supply gate. At tt without mismatch it
+  read a bank A gain of 1.99316 with a 0.75 ohm gate, 1.99309 at 7.5 ohm and
+  1.99292 at 24 ohm, so the drop costs about 0.0005 % of gain per ohm at the
+  op-amp's 718 uA. An lv gate of 5 ohm, which costs no more gain than the
+  thick-oxide gate below, drew 437.97 nA (``--at fingers_mdac=360``). The
+  supply gates are therefore single sg13_hv_pmos headers, used only as power
+  switches: 7.4 ohm for the MDAC and 74 ohm for the comparator pair and for the
+  loop at ss_cold. The residue bench reads 1.99310 at tt, and the converter
+  draws 75.6 nA with EN low.
 
 With EN low at ff_hot the AVDD current splits as follows.
 
@@ -217,8 +218,8 @@ switches into the parked comparator inputs.
   supplies over 100 us and loads each bias line with copies of the devices on
   it behind real supply gates. The bias starts within the ramp at every corner
   and 118 to 169 ns after EN. A DC sweep of the start node's pull-up, release
-  and kick devices alone, against a copy of the core's unit device, shows the kick
-  released only once the core's unit device carries 5 % (ff_hot) to 24 %
+  and kick devices alone, against a copy of the core's unit device, shows the
+  kick released only once the core's unit device carries 5 % (ff_hot) to 24 %
   (ss_cold) of its running current, so a core held near zero by leakage is
   still kicked. bias_beta is unchanged.
 
