@@ -195,7 +195,7 @@ ff_hot`` unless another run is named.
   supply gates are therefore single sg13_hv_pmos headers, used only as power
   switches: 7.4 ohm for the MDAC and 74 ohm for the comparator pair and for the
   loop at ss_cold. The residue bench reads 1.99310 at tt, and the converter
-  draws 75.6 nA with EN low.
+  draws 75.5 nA with EN low.
 
 With EN low at ff_hot the AVDD current splits as follows.
 
@@ -206,14 +206,18 @@ MDAC supply gate (op-amp, CMFB, MDAC switches)  26.6
 comparator pair supply gate                     2.7
 loop supply gate                                2.7
 live AVDD: bias, switch gate hold, ENB, wells   43.6
-total                                           75.6
+total                                           75.5
 =============================================== ===========
 
 DVDD draws 1026.7 nA in the same run, all of it in phasegen and swdrv. The
-references and the input supply 3.7 nA (VREFP), 40.6 nA (VREFN), 26.6 nA
+references and the input supply 3.7 nA (VREFP), 40.7 nA (VREFN), 26.6 nA
 (VCM) and 51.4 and 35.6 nA (INP, INN), mostly through the off sampling
 switches into the parked comparator inputs.
 
+- **The comparator deck stopped on a time step at the ladder's top switch.**
+  With the switch drawn as 18 fingers of 6 um the comparator deck at tt stopped
+  at 1.51 us with a time step too small at VREFP; without the switch, or with
+  9 or 21 fingers, it ran. The switch is now 21 fingers of 5 um.
 - **Bias start-up with the cells' own loads.** bias_start now ramps both
   supplies over 100 us and loads each bias line with copies of the devices on
   it behind real supply gates. The bias starts within the ramp at every corner

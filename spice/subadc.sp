@@ -19,7 +19,7 @@ xwire_n CMP_N VSS cparasitic C=15f
 * taps' leakage. Each is 45 ohm at ss_cold, 0.5 % of the ladder, and the pair keeps the taps
 * symmetric about the ladder's middle. The top switch's well is on AVDD, which stays live.
 xladder_foot FOOT EN VREFN VSS sg13_lv_nmos w=48u l=0.13u ng=8 m=1
-xladder_head HEAD ENB VREFP AVDD sg13_lv_pmos w=108u l=0.13u ng=18 m=1
+xladder_head HEAD ENB VREFP AVDD sg13_lv_pmos w=105u l=0.13u ng=21 m=1
 xr1 FOOT TAP1 VSS rppd w=4u l=19u m=1 b=0
 xr2 TAP1 TAP2 VSS rppd w=4u l=19u m=1 b=0
 xr3 TAP2 TAP3 VSS rppd w=4u l=19u m=1 b=0
