@@ -164,7 +164,9 @@ ff_hot`` unless another run is named.
   discharge and the switch's own CK inverter stay on AVDD, so the gate is held
   at VSS. The switch_ron deck now powers one switch down the same way: at
   ff_hot its gate reads 0.0009 mV, its capacitor 6.9 mV and its AVDD current
-  1.08 nA, mostly gate leakage of its discharge pair.
+  1.08 nA, mostly gate leakage of its discharge pair. At tt and ss_cold the
+  capacitor still holds 178 and 358 mV after 2.6 us, below the threshold of
+  its recharge device and falling, with 0.14 and 0.02 nA from AVDD.
 - **VCM fed the MDAC's gated rail: 147.5 uA from VCM.** The CMFB's VCM switches
   have their PMOS wells on the op-amp's supply. With that rail clamped at VSS,
   their junctions sat 0.6 V forward. VCM now reaches the CMFB through a
