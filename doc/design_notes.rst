@@ -229,6 +229,10 @@ switches into the parked comparator inputs.
   (ss_cold) of its running current, so a core held near zero by leakage is
   still kicked. bias_beta is unchanged.
 
+With the supply gates in place the whole converter at tt
+(``signoff sim signoff/kayshape.toml adc --corner tt``) reads 0.5456 LSB on the
+DC codes, a wake of 0.8631 us and 1.1862 mW.
+
 Attempts on the DC code rows
 ----------------------------
 
