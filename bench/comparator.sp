@@ -49,8 +49,8 @@ rinna inna_s inna 50
 rinpb inpb_s inpb 50
 rinnb innb_s innb 50
 
-xhi_dut inpa inna op on refpa refna subin subres stb en hi hi_lo avdd 0 subadc
-xlo_dut inpb innb op on refpb refnb subin subres stb en lo_hi lo avdd 0 subadc
+xhi_dut inpa inna op on refpa refna subin subres stb en 0 hi hi_lo avdd avdd 0 subadc
+xlo_dut inpb innb op on refpb refnb subin subres stb en 0 lo_hi lo avdd avdd 0 subadc
 
 * NEXT STAGE
 chi hi 0 10f

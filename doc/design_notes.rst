@@ -189,7 +189,7 @@ Whole converter
   bench now sets one. The current is then 1343.5 nA at ff_hot: 620 nA in the
   loop, 520 nA in the MDAC and 220 nA in the comparator pair. An off
   bootstrapped switch alone leaks about 11 nA at ff_hot, and the converter
-  has about forty. Still open.
+  has about forty. The power-down notes below close it.
 - **Time step too small at ff_hot.** One of the three conversion runs at
   ff_hot stopped 0.2 ns after a role edge, first with the trapezoidal method
   and later with Gear. A 1 Tohm shunt from every node to ground
@@ -202,6 +202,92 @@ Whole converter
   device evaluation. The default tolerances, the KLU solver and a 1 ns step
   limit cut it to about 4 minutes a microsecond while idle. The 12 inputs run
   as three parallel runs of four, each from its own wake.
+
+Power-down
+----------
+
+The figures below are ``signoff sim signoff/kayshape.toml adc_off --corner
+ff_hot`` unless another run is named.
+
+- **A bootstrapped switch on a gated rail kept a live gate.** Our first trial
+  fed the whole switch from the gated rail, which needs no new port. With the
+  rail at VSS and A at 0.6 V, a scratch deck of the switch at ff_hot showed the
+  gate at 0.37 V after 3 us. A leaked through the tracking device onto the
+  capacitor's bottom plate, and MTOP, whose gate X fell with the rail, passed
+  the capacitor's top onto the gate, so the bootstrap loop closed again on
+  leakage. The switch now has a sixth port, CHARGE. Only the recharge of the
+  capacitor and the pull-up of X come from CHARGE, which is gated. The gate
+  discharge and the switch's own CK inverter stay on AVDD, so the gate is held
+  at VSS. The switch_ron deck now powers one switch down the same way: at
+  ff_hot its gate reads 0.0009 mV, its capacitor 6.9 mV and its AVDD current
+  1.08 nA, mostly gate leakage of its discharge pair. At tt and ss_cold the
+  capacitor still holds 178 and 358 mV after 2.6 us, below the threshold of
+  its recharge device and falling, with 0.14 and 0.02 nA from AVDD.
+- **VCM fed the MDAC's gated rail: 147.5 uA from VCM.** The CMFB's VCM switches
+  have their PMOS wells on the op-amp's supply. With that rail clamped at VSS,
+  their junctions sat 0.6 V forward. VCM now reaches the CMFB through a
+  transmission gate in mdac that opens with EN low, whose PMOS well is on
+  AVDD. VCM then supplied 25.9 nA.
+- **sg13_lv leakage depends on length and finger width.** At ff_hot, with
+  Vgs = 0 and 1.26 V across, one 1 um NMOS leaks 1.8 nA at L = 0.13 um and
+  12.8 nA at L = 0.5 um. A PMOS in 5 um fingers leaks 3.2 nA/um at
+  L = 0.13 um, 0.41 nA/um at 0.3 um, 0.26 nA/um at 0.5 um and 0.09 nA/um at
+  2 um. An NMOS that is on, with its gate at 1.26 V, leaks about 1.7 nA per
+  um2 of gate through the oxide. The parks, clamps and switch holds are
+  therefore minimum devices.
+- **No sg13_lv header beats 1800 ohm nA.** The product of a header's
+  resistance at ss_cold and its leakage at ff_hot is 1770 to 1940 ohm nA for a
+  single PMOS at L = 0.5 um, for stacked pairs at L = 0.25 to 0.4 um and for
+  stacks of three. A stacked pair at L = 0.13 um gives 4200 ohm nA, and a
+  sg13_hv_pmos at L = 0.45 um about 210 ohm nA. An lv header of resistance R
+  therefore leaks about 1800 nA ohm / R.
+- **sg13_lv headers met the limit only by costing residue gain.** With the
+  MDAC's gate at 15 ohm and the comparator and loop gates at 100 ohm, all
+  stacked pairs at L = 0.3 um, the converter drew 201.9 nA, 113 nA of it in the
+  MDAC's gate. With 24, 150 and 113 ohm it drew 147.9 nA. The residue bench
+  feeds the op-amp and CMFB through the supply gate. At tt without mismatch it
+  read a bank A gain of 1.99316 with a 0.75 ohm gate, 1.99309 at 7.5 ohm and
+  1.99292 at 24 ohm, so the drop costs about 0.0005 % of gain per ohm at the
+  op-amp's 718 uA. An lv gate of 5 ohm, which costs no more gain than the
+  thick-oxide gate below, drew 437.97 nA (``--at fingers_mdac=360``). The
+  supply gates are therefore single sg13_hv_pmos headers, used only as power
+  switches: 7.4 ohm for the MDAC and 74 ohm for the comparator pair and for the
+  loop at ss_cold. The residue bench reads 1.99310 at tt, and the converter
+  draws 75.5 nA with EN low.
+
+With EN low at ff_hot the AVDD current splits as follows.
+
+=============================================== ===========
+Part                                            nA
+=============================================== ===========
+MDAC supply gate (op-amp, CMFB, MDAC switches)  26.6
+comparator pair supply gate                     2.7
+loop supply gate                                2.7
+live AVDD: bias, switch gate hold, ENB, wells   43.6
+total                                           75.5
+=============================================== ===========
+
+DVDD draws 1026.7 nA in the same run, all of it in phasegen and swdrv. The
+references and the input supply 3.7 nA (VREFP), 40.7 nA (VREFN), 26.6 nA
+(VCM) and 51.4 and 35.6 nA (INP, INN), mostly through the off sampling
+switches into the parked comparator inputs.
+
+- **The comparator deck stopped on a time step at the ladder's top switch.**
+  With the switch drawn as 18 fingers of 6 um the comparator deck at tt stopped
+  at 1.51 us with a time step too small at VREFP; without the switch, or with
+  9 or 21 fingers, it ran. The switch is now 21 fingers of 5 um.
+- **Bias start-up with the cells' own loads.** bias_start now ramps both
+  supplies over 100 us and loads each bias line with copies of the devices on
+  it behind real supply gates. The bias starts within the ramp at every corner
+  and 118 to 169 ns after EN. A DC sweep of the start node's pull-up, release
+  and kick devices alone, against a copy of the core's unit device, shows the
+  kick released only once the core's unit device carries 5 % (ff_hot) to 24 %
+  (ss_cold) of its running current, so a core held near zero by leakage is
+  still kicked. bias_beta is unchanged.
+
+With the supply gates in place the whole converter at tt
+(``signoff sim signoff/kayshape.toml adc --corner tt``) reads 0.5456 LSB on the
+DC codes, a wake of 0.8631 us and 1.1862 mW.
 
 Attempts on the DC code rows
 ----------------------------
