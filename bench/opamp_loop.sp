@@ -14,7 +14,7 @@ RCMI vcmis vcmi 1k
 XCCMI vcmi vss cap_cmim w=36e-6 l=36e-6 m=1
 VBOOST gboost 0 {0.6+boost}
 
-* P1: bank B samples the residue (0.8 pF per side); P6 and P7: hold capacitor 0.5 pF per side
+* P1: bank B samples the residue (0.8 pF per side); P6 and P7: hold capacitor 0.6 pF per side
 Xp1 avdd vss en on gboost vcm vcmi loopcfg sample=1 hold=0
 Xp6 avdd vss en on gboost vcm vcmi loopcfg sample=0 hold=1
 
@@ -74,24 +74,35 @@ RB2N b2n vss 1e9
 VGS gsamp 0 {sample*(0.6+boost)}
 VTS tsamp 0 {sample*vdd}
 
-* hold capacitor through its bootstrapped switch
-XHP hp vss cap_cmim w=18.26e-6 l=18.26e-6 m=1
-XHN hn vss cap_cmim w=18.26e-6 l=18.26e-6 m=1
+* hold capacitor of dsm through its bootstrapped switch
+XHP hp vss cap_cmim w=20e-6 l=20e-6 m=1
+XHN hn vss cap_cmim w=20e-6 l=20e-6 m=1
 XMHP bp ghold hp vss sg13_lv_nmos w=12u l=0.13u m=1
 XMHN bn ghold hn vss sg13_lv_nmos w=12u l=0.13u m=1
 RHP hp vss 1e9
 RHN hn vss 1e9
 VGH ghold 0 {hold*(0.6+boost)}
 
-* comparator pair stand-in
-XSP bp vss cap_cmim w=4.47e-6 l=4.47e-6 m=1
-XSN bn vss cap_cmim w=4.47e-6 l=4.47e-6 m=1
+* comparator pair of subadc in precharge, through its residue switch
+* The input switch and the park device are off and add their junctions.
+XMRP bp gboost cmpp vss sg13_lv_nmos w=12u l=0.13u m=1
+XMRN bn gboost cmpn vss sg13_lv_nmos w=12u l=0.13u m=1
+XMIP vcm vss cmpp vss sg13_lv_nmos w=12u l=0.13u m=1
+XMIN vcm vss cmpn vss sg13_lv_nmos w=12u l=0.13u m=1
+XMKP cmpp avdd avdd avdd sg13_lv_pmos w=0.3u l=0.5u m=1
+XMKN cmpn avdd avdd avdd sg13_lv_pmos w=0.3u l=0.5u m=1
+XWCP cmpp vss cparasitic C=15f
+XWCN cmpn vss cparasitic C=15f
+Xhi cmpp cmpn tap5 tap3 vss hi hib avdd vss strongarm
+Xlo cmpn cmpp tap5 tap3 vss lo lob avdd vss strongarm
+VT5 tap5 0 0.665
+VT3 tap3 0 0.535
 
 * CMFB in its sense state: CC and one CS per output
-XCC1 bp cmfba cap_cmim w=9e-6 l=9e-6 m=1
-XCC2 bn cmfba cap_cmim w=9e-6 l=9e-6 m=1
-XCS1 bp cmfba cap_cmim w=5e-6 l=5e-6 m=1
-XCS2 bn cmfba cap_cmim w=5e-6 l=5e-6 m=1
+XCC1 bp cmfba cap_cmim w=6e-6 l=6e-6 m=1
+XCC2 bn cmfba cap_cmim w=6e-6 l=6e-6 m=1
+XCS1 bp cmfba cap_cmim w=3.5e-6 l=3.5e-6 m=1
+XCS2 bn cmfba cap_cmim w=3.5e-6 l=3.5e-6 m=1
 XPO1 bp vss cparasitic C=20f
 XPO2 bn vss cparasitic C=20f
 
@@ -233,5 +244,17 @@ if a0p[0] < a0_min
 end
 echo "a0_mid_db = $&a0_mid"
 echo "a0_db = $&a0_min"
+
+* FEEDBACK FACTOR
+* DC loop gain over the open-loop gain at VOD = 0, lower of the two loads
+let beta_p1 = 10^((dcdb_p1 - a0_mid)/20)
+let beta_p6 = 10^((dcdb_p6 - a0_mid)/20)
+let beta_min = beta_p1
+if beta_p6 < beta_p1
+  let beta_min = beta_p6
+end
+echo "feedback_p1 = $&beta_p1"
+echo "feedback_p6 = $&beta_p6"
+echo "feedback_factor = $&beta_min"
 .endc
 .end
