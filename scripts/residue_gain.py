@@ -4,11 +4,12 @@ import os
 import sys
 
 RECORD = "residue.txt"
-MAIN_RANGE = 0.26      # V, residues inside +-0.25 V and their settling margin
+MAIN_RANGE = 0.251     # V, the specification's +-0.25 V residue
+SPAN = 0.2             # V, the fitted residues must reach this far on both sides
 WIDE_RANGE = 0.35      # V, residues towards the converter's +-0.48 V
 MIN_MAIN = 5
 MIN_WIDE = 2
-COLUMNS = ("bank", "vin", "vout", "digit", "vref")
+COLUMNS = ("bank", "vin", "vout", "digit", "vref", "prev")
 
 
 def fail(message):
@@ -68,18 +69,23 @@ def ideal(row):
 
 
 def fit_bank(rows, name):
-    """Least squares of vout = gain vin - dac digit vref + offset over the main range.
+    """Least squares of vout = gain vin - dac digit vref + prev_term prev + offset over the main range.
 
-    Samples are sorted into the ranges by their ideal residue, so that an offset or a gain error
-    cannot move a sample out of the fit."""
+    prev is the digit that the other bank applied in the phase before, whose DAC level the bank
+    meets when it next samples. Samples are sorted into the ranges by their ideal residue, so that
+    an offset or a gain error cannot move a sample out of the fit."""
     main = [row for row in rows if abs(ideal(row)) <= MAIN_RANGE]
     wide = [row for row in rows if abs(ideal(row)) >= WIDE_RANGE]
     if len(main) < MIN_MAIN:
         fail(f"bank {name} has {len(main)} residues inside +-{MAIN_RANGE} V, at least {MIN_MAIN} needed")
     if len(wide) < MIN_WIDE:
         fail(f"bank {name} has {len(wide)} residues beyond +-{WIDE_RANGE} V, at least {MIN_WIDE} needed")
+    if max(ideal(row) for row in main) < SPAN or min(ideal(row) for row in main) > -SPAN:
+        fail(f"bank {name}: the fitted residues do not reach +-{SPAN} V")
+    if not any(row["prev"] > 0 for row in main) or not any(row["prev"] < 0 for row in main):
+        fail(f"bank {name}: the fitted residues do not follow previous digits of both signs")
     use_dac = any(row["digit"] != 0 for row in main)
-    basis = [lambda row: row["vin"], lambda row: 1.0]
+    basis = [lambda row: row["vin"], lambda row: row["prev"], lambda row: 1.0]
     if use_dac:
         basis.insert(1, lambda row: -row["digit"] * row["vref"])
     normal = [[sum(f(row) * g(row) for row in main) for g in basis] for f in basis]
@@ -89,13 +95,14 @@ def fit_bank(rows, name):
         fail(f"bank {name}: the fit is singular")
     gain = solution[0]
     dac = solution[1] if use_dac else float("nan")
+    prev = solution[-2]
     offset = solution[-1]
 
     def predict(row):
         return sum(c * f(row) for c, f in zip(solution, basis))
 
     wide_dev = max(abs(row["vout"] - predict(row)) for row in wide)
-    return gain, dac, offset, wide_dev
+    return gain, dac, offset, wide_dev, prev
 
 
 def main():
@@ -119,6 +126,10 @@ def main():
     print(f"dac_b = {banks['b'][1]:.6f}")
     print(f"offset_a_mv = {banks['a'][2] * 1e3:.4f}")
     print(f"offset_b_mv = {banks['b'][2] * 1e3:.4f}")
+    print(f"prev_a_mv = {banks['a'][4] * 1e3:.4f}")
+    print(f"prev_b_mv = {banks['b'][4] * 1e3:.4f}")
+    prev_worst = max(abs(banks["a"][4]), abs(banks["b"][4]))
+    print(f"prev_mv = {prev_worst * 1e3:.4f}")
     print(f"wide_dev_mv = {max(banks['a'][3], banks['b'][3]) * 1e3:.4f}")
 
 

@@ -35,17 +35,55 @@ def test_known_gains_and_dac_steps(tmp_path):
     assert figures["dac_b"] == pytest.approx(1.002, abs=1e-6)
     assert figures["offset_a_mv"] == pytest.approx(1.0, abs=1e-4)
     assert figures["offset_b_mv"] == pytest.approx(-2.0, abs=1e-4)
+    assert figures["prev_a_mv"] == pytest.approx(0.5, abs=1e-4)
+    assert figures["prev_b_mv"] == pytest.approx(-1.0, abs=1e-4)
     assert figures["wide_dev_mv"] == pytest.approx(0.8, abs=1e-4)
 
 
 @pytest.mark.parametrize("case, worst", [
     ("residue_bank_b_worse.txt", 2.003),
     ("residue_bank_a_worse.txt", 2.003),
+    ("residue_bank_a_low.txt", 1.996),
+    ("residue_bank_b_low.txt", 1.996),
 ])
 def test_worst_bank_in_both_orders(tmp_path, case, worst):
+    """The bank farther from 2 is the figure, whether it is above or below 2."""
     result, figures = run(with_case(tmp_path, case))
     assert result.returncode == 0, result.stderr
     assert figures["gain"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["residue_bank_b_worse.txt", "residue_bank_a_worse.txt"])
+def test_worst_previous_digit_term_in_both_orders(tmp_path, case):
+    result, figures = run(with_case(tmp_path, case))
+    assert result.returncode == 0, result.stderr
+    assert figures["prev_mv"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_previous_digit_needs_both_signs(tmp_path):
+    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    keep = [lines[0]] + [line for line in lines[1:] if not line.endswith(" -1")]
+    (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "previous digits" in result.stderr
+    assert not figures
+
+
+def test_narrow_range_fails(tmp_path):
+    """Residues that stop short of +-0.2 V cannot stand for the +-0.25 V range."""
+    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    keep = [lines[0]]
+    for line in lines[1:]:
+        vin, digit = float(line.split()[1]), int(line.split()[3])
+        if digit == 0 and 0.09 < abs(vin) < 0.13:
+            continue
+        keep.append(line)
+    (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "do not reach" in result.stderr
+    assert not figures
 
 
 def test_missing_record_fails(tmp_path):
@@ -72,17 +110,17 @@ def test_too_few_points_fails(tmp_path):
 
 
 def test_offset_keeps_samples_in_the_fit(tmp_path):
-    """A 40 mV offset moves a 0.226 V residue past 0.26 V; the sample stays in the fit, which
+    """A 40 mV offset moves a 0.225 V residue past 0.25 V. The sample stays in the fit, which
     is sorted by the ideal residue, and the offset is read as 41 mV with the gain unchanged."""
     lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
     keep = [lines[0]]
     for line in lines[1:]:
-        bank, vin, vout, digit, vref = line.split()
+        bank, vin, vout, digit, vref, prev = line.split()
         if bank == "0" and float(vin) in (0.0, 0.12, -0.12, -0.1125):
             continue
         if bank == "0":
             vout = f"{float(vout) + 0.04:.9e}"
-        keep.append(" ".join((bank, vin, vout, digit, vref)))
+        keep.append(" ".join((bank, vin, vout, digit, vref, prev)))
     (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
     result, figures = run(tmp_path)
     assert result.returncode == 0, result.stderr
