@@ -24,6 +24,11 @@ Xa0n avdda vss en vcmi openloop vt=-0.5
 Xa0z avdda vss en vcmi openloop vt=0
 Xa0p avdda vss en vcmi openloop vt=0.5
 
+* The operating point needs a start near the reset levels, else Newton ends without a solution.
+.nodeset v(xp1.inp)=0.3 v(xp1.inn)=0.3 v(xp6.inp)=0.3 v(xp6.inn)=0.3 v(xp1.cmfb)=0.36 v(xp6.cmfb)=0.36
++ v(xa0n.inp)=0.3 v(xa0n.inn)=0.3 v(xa0z.inp)=0.3 v(xa0z.inn)=0.3 v(xa0p.inp)=0.3 v(xa0p.inn)=0.3
++ v(xa0n.cmfb)=0.36 v(xa0z.cmfb)=0.36 v(xa0p.cmfb)=0.36
+
 * OP-AMP IN THE AMPLIFY CONFIGURATION
 .subckt loopcfg avdd vss en on gboost vcm vcmi sample=1 hold=0
 IIB ib vss 10u
@@ -101,8 +106,8 @@ VT3 tap3 0 0.535
 * CMFB in its sense state: CC and one CS per output
 XCC1 bp cmfba cap_cmim w=6e-6 l=6e-6 m=1
 XCC2 bn cmfba cap_cmim w=6e-6 l=6e-6 m=1
-XCS1 bp cmfba cap_cmim w=3.5e-6 l=3.5e-6 m=1
-XCS2 bn cmfba cap_cmim w=3.5e-6 l=3.5e-6 m=1
+XCS1 bp cmfba cap_cmim w=6e-6 l=6e-6 m=1
+XCS2 bn cmfba cap_cmim w=6e-6 l=6e-6 m=1
 XPO1 bp vss cparasitic C=20f
 XPO2 bn vss cparasitic C=20f
 
@@ -246,15 +251,20 @@ echo "a0_mid_db = $&a0_mid"
 echo "a0_db = $&a0_min"
 
 * FEEDBACK FACTOR
-* DC loop gain over the open-loop gain at VOD = 0, lower of the two loads
-let beta_p1 = 10^((dcdb_p1 - a0_mid)/20)
-let beta_p6 = 10^((dcdb_p6 - a0_mid)/20)
+* The capacitive divider from the outputs back to the op-amp inputs at 1 MHz, where leakage at 85 C
+* no longer shunts the summing nodes, and the DC loop gain over the open-loop gain for comparison.
+let fbf_p1 = abs((ac1.xp1.inn - ac1.xp1.inp)/(ac1.xp1.bp - ac1.xp1.bn))
+let fbf_p6 = abs((ac1.xp6.inn - ac1.xp6.inp)/(ac1.xp6.bp - ac1.xp6.bn))
+meas ac beta_p1 find fbf_p1 at=1e6
+meas ac beta_p6 find fbf_p6 at=1e6
 let beta_min = beta_p1
 if beta_p6 < beta_p1
   let beta_min = beta_p6
 end
+let beta_dc = 10^((dcdb_p1 - a0_mid)/20)
 echo "feedback_p1 = $&beta_p1"
 echo "feedback_p6 = $&beta_p6"
 echo "feedback_factor = $&beta_min"
+echo "feedback_dc = $&beta_dc"
 .endc
 .end

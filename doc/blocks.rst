@@ -121,12 +121,14 @@ Control     Function
 A_TOP       (SAMPLE_IN_A or SAMPLE_OUT_A or RESET_A) and early
 A_OPIN      AMP_A and early: top plates of A to the op-amp inputs
 A_IN        SAMPLE_IN_A and main: bottom plates of Cs and Cf of A to INP/INN
-A_CSO       SAMPLE_OUT_A and main: bottom plate of Cs of A to the op-amp output
+A_CSO       SAMPLE_OUT_A and late main: bottom plate of Cs of A to the op-amp
+            output, from four delay cells after the rise of ``main``
 A_CFO       (SAMPLE_OUT_A or AMP_A) and main: bottom plate of Cf of A to the
             op-amp output
 A_DP, A_DPB AMP_A and digit +1 and main: P-side Cs to VREFP, N-side Cs to VREFN
 A_DN, A_DNB AMP_A and digit -1 and main: P-side Cs to VREFN, N-side Cs to VREFP
-A_DZ        ((AMP_A and digit 0) or RESET_A) and main: both Cs to VCM
+A_DZ        ((AMP_A and digit 0) or RESET_A) and main, or SAMPLE_OUT_A in the
+            park window: both Cs to VCM
 B_*         the same for bank B, which has no B_IN
 OA_RST      RESET_OPAMP and main: op-amp outputs shorted, inputs to VCMI
 SUB_IN      SUBADC_IN and main: comparator inputs to INP/INN
@@ -149,6 +151,15 @@ input node, and the other bank picks it up in the next phase (8.5 mV of residue
 error in the first cut). swdrv therefore delays the fall of every DAC control
 by at least 0.2 ns after the fall of ``main``, and keeps the delay well inside
 the non-overlap gap so that no DAC switch meets the next phase's switches.
+
+A bank that samples the op-amp output first parks its Cs bottom plates at VCM.
+The park window runs from the rise of ``main`` for three kit delay cells (about
+1 ns), and the Cs output switch closes one delay cell after it ends, so the
+two never conduct together. Without the park, Cs still carries the DAC level
+of the bank's last amplify phase and dumps up to 0.1 pC per side on the output
+that the other bank is settling (about 1 mV of residue error per digit in the
+first cut). The DAC itself has opened by then, since its delay ends inside the
+non-overlap gap.
 
 Held decisions for the sequencer
 --------------------------------

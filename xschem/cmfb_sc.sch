@@ -11,17 +11,17 @@ T {54 fF sense, small for the output load} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CC2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=OUTN}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=CMFB}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CS1 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CS1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l5 lab=SPA}
 C {lab_pin.sym} 600 30 0 0 {name=l6 lab=SBA}
-T {18 fF, a third of CC} 630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CS2 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+T {54 fF, equal to CC for a fast refresh} 630 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=CS2 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l7 lab=SNA}
 C {lab_pin.sym} 900 30 0 0 {name=l8 lab=SBA2}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CS3 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CS3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l9 lab=SPB}
 C {lab_pin.sym} 1200 30 0 0 {name=l10 lab=SBB}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CS4 model=cap_cmim w=3.5e-6 l=3.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=CS4 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l11 lab=SNB}
 C {lab_pin.sym} 1500 30 0 0 {name=l12 lab=SBB2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MR l=0.5u w=25u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -30,7 +30,7 @@ C {lab_pin.sym} -20 220 0 0 {name=l14 lab=IBREF}
 C {lab_pin.sym} 20 250 0 1 {name=l15 lab=VBREF}
 C {lab_pin.sym} 20 220 0 1 {name=l16 lab=AVDD}
 T {copy of the op-amp bias} 30 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=MRD l=1u w=9.67u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 220 0 0 {name=MRD l=0.3u w=2.88u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 190 0 1 {name=l17 lab=VBREF}
 C {lab_pin.sym} 280 220 0 0 {name=l18 lab=VBREF}
 C {lab_pin.sym} 320 250 0 1 {name=l19 lab=VSS}
