@@ -33,9 +33,7 @@ MDAC
   read 2.035. With the DAC controls opening 1 ns later the gain reads 1.9934
   for both banks. swdrv now holds each bank's DAC enable 0.2 to 0.45 ns past
   its main phase (a kit delay cell and an OR), inside the non-overlap gap, and
-  the residue bench opens its DAC controls 0.3 ns late to match. The gain is
-  1.9934 for both banks at tt, still 0.33 % low; samples that follow a nonzero
-  digit keep a residual error of about 1.4 mV. Still open.
+  the residue bench opens its DAC controls 0.3 ns late to match.
 - **Residues 3.5 % too large in every cycle after the first.** In the whole
   converter each bank that amplified a residue sampled from the op-amp output
   gave 2 vin plus about 3.3 % of vin (16.7 mV at 0.46 V), while the first
@@ -51,21 +49,61 @@ MDAC
   read from two tt runs of two inputs each with the MDAC output saved.
 - **The residue bench lost samples to mismatch.** Its bank B residues sat at
   +-0.24 V, and an offset pushed them out of the fit's +-0.26 V, so the post
-  script failed. The levels now put every fitted residue inside +-0.20 V, and
-  the script sorts samples by their ideal residue rather than the measured one.
+  script failed. The script sorts samples by their ideal residue rather than
+  the measured one.
+- **The residue bench planned residues for a 0.52 V reference.** The threshold
+  ladder of the real comparator pair draws about 50 uA through the 50 ohm
+  reference sources, and the reference reads 0.515 V, so a planned residue of
+  0.24 V grew past the fit's range three cycles later. The levels are now
+  planned for 0.515 V.
 - **The first two residues were wrong at ff_hot.** The CMFB was still 40 mV
   off its level 150 ns into the residue bench. The banks now toggle with the
-  op-amp in reset for 300 ns before the first measured sample.
+  op-amp in reset for 400 ns before the first measured sample, since the bias
+  of bias_beta itself takes about 180 ns to start.
 - **The residue bench has no DC operating point.** The bank and CMFB capacitors
   leave nodes with no DC path, so the operating point silently became a
-  transient one. The bench starts the CMFB node with ``.ic`` and runs four
-  reset phases before the first sample.
-- **Slew of 75 to 90 V/us against 250 V/us.** Each output can take only
-  +-150 uA into about 1.5 pF. Settling still ends well inside the phase at tt;
-  meeting the budget needs about twice the source and sink current.
-- **Headroom at full swing.** At ss_cold and +-0.25 V per output the PMOS
-  cascode misses Vdsat + 50 mV by 18 mV at 0.85 V. At 1.14 V the top of the
-  swing does not fit, and the resistor level shifts do not track Vdsat.
+  transient one. The bench starts the CMFB node and VCMI with ``.ic`` and
+  holds the banks in reset before the first sample.
+- **Feedback factor of 0.245 and a loop crossover of 66 MHz.** The first
+  op-amp's 160u/0.3u input pair put about 0.8 pF on each summing node, so the
+  loop gain was 12 dB below A0 and the loop crossed over at 65.7 MHz at
+  ss_cold. Its wide cascodes added their drain and Miller capacitance to the
+  output. The pair is now 40u/0.13u and the cascodes 200u and 40u at 0.13 um.
+  opamp_loop reads a feedback factor of 0.43 to 0.44 and a crossover of 109 to
+  117 MHz at the three corners, with 77 to 81 deg of margin.
+- **Boosters below the loop crossover.** At 10 uA the boosters reached 25 to
+  50 MHz and left a slow doublet. The NMOS-cascode boosters now run at 50 uA
+  and the PMOS-cascode ones at 40 uA, with 2 um loads for gain. The ratio of
+  each booster's output to its sensed node, read in the open-loop run, gives
+  about 370 MHz for the NMOS side at tt. The PMOS side cannot be read that way,
+  because the cascode's gate-drain capacitance carries the output into GP above
+  100 MHz, and stays without a figure.
+- **Level shifts from resistors.** The references of X and Y and the booster
+  cascode biases came from 10 uA in poly resistors, which do not follow Vdsat.
+  X and Y now follow self-cascode NMOS and PMOS pairs, and the booster
+  cascodes take weak diodes. At ss_cold with +-0.24 V per output every device
+  of the op-amp keeps at least Vdsat + 50 mV.
+- **The output common mode ran to the rails.** With a 464u/1u sink on the
+  CMFB node, the node carried 14 pF against 0.1 pF of sense capacitance. The
+  common-mode loop fell to 10 MHz, and once the output had left its range the
+  switched-capacitor CMFB could only move the node through the gate
+  capacitance, so the residue bench saw the output common mode between 0.05
+  and 1.06 V. Half of the sink is now a fixed mirror and half a 38.4u/0.3u
+  device on the CMFB node, the reference diode in cmfb_sc matches it, and CS
+  equals CC. The common-mode loop crosses at 114 to 154 MHz.
+- **The top sources took 2 us to turn on.** Their gate, at low current density
+  and long channels, was about 50 pF on a 10 uA diode, and the bias came up with
+  the PMOS cascodes off. The sources are now 700u/0.7u on a 40 uA diode, and the
+  operating point of the loop bench also needs a start near the reset levels.
+- **Slew of 75 to 90 V/us against 250 V/us.** Each output can take about
+  +-180 uA. The DAC step of opamp_kick at ss_cold reads a fastest slope of
+  116 V/us, and the budget is not met within the op-amp's 1.3 mA. Settling
+  still ends inside the phase in the residue bench.
+- **Residue error of about 1 mV after a nonzero digit of the other bank.** A
+  bank that had amplified met the op-amp output with its Cs bottom plates still
+  at the DAC level, and the op-amp had to recover from about 0.1 pC in the
+  other bank's amplify phase. swdrv now parks those plates at VCM for about 1 ns
+  before their output switch closes. The residue bench fits the term per bank.
 
 Comparators and loop
 --------------------
