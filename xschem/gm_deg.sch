@@ -40,12 +40,12 @@ C {lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {2.5 uA} 2040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MBC2 l=3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MBC2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l25 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2380 0 0 1 {name=l26 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2420 -30 0 0 {name=l27 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=AVDD}
-T {long diode sets the cascode gate} 2440 40 0 0 0.2 0.2 {}
+T {diode sets the cascode gate, fold 0.2 V below AVDD at ss_cold for the +0.2 V swing} 2440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MBK1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 0 {name=l29 sig_type=std_logic lab=XBK}
 C {lab_pin.sym} 2780 0 0 1 {name=l30 sig_type=std_logic lab=IB}
@@ -58,12 +58,12 @@ C {lab_pin.sym} -20 300 0 1 {name=l34 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 270 0 0 {name=l35 sig_type=std_logic lab=XBK}
 C {lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=AVDD}
 T {cascode} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MBK2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MBK2 l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 380 300 0 1 {name=l38 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 420 330 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {long diode sets the cascode gate} 440 340 0 0 0.2 0.2 {}
+T {diode sets the cascode gate, sinks just saturated for the -0.2 V swing} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MG1 l=0.5u w=20u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l41 sig_type=std_logic lab=FG1}
 C {lab_pin.sym} 780 300 0 1 {name=l42 sig_type=std_logic lab=INP}
@@ -188,13 +188,13 @@ C {lab_pin.sym} 2780 900 0 1 {name=l118 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2820 930 0 0 {name=l119 sig_type=std_logic lab=NSCN}
 C {lab_pin.sym} 2820 900 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {matched} 2840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSXP l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSXP l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l121 sig_type=std_logic lab=NSCP}
 C {lab_pin.sym} -20 1200 0 1 {name=l122 sig_type=std_logic lab=ZDG}
 C {lab_pin.sym} 20 1230 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {tracks the cascode current, less the 6 uA CMFB share} 40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MSXN l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tracks the cascode current, less the 5 uA CMFB share, so the output CM stays within 0.55 to 0.61 V} 40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MSXN l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l125 sig_type=std_logic lab=NSCN}
 C {lab_pin.sym} 380 1200 0 1 {name=l126 sig_type=std_logic lab=ZDG}
 C {lab_pin.sym} 420 1230 0 0 {name=l127 sig_type=std_logic lab=VSS}

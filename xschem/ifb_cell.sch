@@ -10,12 +10,12 @@ C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {2.5 uA} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MBC2 l=3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MBC2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l17 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1580 0 0 1 {name=l18 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=AVDD}
-T {long diode sets the cascode gate} 1640 40 0 0 0.2 0.2 {}
+T {cascode gate as in gm_deg} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MBK1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l21 sig_type=std_logic lab=XBK}
 C {lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=IB}
@@ -28,12 +28,12 @@ C {lab_pin.sym} 2380 0 0 1 {name=l26 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2420 -30 0 0 {name=l27 sig_type=std_logic lab=XBK}
 C {lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=AVDD}
 T {cascode} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MBK2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MBK2 l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l29 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2780 0 0 1 {name=l30 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2820 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {long diode sets the cascode gate} 2840 40 0 0 0.2 0.2 {}
+T {cascode gate as in gm_deg} 2840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MIB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l33 sig_type=std_logic lab=BITB}
 C {lab_pin.sym} -20 300 0 1 {name=l34 sig_type=std_logic lab=BIT}
