@@ -22,18 +22,25 @@ xr5 TAP4 TAP5 VSS rppd w=4u l=19u m=1 b=0
 xr6 TAP5 TAP6 VSS rppd w=4u l=19u m=1 b=0
 xr7 TAP6 TAP7 VSS rppd w=4u l=19u m=1 b=0
 xr8 TAP7 VREFP VSS rppd w=4u l=19u m=1 b=0
-xdec3 TAP3 VSS cap_cmim w=36.5u l=36.5u m=1
-xdec5 TAP5 VSS cap_cmim w=36.5u l=36.5u m=1
+xdec3 TAP3 VSS cap_cmim w=73u l=73u m=1
+xdec5 TAP5 VSS cap_cmim w=73u l=73u m=1
 
 * REFERENCE MUX REPLICA
 * The comparators see the taps through a copy of the input mux, switched by the
 * same controls, parked and wired alike. The tail step and the mux turn-off then
 * move both gate pairs of each StrongARM by the same common-mode step, which a
-* 2 pF tap alone does not.
-xrin_p TAP5 REF_P SUB_IN AVDD VSS bootsw
-xrin_n TAP3 REF_N SUB_IN AVDD VSS bootsw
-xrres_p TAP5 REF_P SUB_RES AVDD VSS bootsw
-xrres_n TAP3 REF_N SUB_RES AVDD VSS bootsw
+* tap capacitor alone does not.
+* At the strobe each StrongARM draws more gate charge from its higher gate, so
+* each tap must look like the 50 ohm input source for the first nanosecond. An
+* 8 pF tap alone is stiffer and moves the thresholds out by 18 mV, a 2 pF tap
+* sags for 5 ns. 46 ohm of rsil in series with 8 pF matches both, and since
+* rsil falls when cold, it also follows the slower decision at ss_cold.
+xsrc_p TAP5 SRC_P VSS rsil w=2u l=11u m=1 b=0
+xsrc_n TAP3 SRC_N VSS rsil w=2u l=11u m=1 b=0
+xrin_p SRC_P REF_P SUB_IN AVDD VSS bootsw
+xrin_n SRC_N REF_N SUB_IN AVDD VSS bootsw
+xrres_p SRC_P REF_P SUB_RES AVDD VSS bootsw
+xrres_n SRC_N REF_N SUB_RES AVDD VSS bootsw
 xrpark_p REF_P EN AVDD AVDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
 xrpark_n REF_N EN AVDD AVDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
 xrwire_p REF_P VSS cparasitic C=15f

@@ -34,13 +34,13 @@ C {lab_pin.sym} 1580 0 0 1 {name=l18 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {tail switch, fast start} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M5 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M5 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {regeneration, 0.26 um halves its offset} 2040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M6 l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regeneration, 8/0.26 for offset, little cost in speed} 2040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M6 l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l25 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 2380 0 0 1 {name=l26 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 2420 30 0 0 {name=l27 sig_type=std_logic lab=DP}
@@ -82,65 +82,66 @@ C {lab_pin.sym} 1580 300 0 1 {name=l50 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1620 270 0 0 {name=l51 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1620 300 0 0 {name=l52 sig_type=std_logic lab=AVDD}
 T {precharge} 1640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=ML1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 0 {name=l53 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1980 300 0 1 {name=l54 sig_type=std_logic lab=ONBUF}
-C {lab_pin.sym} 2020 270 0 0 {name=l55 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 2020 300 0 0 {name=l56 sig_type=std_logic lab=AVDD}
-T {minimum latch, fed through the buffers} 2040 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=ML2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 330 0 0 {name=l57 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2380 300 0 1 {name=l58 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2420 270 0 0 {name=l59 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 2420 300 0 0 {name=l60 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=ML3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 270 0 0 {name=l61 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2780 300 0 1 {name=l62 sig_type=std_logic lab=ONBUF}
-C {lab_pin.sym} 2820 330 0 0 {name=l63 sig_type=std_logic lab=LA}
-C {lab_pin.sym} 2820 300 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=ML4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l65 sig_type=std_logic lab=LA}
-C {lab_pin.sym} -20 600 0 1 {name=l66 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 20 630 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=ML5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 630 0 0 {name=l69 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 380 600 0 1 {name=l70 sig_type=std_logic lab=OPBUF}
-C {lab_pin.sym} 420 570 0 0 {name=l71 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 420 600 0 0 {name=l72 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=ML6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 630 0 0 {name=l73 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 780 600 0 1 {name=l74 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 820 570 0 0 {name=l75 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 820 600 0 0 {name=l76 sig_type=std_logic lab=AVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=ML7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l77 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1180 600 0 1 {name=l78 sig_type=std_logic lab=OPBUF}
-C {lab_pin.sym} 1220 630 0 0 {name=l79 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 1220 600 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=ML8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l81 sig_type=std_logic lab=LB}
-C {lab_pin.sym} 1580 600 0 1 {name=l82 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1620 630 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 600 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=ML1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=l53 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1980 300 0 1 {name=l54 sig_type=std_logic lab=ONINV}
+C {lab_pin.sym} 2020 330 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {NOR latch, set by one NMOS} 2040 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=ML2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 0 {name=l57 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2380 300 0 1 {name=l58 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2420 330 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 300 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=ML3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 330 0 0 {name=l61 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 2780 300 0 1 {name=l62 sig_type=std_logic lab=ONINV}
+C {lab_pin.sym} 2820 270 0 0 {name=l63 sig_type=std_logic lab=LA}
+C {lab_pin.sym} 2820 300 0 0 {name=l64 sig_type=std_logic lab=AVDD}
+T {series pull-up, off the set path} 2840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=ML4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l65 sig_type=std_logic lab=LA}
+C {lab_pin.sym} -20 600 0 1 {name=l66 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 20 570 0 0 {name=l67 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 20 600 0 0 {name=l68 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=ML5 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l69 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 380 600 0 1 {name=l70 sig_type=std_logic lab=OPINV}
+C {lab_pin.sym} 420 630 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 600 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=ML6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l73 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 780 600 0 1 {name=l74 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 820 630 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 600 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=ML7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 0 {name=l77 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1180 600 0 1 {name=l78 sig_type=std_logic lab=OPINV}
+C {lab_pin.sym} 1220 570 0 0 {name=l79 sig_type=std_logic lab=LB}
+C {lab_pin.sym} 1220 600 0 0 {name=l80 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=ML8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 630 0 0 {name=l81 sig_type=std_logic lab=LB}
+C {lab_pin.sym} 1580 600 0 1 {name=l82 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1620 570 0 0 {name=l83 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1620 600 0 0 {name=l84 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 600 0 0 {name=MB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 630 0 0 {name=l85 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1980 600 0 1 {name=l86 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2020 570 0 0 {name=l87 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2020 600 0 0 {name=l88 sig_type=std_logic lab=AVDD}
-T {drives a few gates and wire} 2040 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the next stage fast at ss_cold} 2040 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 0 {name=l89 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2380 600 0 1 {name=l90 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2420 630 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 600 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 600 0 0 {name=MB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 630 0 0 {name=l93 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2780 600 0 1 {name=l94 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2820 570 0 0 {name=l95 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2820 600 0 0 {name=l96 sig_type=std_logic lab=AVDD}
-T {drives a few gates and wire} 2840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the next stage fast at ss_cold} 2840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l97 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 900 0 1 {name=l98 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 20 930 0 0 {name=l99 sig_type=std_logic lab=VSS}
@@ -174,49 +175,25 @@ C {lab_pin.sym} 20 1170 0 0 {name=l200 sig_type=std_logic lab=ONINV}
 C {lab_pin.sym} -20 1200 0 1 {name=l201 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 20 1230 0 0 {name=l202 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l203 sig_type=std_logic lab=VSS}
-T {equal load on ON and OP in every latch state} 40 1240 0 0 0.2 0.2 {}
+T {equal load on ON and OP in every latch state, sets the latch} 40 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l204 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 380 1200 0 1 {name=l205 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 420 1230 0 0 {name=l206 sig_type=std_logic lab=ONINV}
 C {lab_pin.sym} 420 1200 0 0 {name=l207 sig_type=std_logic lab=AVDD}
 T {inverter} 440 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l208 sig_type=std_logic lab=ONBUF}
-C {lab_pin.sym} 780 1200 0 1 {name=l209 sig_type=std_logic lab=ONINV}
-C {lab_pin.sym} 820 1230 0 0 {name=l210 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 1200 0 0 {name=l211 sig_type=std_logic lab=VSS}
-T {drives the SR latch} 840 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l212 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1180 1200 0 1 {name=l213 sig_type=std_logic lab=ONINV}
-C {lab_pin.sym} 1220 1230 0 0 {name=l214 sig_type=std_logic lab=ONBUF}
-C {lab_pin.sym} 1220 1200 0 0 {name=l215 sig_type=std_logic lab=AVDD}
-T {inverter} 1240 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MI5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l216 sig_type=std_logic lab=OPINV}
 C {lab_pin.sym} -20 1500 0 1 {name=l217 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 20 1530 0 0 {name=l218 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1500 0 0 {name=l219 sig_type=std_logic lab=VSS}
-T {matched to the ON buffer} 40 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MI6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matched to the ON inverter} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MI4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 0 {name=l220 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 380 1500 0 1 {name=l221 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 420 1530 0 0 {name=l222 sig_type=std_logic lab=OPINV}
 C {lab_pin.sym} 420 1500 0 0 {name=l223 sig_type=std_logic lab=AVDD}
 T {inverter} 440 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MI7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 0 {name=l224 sig_type=std_logic lab=OPBUF}
-C {lab_pin.sym} 780 1500 0 1 {name=l225 sig_type=std_logic lab=OPINV}
-C {lab_pin.sym} 820 1530 0 0 {name=l226 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 1500 0 0 {name=l227 sig_type=std_logic lab=VSS}
-T {drives the SR latch} 840 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MI8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l228 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1180 1500 0 1 {name=l229 sig_type=std_logic lab=OPINV}
-C {lab_pin.sym} 1220 1530 0 0 {name=l230 sig_type=std_logic lab=OPBUF}
-C {lab_pin.sym} 1220 1500 0 0 {name=l231 sig_type=std_logic lab=AVDD}
-T {inverter} 1240 1540 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 20 0 0 {name=p2 lab=INN}
 C {ipin.sym} -400 40 0 0 {name=p3 lab=REFP}
