@@ -37,7 +37,7 @@ ron on_s on 50
 * against the trip (HI to 0, LO to 1), then the third strobe sees the test level.
 * Decision mode: HI sees the same presets, then 1 mV above the trip, then 20 mV below.
 * The presets must match, since the trip of a mismatch sample can move by more than
-* 1 mV with the level of the decisions before it.
+* 1 mV with the input level at the strobes before it.
 vda vda 0 pwl(0 {ideal - span} 41n {ideal - span}
 + 41.5n {mode > 0 ? center + 1m : test_hi} 66n {mode > 0 ? center + 1m : test_hi}
 + 66.5n {mode > 0 ? center - 20m : test_hi})
