@@ -81,8 +81,10 @@ MDAC
 - **Level shifts from resistors.** The references of X and Y and the booster
   cascode biases came from 10 uA in poly resistors, which do not follow Vdsat.
   X and Y now follow self-cascode NMOS and PMOS pairs, and the booster
-  cascodes take weak diodes. At ss_cold with +-0.24 V per output every device
-  of the op-amp keeps at least Vdsat + 50 mV.
+  cascodes take weak diodes. A scratch operating-point run at ss_cold with
+  +-0.24 V per output, on a variant whose fixed sink was 240u rather than the
+  final 185u, left the PMOS cascode 49.5 mV above Vdsat, the least of any
+  device. The final sizing has not had that check.
 - **The output common mode ran to the rails.** With a 464u/1u sink on the
   CMFB node, the node carried 14 pF against 0.1 pF of sense capacitance. The
   common-mode loop fell to 10 MHz, and once the output had left its range the
