@@ -357,6 +357,32 @@ are named.
    notes). With OPIN opened on the early phase the per-cycle errors are about 1 mV
    or less, and the end points sit where Vref at the pins puts them.
 
+Attempts on the residue gain row
+--------------------------------
+
+The row residue_gain holds the worse bank's gain within 1.996 to 2.004 over
++-0.25 V, with 10 mismatch samples at each corner, on the extracted core. Each
+attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
+
+1. First cut, schematic: 1.9932 (bank A) and 2.0014 (bank B) at tt without
+   mismatch, and 1.980 to 2.005 over the samples. The op-amp's feedback factor
+   was 0.245 and each residue carried about 1 mV from the other bank's last
+   digit.
+2. New op-amp and a residue bench in the converter's phase order, with
+   bias_beta, subadc and the hold as loads: the op-amp's output common mode ran
+   from 0.05 to 1.06 V, because its CMFB node carried 14 pF, and the first
+   frame's residues were up to 145 mV off. The sink was split (see the MDAC
+   notes).
+3. Schematic without mismatch: worse bank 1.99819 at tt, 1.99885 at ss_cold
+   and 1.99771 at ff_hot, all inside the row. With 10 samples, 2 samples at tt
+   and 3 at ss_cold gave a figure (1.99760 to 2.00385). One tt sample stopped
+   in ngspice with a time step too small. The rest failed in the residue
+   script, because the bench drives fixed digits: an offset of 1 to 1.6 mV
+   doubles in every cycle, and the late residues leave the fitted range. The
+   ff_hot samples were not run. The bench must take its digits from the
+   comparator pair through the switch drivers, as the converter does, before
+   the row can be judged with samples.
+
 Measurement code
 ----------------
 
