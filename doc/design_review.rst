@@ -95,3 +95,84 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - H[1-k] is connected from the start of P6, so every amplify phase drives a sampling load.
      - opamp_loop with the P1 and P6 loads (P7 equals P6), lowest margin reported
      - Met. Lowest margin 84.9, 84.5 and 85.3 degrees (tt, ss_cold, ff_hot).
+
+Review of the first cut
+-----------------------
+
+The first cut that converted at every corner was reviewed by reading its
+netlists, benches and measurement code, with short runs of single benches. The
+table keeps its findings D1 to D10 with the repair and its state. Figures are
+from ``signoff sim signoff/kayshape.toml BENCH --corner C`` on the schematic
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 25 20 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - D1
+     - serious
+     - A 160u/0.3u input pair set the feedback factor at 0.245, so the loop crossed over at 65.7 MHz at ss_cold against 90 MHz.
+     - Input pair 40u/0.13u, narrow cascodes.
+     - opamp_loop at every corner, own row opamp_crossover (at least 90 MHz)
+     - Met. Crossover 116.8, 111.3 and 109.5 MHz (ss_cold, tt, ff_hot), feedback factor 0.44 to 0.43, margins 76.6 to 81.4 deg.
+   * - D2
+     - serious
+     - Slew 80 to 90 V/us against 250; boosters below the loop crossover; resistor level shifts.
+     - Boosters at 40 and 50 uA, self-cascode level shifts.
+     - opamp_kick at ss_cold, own row opamp_kick_settling (at most 200 uV)
+     - Kick error 17.7 uV at 21 ns: met. Slew 116 V/us: still missed, not reachable in class A within 1.3 mA.
+   * - D3
+     - serious
+     - Each residue carried about 1 mV from the other bank's last digit.
+     - Cs bottom plates parked at VCM before they meet the op-amp output.
+     - mdac_gain prints the previous-digit term of each bank
+     - 0.168 and 0.162 mV at tt; 0.250 (ss_cold, bank A) and 0.232 mV (ff_hot) against 0.2 mV.
+   * - D4
+     - serious
+     - The residue bench fitted +-0.20 V only, lined the previous digit up with the input sign, and used an ideal bias and a 30 fF load.
+     - Converter's phase order with the op-amp reset, balanced stimulus, fit over +-0.25 V, bias_beta, subadc and the hold.
+     - mdac_gain at every corner with 10 samples
+     - Built. Without mismatch the worse bank reads 1.99819, 1.99885 and 1.99771. With samples most runs fail in the residue script, because the fixed digits let offsets grow from cycle to cycle (pending).
+   * - D5
+     - serious
+     - The residue script's tests pass with ``max`` in place of the worse bank.
+     - Cases with the worse bank below 2, in both orders.
+     - tests/test_residue_gain.py
+     - Met. Both low-bank cases fail the ``max`` mutant.
+   * - D6
+     - serious
+     - 1343.5 nA from AVDD with EN low at ff_hot.
+     - Parks to VSS, bootsw charged from a gated port, ladder switched off, thick-oxide supply gates (sg13_hv_pmos, used only as power switches).
+     - adc_off at ff_hot, DVDD as its own figure
+     - Met. 75.5 nA (DVDD 1026.7 nA). Stacked sg13_lv gates reached 147.9 nA only at 24 ohm, which costs residue gain.
+   * - D7
+     - moderate
+     - Comparator offset sigma 3.6 to 6.7 mV; decision time had no figure.
+     - Long-channel pairs, 8u/0.26u latch NMOS, NOR output latch behind inverters, 8 pF taps behind 46 ohm of rsil.
+     - comparator, own rows comparator_threshold_hi/lo (3 sigma) and comparator_decision
+     - Decision 0.920 ns at ss_cold: met. Threshold error at 3 sigma about 18 mV at tt and ss_cold (pending); the mux switches' mismatch adds about 4.7 mV rms.
+   * - D8
+     - moderate
+     - ifb_ratio spread 0.969 to 1.005 over samples; Gm Ro measured only at the centre of the swing.
+     - Replica takes VBN from the main transconductor, degeneration 146.2 um; cascode gates for the state swing.
+     - loop_full_scale with 10 samples; own row integrator_gm_ro at the swing ends
+     - Met. Ratio 0.9986 to 1.0100 at every corner; Gm Ro at the ends 33.7, 23.0 and 29.3 (tt, ss_cold, ff_hot).
+   * - D9
+     - serious
+     - The wake time was read against a line through the run's own word, so it could not fail; the power test's currents were constant.
+     - Each run judged against a line from the other runs; first word after which every word stays within 2 LSB; EN just after a clock edge; stalled cosimulation fails.
+     - tests/test_adc_measure.py, tests/test_adc_bench.py, adc at every corner
+     - Tests built, with mutants of the line, the worst run, the window and the stall caught.
+   * - D10
+     - moderate
+     - bias_start ramped in 200 ns with stand-in loads; swdrv_timing was not rerun after OPIN moved.
+     - 100 us supply ramp with the cells' own loads; timing rerun.
+     - bias_start and swdrv_timing at every corner
+     - Met. Start-up 137.9, 169.1 and 118.4 ns (tt, ss_cold, ff_hot). Role margin 0.93, 1.22 and 0.75 ns, latch hold margin 0.31, 0.44 and 0.23 ns.
+
