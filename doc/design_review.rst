@@ -28,7 +28,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - A role bit changing on its phase's own edge overlaps bank B's reset with the held r6.
      - swdrv latches each role bit while the opposite phase is high, and the sequencer changes it half a period ahead.
      - bench/swdrv_timing.sp with kit flip-flops driving the roles, at each corner
-     - Met. Smallest role margin 0.92, 1.21 and 0.74 ns (tt, ss_cold, ff_hot); bank B's reset gates stay below 10 mV in P6. After OPIN moved to the early phase only tt was run again (0.92 ns, latch hold margin 0.31 ns).
+     - Met. After the park window was added to swdrv, smallest role margin 0.93, 1.22 and 0.75 ns (tt, ss_cold, ff_hot); bank B's reset pulse in P6 6.3, 3.3 and 8.9 mV.
    * - R3
      - moderate
      - A new decision reaches the DAC of the bank that just amplified before the sampling bank has captured its residue.
@@ -46,19 +46,19 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - The feedback replica driven by Vref sits outside the Gm's linear range.
      - The replica is driven by VREFP - VCM.
      - bench/ifb_ratio.sp at each corner
-     - Met without mismatch: 0.981, 0.983 and 0.981. The mismatch run is not made yet.
+     - Met with 10 mismatch samples at each corner: 0.9986 to 1.0100 (loop_full_scale).
    * - R6
      - serious
      - 150 MHz and 60 degrees leave 0.23 % of residue gain error in a 21 ns window.
      - 200 MHz and 65 degrees at ss_cold; the settling window is written into the plan.
      - mdac_gain at ss_cold with the DAC switched 2 ns late; residue_gain with 10 seeds at each corner
-     - Open. Without mismatch 1.9932 (bank A) and 2.0014 (bank B) at tt; with 10 samples the worst bank reads 1.982 to 2.003 at tt (row 1.996 to 2.004). The bench's first bank-A sample follows the op-amp reset and the others do not, so the op-amp offset bends bank A's fit.
+     - Open. Loop crossover 109 to 117 MHz with 77 to 81 deg. Without mismatch the worse bank reads 1.99819, 1.99885 and 1.99771 (tt, ss_cold, ff_hot); with samples the residue bench fails (see D4).
    * - R7
      - serious
      - With EN low the comparators keep strobing and draw 0.3 to 12 uA.
      - EN gates phasegen and every strobe; comparator inputs and integrator outputs are parked.
      - adc_off at ff_hot with CLK running, stopped high and stopped low
-     - Runs. 1343.5 nA from AVDD at ff_hot in all three clock states, against 250 nA (pending).
+     - Met. 75.5 nA from AVDD at ff_hot in all three clock states (see D6).
    * - R8
      - serious
      - On the plan's CPU figures CI takes about 75 minutes and one adc run may time out.
@@ -94,7 +94,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - A folded cascode's margin is worst at its lightest load, in P6.
      - H[1-k] is connected from the start of P6, so every amplify phase drives a sampling load.
      - opamp_loop with the P1 and P6 loads (P7 equals P6), lowest margin reported
-     - Met. Lowest margin 84.9, 84.5 and 85.3 degrees (tt, ss_cold, ff_hot).
+     - Met. Lowest margin 79.2, 81.4 and 76.6 degrees (tt, ss_cold, ff_hot) with the redesigned op-amp.
 
 Review of the first cut
 -----------------------
