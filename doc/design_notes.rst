@@ -184,7 +184,37 @@ Comparators and loop
   +0.4 V it reads 2.7 and 15.8 at tt, 3.4 and 14.5 at ss_cold and 8.3 at
   ff_hot, against 20. One output branch leaves saturation near one end of the
   swing. The bench's servo first had a gain of 0.02, which with a Gm Ro near 50
-  left the state at half its target, so it now has 0.5. Still open.
+  left the state at half its target, so it now has 0.5. The PMOS cascodes on
+  the high output were in triode (32 and 58 mV of Vds at ss_cold), and at
+  ff_hot the NMOS cascodes on the low output too: the CMFB carried about 80 %
+  of the sink current with a loop gain of 30, and the long cascode-gate diodes
+  left 0.3 V on the fold sources and 0.27 V on the sinks. VCP is higher, VCN
+  lower, and the replica sinks carry twice the current, so the CM sits at 0.55
+  to 0.61 V. Gm Ro at the ends is now 33.7, 23.0 and 29.3 (tt, ss_cold, ff_hot).
+- **Comparator hysteresis of 3.5 mV.** The NAND SR latch hung on ON and OP, and
+  its gate load there depended on the stored state, so a lone StrongARM tripped
+  at 133.4 mV going up and 126.5 mV going down. ON and OP now drive one
+  inverter each, into a NOR latch set by one NMOS, and the lone cell trips at
+  130.01 and 129.99 mV.
+- **Threshold 4 to 18 mV off Vref/4 in subadc.** At the strobe each StrongARM
+  draws more gate charge from its higher gate. The 50 ohm input sources absorb
+  it at once, while the ladder taps behind the replica mux sagged by 7 mV with
+  2 pF and held too firmly with 8 pF alone (+18 mV). Each tap now has 8 pF and
+  reaches the replica mux through 46 ohm of rsil, which looks like the input
+  source for the first nanosecond and, since rsil falls when cold, follows the
+  slower decision at ss_cold. The nominal error is within 1.7 mV at every
+  corner. This matches the bench's 50 ohm source, and the residue path driven
+  by the op-amp has not been measured this way.
+- **Decision of 1.107 ns at ss_cold.** The 1 um pairs slowed the integration,
+  and the latch path through two inverters and a NAND latch took 0.33 ns after
+  ON fell. The NOR latch shortens it, and the decision at 1 mV takes 0.920 ns
+  at ss_cold.
+- **Threshold spread inside subadc.** A lone StrongARM spreads about 3 mV over
+  10 seeds, but inside subadc the same cell spreads 5.4 to 5.9 mV. With the
+  bootstrapped mux switches' mismatch switched off the spread falls to 2.9 and
+  3.2 mV, so the mux switches add about 4.7 mV rms. Still open. Note that
+  ``mm_ok=0`` on a few instances reshuffles the random draws of every later
+  device, so a split made that way compares statistics, not the same samples.
 
 Clocking, switch drivers and bias
 ---------------------------------
@@ -382,6 +412,34 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
    ff_hot samples were not run. The bench must take its digits from the
    comparator pair through the switch drivers, as the converter does, before
    the row can be judged with samples.
+
+Attempts on the comparator threshold rows
+-----------------------------------------
+
+The rows comparator_threshold_hi and _lo hold the mean and 3 sigma of each
+threshold's error within 10 mV over 10 mismatch samples. Each attempt is
+``signoff sim signoff/kayshape.toml comparator --corner C``.
+
+1. First cut (pairs 16u/0.5u, latch NMOS 2u/0.13u): at tt HI mean 6.6 mV,
+   sigma 4.9, LO mean -1.05, sigma 7.2. Larger pairs (32u/0.5u) with an 8u
+   latch and a 12u tail made it worse, HI mean 11.3 mV, because larger pairs
+   kick more.
+2. Pairs 32u/1u, latch NMOS 4u/0.26u, buffered SR latch: at tt HI 2.89 +-
+   3 x 2.81 mV, LO -1.37 +- 3 x 2.42 mV, and the decision took 1.107 ns at
+   ss_cold.
+3. NOR latch, 8 pF taps behind 43 ohm of rppd, without mismatch: -0.86 and
+   0.08 mV at tt, -4.63 and 3.62 mV at ss_cold, decision 0.939 ns.
+4. The committed cell, with an 8u/0.26u latch NMOS and rsil: within 1.7 mV at
+   every corner without mismatch, decision 0.920 ns at ss_cold; with samples
+   -18.3 and 16.9 mV at tt, -17.9 and 16.3 mV at ss_cold (sigma 4.9 to 5.9 mV).
+5. Each mux switch doubled (scratch, not kept): at tt HI mean -3.2, sigma
+   2.95, LO mean 2.85, sigma 3.90, still over 10 mV at 3 sigma, and it doubles
+   the load and charge injection on the MDAC side.
+
+The spread comes from the bootstrapped mux switches in front of the pair. A
+fix needs smaller or better matched charge injection at the comparator inputs
+(switches of lower resistance and better matching, or a later mux opening),
+which touches bootsw and the phase timing.
 
 Measurement code
 ----------------
