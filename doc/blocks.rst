@@ -222,9 +222,9 @@ bootsw       A B CK CHARGE AVDD VSS (A is the driven side, B the capacitor
 opamp_fc     INP INN OUTP OUTN CMFB IB EN AVDD VSS
 cmfb_sc      OUTP OUTN VCM IBREF CMFB PH PL EN AVDD VSS
 strongarm    INP INN REFP REFN CK OUTP OUTN AVDD VSS
-gm_deg       INP INN OUTP OUTN CMFB IB EN AVDD VSS
+gm_deg       INP INN OUTP OUTN CMFB IB VBN EN AVDD VSS (VBN carries the tail bias to the replica)
 gmc_cmfb     OUTP OUTN VCM CMFB IB EN AVDD VSS
-ifb_cell     VREFP VCM BIT OUTP OUTN IB EN AVDD_GATED AVDD VSS
+ifb_cell     VREFP VCM BIT OUTP OUTN IB VBN EN AVDD_GATED AVDD VSS
 bias_beta    EN IB_OPA IB_DSM VCMI AVDD VSS
 phasegen     CLK EN PH PL PHE PLE STBH STBL LSTB DVDD VSS
 swdrv        ROLE0 ... ROLE25 PH PL PHE PLE STBH STBL HI LO
