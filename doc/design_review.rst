@@ -52,7 +52,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - 150 MHz and 60 degrees leave 0.23 % of residue gain error in a 21 ns window.
      - 200 MHz and 65 degrees at ss_cold; the settling window is written into the plan.
      - mdac_gain at ss_cold with the DAC switched 2 ns late; residue_gain with 10 seeds at each corner
-     - Open. Loop crossover 109 to 117 MHz with 77 to 81 deg. Without mismatch the worse bank reads 1.99819, 1.99885 and 1.99771 (tt, ss_cold, ff_hot); with samples the residue bench fails (see D4).
+     - Open. Loop crossover 104 to 111 MHz with 78 to 82 deg. Without mismatch the worse bank reads 1.99819, 1.99885 and 1.99771 (tt, ss_cold, ff_hot); with samples the residue bench fails (see D4).
    * - R7
      - serious
      - With EN low the comparators keep strobing and draw 0.3 to 12 uA.
@@ -94,7 +94,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - A folded cascode's margin is worst at its lightest load, in P6.
      - H[1-k] is connected from the start of P6, so every amplify phase drives a sampling load.
      - opamp_loop with the P1 and P6 loads (P7 equals P6), lowest margin reported
-     - Met. Lowest margin 79.2, 81.4 and 76.6 degrees (tt, ss_cold, ff_hot) with the redesigned op-amp.
+     - Met. Lowest margin 80.5, 82.4 and 78.3 degrees (tt, ss_cold, ff_hot) with the redesigned op-amp.
 
 Review of the first cut
 -----------------------
@@ -120,13 +120,13 @@ unless the row says otherwise.
      - A 160u/0.3u input pair set the feedback factor at 0.245, so the loop crossed over at 65.7 MHz at ss_cold against 90 MHz.
      - Input pair 40u/0.13u, narrow cascodes.
      - opamp_loop at every corner, own row opamp_crossover (at least 90 MHz)
-     - Met. Crossover 116.8, 111.3 and 109.5 MHz (ss_cold, tt, ff_hot), feedback factor 0.44 to 0.43, margins 76.6 to 81.4 deg.
+     - Met. Crossover 111.4, 106.0 and 103.9 MHz (ss_cold, tt, ff_hot) with the merged comparator pair as load, margins 78.3 to 82.4 deg; the op-amp alone gave a feedback factor of 0.43 to 0.44.
    * - D2
      - serious
      - Slew 80 to 90 V/us against 250; boosters below the loop crossover; resistor level shifts.
      - Boosters at 40 and 50 uA, self-cascode level shifts.
      - opamp_kick at ss_cold, own row opamp_kick_settling (at most 200 uV)
-     - Kick error 17.7 uV at 21 ns: met. Slew 116 V/us: still missed, not reachable in class A within 1.3 mA.
+     - Kick error 16.6 uV at 21 ns: met. Slew 116 V/us: still missed, not reachable in class A within 1.3 mA.
    * - D3
      - serious
      - Each residue carried about 1 mV from the other bank's last digit.

@@ -16,27 +16,38 @@ converter is duty-cycled: it wakes in about a microsecond and leaks little while
 
 ## Results
 
-Figures are from schematic runs of `signoff sim signoff/kayshape.toml BENCH --corner C`, of adc, adc_off and
-mdac_gain on 2026-12-20 and of the other benches on 2026-12-19. The clean-clone run of `.ci/run` on 2026-12-20
-(`signoff run`, SIGNOFF OPEN) gave the same worst figure for every row. The limits are the specification's, and
-`signoff/pending` lists what is not met.
+Figures are from `signoff sim signoff/kayshape.toml BENCH` runs on 2026-12-20 at the corner named, with the mismatch
+samples of each row where it has them. The whole-converter figures come from one run of the adc bench at the three
+corners, and residue_gain and the whole converter use the extracted layout of mdac_core; every other block is simulated
+from its schematic. The limits are the specification's, and `signoff/pending` lists what is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC codes from the end-point line | <= 2 LSB | 0.55 | 1.36 | 0.64 | adc |
-| Wake time, EN to the first good code | <= 1.5 us | 0.863 | 0.863 | 0.863 | adc |
-| Active power, both supplies | <= 2.4 mW | 1.19 | 0.69 | 1.87 | adc |
-| Powered-down AVDD current | <= 250 nA | | | 1343.5 (missed) | adc_off |
-| Residue gain, worst bank, 10 mismatch samples | 1.996 to 2.004 | 1.982 to 2.003 (missed) | 1.986 to 2.002 (missed) | 1.980 to 2.005 (missed) | mdac_gain |
-| Op-amp differential phase margin, lowest load | >= 60 deg | 84.9 | 84.5 | 85.3 | opamp_loop |
-| Op-amp CM phase margin | >= 45 deg | 107.2 | 105.4 | 104.4 | opamp_loop |
-| Integrator CM phase margin | >= 45 deg | 84.8 | 88.2 | 80.9 | gmc_loop |
-| Bias start-up, EN and supply ramp | <= 500 ns | 141 | 171 | 166 | bias_start |
-| Loop feedback Ifb / (Gm Vref) | 0.97 to 1.03 | 0.981 | 0.983 | 0.981 | ifb_ratio |
-| Bootstrapped switch on-resistance | <= 340 ohm | | 126 | | switch_ron |
+| DC codes from the end-point line | <= 2 LSB | 0.91 | 1.91 | 0.82 | adc (extracted core) |
+| Wake time, EN to the first good code | <= 1.5 us | 0.900 | 1.500 | 0.900 | adc (extracted core) |
+| Active power, both supplies | <= 2.4 mW | 1.83 | | | adc (extracted core) |
+| Powered-down AVDD current | <= 250 nA | | | 76.6 | adc_off |
+| Residue gain, worse bank | 1.996 to 2.004 | 1.9982 | 1.9989 | 1.9977 | mdac_gain, schematic without mismatch; with samples the bench fails (pending) |
+| Op-amp differential phase margin | >= 60 deg | 80.5 | 82.4 | 78.3 | opamp_loop |
+| Op-amp CM phase margin | >= 45 deg | 79.6 | 81.8 | 79.0 | opamp_loop |
+| Op-amp loop crossover | >= 90 MHz | 106.0 | 111.4 | 103.9 | opamp_loop |
+| Op-amp recovery from an output kick | <= 200 uV | | 16.6 | | opamp_kick |
+| Integrator CM phase margin | >= 45 deg | 83.5 | 85.8 | 80.4 | gmc_loop |
+| Integrator Gm Ro at the swing ends | >= 20 | 33.7 | 23.0 | 29.3 | gmc_loop |
+| Bias start-up, EN and 100 us supply ramp | <= 500 ns | 137.9 | 169.1 | 118.4 | bias_start |
+| Bias off current | <= 30 nA | | | 4.9 | bias_start |
+| Loop feedback Ifb / (Gm Vref), 10 samples | 0.97 to 1.03 | 0.999 to 1.005 | | | ifb_ratio |
+| Comparator threshold error, mean +- 3 sigma | +-10 mV | -15.2 to 12.8 (missed) | | | comparator |
+| Comparator decision at 1 mV | <= 1 ns | 0.69 | 0.92 | 0.57 | comparator |
+| Bootstrapped switch on-resistance | <= 340 ohm | | 127 | | switch_ron |
+| MDAC array (Cs + Cf) / Cf, extracted | 1.998 to 2.002 | 1.9998, 1.9996 | 1.9998, 1.9997 | 1.9997, 1.9996 | mdac_core_ratio |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic |
 | Sequencer slack setup, hold; violations | >= 0, >= 0; 0 | 18.8, 0.07 ns; 0 | | | flow |
-| SNDR on the model | >= 62 dB | not built | | | sndr |
+| Model agreement, SNDR on the model | <= 1 LSB, >= 62 dB | not built | | | adc, sndr |
+
+The mdac_core layout passes the kit's DRC and an LVS match (`signoff run signoff/mdac_core.toml`). The converter's
+three supply gates are thick-oxide sg13_hv_pmos devices used only as power switches, the one device type outside
+sg13_lv (see the design review, finding D6).
 
 ## Use
 
@@ -44,7 +55,7 @@ On a fresh machine with the tools below on PATH and the kit in `$PDK_ROOT`:
 
 ```
 make convert      # one conversion run of the whole converter at the typical corner
-make test         # builds the netlists and the sequencer, then runs the tests (what CI runs)
+make test         # builds the netlists, the sequencer and the layout, then runs the tests (what CI runs)
 ```
 
 CI (`.ci/run`) installs pytest, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints
@@ -68,11 +79,13 @@ pytest, and the IHP SG13G2 kit.
 |---|---|
 | `xschem/` | leaf cells, xschem schematics and symbols |
 | `spice/` | the levels above: mdac_core (the switched-capacitor array), mdac, subadc, dsm, kayshape_ana |
+| `layout/` | the Magic script of mdac_core (`make layout` draws it into `build/layout`) |
+| `flow/` | the OpenROAD run of the sequencer |
 | `rtl/` | the sequencer kayshape_seq |
 | `model/` | the real-number model |
 | `bench/` | ngspice decks and command benches |
 | `tb/` | SystemVerilog benches |
 | `scripts/` | measurement code |
 | `tests/` | pytest tests, cases and planted faults |
-| `signoff/` | configuration, locked limits and the pending list |
+| `signoff/` | configurations (kayshape of kind models, mdac_core of kind analog), locked limits and the pending list; `signoff/crossed/` holds the crossed corners that `make crossings` runs outside CI |
 | `doc/` | block interfaces, design review, design notes |
