@@ -69,8 +69,10 @@ MDAC
   loop gain was 12 dB below A0 and the loop crossed over at 65.7 MHz at
   ss_cold. Its wide cascodes added their drain and Miller capacitance to the
   output. The pair is now 40u/0.13u and the cascodes 200u and 40u at 0.13 um.
-  opamp_loop reads a feedback factor of 0.43 to 0.44 and a crossover of 109 to
-  117 MHz at the three corners, with 77 to 81 deg of margin.
+  opamp_loop read a feedback factor of 0.43 to 0.44 and a crossover of 109 to
+  117 MHz at the three corners, with 77 to 81 deg of margin. With the larger
+  input pairs of the final comparator pair as its load the crossover is 104 to
+  111 MHz, with 78 to 82 deg.
 - **Boosters below the loop crossover.** At 10 uA the boosters reached 25 to
   50 MHz and left a slow doublet. The NMOS-cascode boosters now run at 50 uA
   and the PMOS-cascode ones at 40 uA, with 2 um loads for gain. The ratio of
