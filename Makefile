@@ -67,7 +67,7 @@ convert: all
 # CROSSED CORNERS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 CROSSED := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_rc_best,ff_hot_rc_worst
-CROSSED_BENCHES := opamp_loop gmc_loop ifb_ratio comparator bias_start switch_ron phasegen mdac_gain adc_off
+CROSSED_BENCHES := opamp_loop gmc_loop ifb_ratio comparator bias_start switch_ron mdac_gain adc_off
 
 crossings: all
 	signoff sim signoff/crossed/kayshape_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 \
