@@ -64,7 +64,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - On the plan's CPU figures CI takes about 75 minutes and one adc run may time out.
      - Faults aimed at short runs; the CPU of one adc frame measured before the length is fixed.
      - The CPU line that the adc bench prints
-     - Measured: 82 s of CPU a frame at tt and at ss_cold with the trapezoidal method. At ff_hot that method stopped with a time step too small, and so did Gear in one run. With a 1 Tohm node shunt both finish at every corner with the same codes; Gear costs 150 to 158 s a frame and the trapezoidal method 106 to 110 s with all three corners running at once, so the bench uses the latter. The 12 inputs run as three parallel runs of 12.75 frames, about 25 minutes each with the three corners together, and ``minutes`` is 60. On a clean clone the whole of ``.ci/run`` took 57 minutes with Gear and 25 minutes with the trapezoidal method (74 to 76 s a frame).
+     - Measured: 82 s of CPU a frame at tt and at ss_cold with the trapezoidal method. At ff_hot that method stopped with a time step too small, and so did Gear in one run. With a 1 Tohm node shunt both finish at every corner with the same codes; Gear costs 150 to 158 s a frame and the trapezoidal method 106 to 110 s with all three corners running at once, so the bench uses the latter. The 12 inputs run as three parallel runs of 12.75 frames, about 25 minutes each with the three corners together, and ``minutes`` is 60. On a clean clone the whole of ``.ci/run`` took 57 minutes with Gear and 25 minutes with the trapezoidal method (74 to 76 s a frame). With the extracted core, the new op-amp and the residue bench in the converter's order, the clean-clone run took 76 minutes (568 CPU-minutes), over the 60 minutes aimed at: the residue bench's 30 sample runs take up to 10 CPU-minutes each on the extracted core, and the adc bench about 30 CPU-minutes for each of its nine runs.
    * - R9
      - serious
      - A 30 mV threshold error lets r6 overload the loop.
@@ -175,4 +175,29 @@ unless the row says otherwise.
      - 100 us supply ramp with the cells' own loads; timing rerun.
      - bias_start and swdrv_timing at every corner
      - Met. Start-up 137.9, 169.1 and 118.4 ns (tt, ss_cold, ff_hot). Role margin 0.93, 1.22 and 0.75 ns, latch hold margin 0.31, 0.44 and 0.23 ns.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings of the
+specification's ranges, with ``signoff sim signoff/crossed/kayshape_crossed.toml``
+and no mismatch (``make crossings``). The crossings are ss at -40 C and 1.26 V,
+ss at 85 C and 1.14 V, ff at 85 C and 1.14 V, ff at -40 C and 1.26 V, and the
+passives at the corner opposite the transistors at ss_cold and ff_hot. The run
+on main was stopped when the session ended, so ifb_ratio, mdac_gain and adc_off
+have no crossed figures, and the comparator has none at the two crossings of
+the passives. phasegen is left out, since its deck runs on DVDD alone.
+
+- Failed: the integrator's Gm Ro at the swing ends is 2.43 at ss, 85 C, 1.14 V
+  and 10.9 at ff, 85 C, 1.14 V, against 20. The hot corners at low supply leave
+  the output branch too little headroom. Not mended, listed here.
+- Below budget: the op-amp's A0 is 72.7 and 73.1 dB at the same two crossings
+  against the architecture's 74 dB, and its loop crossover is 90.2 MHz at ss,
+  85 C, 1.14 V, just over 90 MHz. Phase margins stay at 78 to 82 deg.
+- The comparator's nominal threshold error reaches -6.9 mV (ss, 85 C, 1.14 V)
+  and -6.3 mV (ff, -40 C, 1.26 V), larger than at the locked corners; the
+  decision stays within 0.92 ns.
+- Met everywhere they ran: bias start-up (53 to 158 ns), the bootstrapped
+  switch's on-resistance (84 to 145 ohm), and the integrator's CM margin (81 to
+  86 deg).
 

@@ -19,7 +19,8 @@ converter is duty-cycled: it wakes in about a microsecond and leaks little while
 Figures are from `signoff sim signoff/kayshape.toml BENCH` runs on 2026-12-20 at the corner named, with the mismatch
 samples of each row where it has them. The whole-converter figures come from one run of the adc bench at the three
 corners, and residue_gain and the whole converter use the extracted layout of mdac_core; every other block is simulated
-from its schematic. The limits are the specification's, and `signoff/pending` lists what is not met.
+from its schematic. The clean-clone run of `.ci/run` on 2026-12-20 (SIGNOFF OPEN for kayshape, SIGNOFF PASS for
+mdac_core) gave the same worst figures. The limits are the specification's, and `signoff/pending` lists what is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
