@@ -8,7 +8,7 @@ bias_beta start-up after enable and after a slow supply ramp, with the cells' ow
 * op-amp line carries the diode of opamp_fc and the gates of its mirrors and of the CMFB's (the
 * tail, both output sources and nine 25 um branches), 1725 um at L = 0.5 um; their drains go to
 * VSS so that the rail carries the mirrored current too. The loop line carries the cascoded
-* diode of gm_deg and the mirror gates of gm_deg, gmc_cmfb and ifb_cell, 168 um at L = 2 um.
+* diode of gm_deg and the mirror gates of gm_deg, gmc_cmfb and ifb_cell, 344 um at L = 1 um.
 * The pull-ups that hold each line at the gated rail while EN is low are copied as well.
 .subckt bias_loads ib_opa ib_dsm en enb avdd vss
 xgate_mdac enb avdd avdd_mdac vss supply_gate fingers={fingers_mdac}
@@ -16,9 +16,9 @@ xgate_loop enb avdd avdd_loop vss supply_gate fingers={fingers_loop}
 xopa_diode ib_opa ib_opa avdd_mdac avdd_mdac sg13_lv_pmos w=25u l=0.5u ng=1 m=1
 xopa_mirror vss ib_opa avdd_mdac avdd_mdac sg13_lv_pmos w=1725u l=0.5u ng=69 m=1
 xopa_up ib_opa en avdd_mdac avdd_mdac sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xdsm_diode dsm_x ib_dsm avdd_loop avdd_loop sg13_lv_pmos w=16u l=2u ng=2 m=1
+xdsm_diode dsm_x ib_dsm avdd_loop avdd_loop sg13_lv_pmos w=32u l=1u ng=4 m=1
 xdsm_cascode ib_dsm vss dsm_x avdd_loop sg13_lv_pmos w=4u l=0.5u ng=1 m=1
-xdsm_mirror vss ib_dsm avdd_loop avdd_loop sg13_lv_pmos w=168u l=2u ng=21 m=1
+xdsm_mirror vss ib_dsm avdd_loop avdd_loop sg13_lv_pmos w=344u l=1u ng=43 m=1
 xdsm_up ib_dsm en avdd_loop avdd_loop sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 .ends bias_loads
 

@@ -16,8 +16,9 @@ iib ib 0 10u
 * INTEGRATOR UNDER TEST
 * With BIT high the feedback cell pulls -Ifb/2, which the main input cancels
 * at +Vref/2. A slow servo in the bench trims the input so the output state
-* sits at vstate; it is open above 1 mHz.
-bsrv srv 0 v = v(outp) - v(outn) - {vstate}
+* sits at vstate; it is open above 1 mHz. Its gain of 1000 puts the state
+* within 0.1 mV of vstate, where a gain of 1 left it short by 1 / (1 + Gm Ro).
+bsrv srv 0 v = 1000 * (v(outp) - v(outn) - {vstate})
 rsrv srv srvf 1e9
 csrv srvf 0 1
 vac acin 0 dc 0 ac 0
@@ -25,9 +26,10 @@ bip inp_s 0 v = {vcm} + {vhalf} / 2 + v(acin) / 2 - 0.5 * v(srvf)
 bin inn_s 0 v = {vcm} - {vhalf} / 2 - v(acin) / 2 + 0.5 * v(srvf)
 rinp inp_s inp 50
 rinn inn_s inn 50
-xgm inp inn outp outn cmfb_rx ib vbn en avdd 0 gm_deg
-xcm outp outn vcm cmfb_tx ib en avdd 0 gmc_cmfb
-xfb vrefp vcm bit outp outn ib vbn en avdd avdd 0 ifb_cell
+vloop avdd avdd_loop 0
+xgm inp inn outp outn cmfb_rx ib vbn en avdd_loop 0 gm_deg
+xcm outp outn vcm cmfb_tx ib en avdd_loop 0 gmc_cmfb
+xfb vrefp vcm bit outp outn ib vbn en avdd_loop avdd_loop 0 ifb_cell
 xcintp outp 0 cap_cmim w=32.5u l=32.5u m=1
 xcintn outn 0 cap_cmim w=32.5u l=32.5u m=1
 vck ck 0 0
@@ -57,8 +59,10 @@ set num_threads=1
 op
 let vcm_out = (v(outp) + v(outn)) / 2
 let vdiff_out = v(outp) - v(outn)
+let loop_supply_ua = i(vloop) * 1e6
 echo "out_cm_v = $&vcm_out"
 echo "out_diff_v = $&vdiff_out"
+echo "loop_supply_ua = $&loop_supply_ua"
 
 * CM LOOP
 ac dec 20 1k 10g
@@ -91,12 +95,34 @@ meas ac f_unity when adiff=1 fall=1
 echo "gm_ro = $&gm_ro"
 
 * GM RO AT THE ENDS OF THE STATE SWING
-* Each figure is kept in a variable, because the vectors go with their plot.
+* Each figure is kept in a variable, because the vectors go with their plot. Every reset
+* restores the netlist's AC sources, so the CM probe is silenced again after each one.
+* Left on, it added its common-mode response to adiff. At each end the least Vds - Vdsat
+* in mV over the tops, fold cascodes, sinks and sink cascodes of gm_deg and ifb_cell is
+* kept with the device that has it.
 alterparam vstate=-0.4
 reset
+alter @vprobe[acmag]=0
 op
 let state = v(outp) - v(outn)
 set state_low = "$&state"
+let margin = 1000
+foreach dev xgm.xmpg1 xgm.xmpg2 xgm.xmcg1 xgm.xmcg2 xfb.xmpr1 xfb.xmpr2 xfb.xmcr1 xfb.xmcr2
+  let m = (abs(@n.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.{$dev}.nsg13_lv_pmos[vdss])) * 1000
+  if m < margin
+    let margin = m
+    set worst = $dev
+  end
+end
+foreach dev xgm.xmscp xgm.xmscn xgm.xmsxp xgm.xmsxn xgm.xmkcp xgm.xmkcn xfb.xmsfp xfb.xmsfn xfb.xmkfp xfb.xmkfn
+  let m = (abs(@n.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.{$dev}.nsg13_lv_nmos[vdss])) * 1000
+  if m < margin
+    let margin = m
+    set worst = $dev
+  end
+end
+set stack_margin_low = "$&margin"
+set stack_device_low = $worst
 alter @vac[acmag]=1
 ac dec 10 0.1 10
 let adiff = mag(v(outp) - v(outn))
@@ -104,9 +130,27 @@ meas ac gm_ro_end find adiff at=1
 set gm_ro_low = "$&gm_ro_end"
 alterparam vstate=0.4
 reset
+alter @vprobe[acmag]=0
 op
 let state = v(outp) - v(outn)
 set state_high = "$&state"
+let margin = 1000
+foreach dev xgm.xmpg1 xgm.xmpg2 xgm.xmcg1 xgm.xmcg2 xfb.xmpr1 xfb.xmpr2 xfb.xmcr1 xfb.xmcr2
+  let m = (abs(@n.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.{$dev}.nsg13_lv_pmos[vdss])) * 1000
+  if m < margin
+    let margin = m
+    set worst = $dev
+  end
+end
+foreach dev xgm.xmscp xgm.xmscn xgm.xmsxp xgm.xmsxn xgm.xmkcp xgm.xmkcn xfb.xmsfp xfb.xmsfn xfb.xmkfp xfb.xmkfn
+  let m = (abs(@n.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.{$dev}.nsg13_lv_nmos[vdss])) * 1000
+  if m < margin
+    let margin = m
+    set worst = $dev
+  end
+end
+set stack_margin_high = "$&margin"
+set stack_device_high = $worst
 alter @vac[acmag]=1
 ac dec 10 0.1 10
 let adiff = mag(v(outp) - v(outn))
@@ -121,6 +165,9 @@ echo "state_high_v = $state_high"
 echo "gm_ro_low = $gm_ro_low"
 echo "gm_ro_high = $gm_ro_high"
 echo "gm_ro_ends = $&gm_ro_ends"
+echo "stack_margin_low_mv = $stack_margin_low"
+echo "stack_margin_high_mv = $stack_margin_high"
+echo "least headroom at -0.4 V in $stack_device_low, at +0.4 V in $stack_device_high"
 alterparam vstate=0
 reset
 

@@ -459,3 +459,127 @@ Measurement code
   every run at once and fails, and the bench prints the restart count as
   cosim_restarts.
 
+
+Integrator at the hot, low-supply crossings
+-------------------------------------------
+
+The row integrator_gm_ro holds Gm Ro at the ends of the +-0.4 V state swing at
+20 or more. It was met at the locked corners but read 2.43 at ss, 85 C, 1.14 V
+(ss_hot_low) and 10.9 at ff, 85 C, 1.14 V (ff_hot_low). Each figure below comes
+from ``signoff sim signoff/kayshape.toml gmc_loop --corner C --samples 0`` or,
+for the crossings, from the same command on
+``signoff/crossed/kayshape_crossed.toml``. The device margins and the trial
+sizes came from copies of the gmc_loop deck that print Vds - Vdsat of every
+device, run with ngspice at the same corners. They are scratch runs and are not
+kept.
+
+Cause. At ss_hot_low the output CM sat at 0.605 V, so the high output reached
+0.805 V and left 0.335 V for a top (Vdsat 0.206 V) and a fold cascode (Vdsat
+0.21 V). The PMOS fold cascode on the high output was in triode, 150 mV short
+of Vdsat in gm_deg (MCG1 at -0.4 V) and 155 mV short in ifb_cell (MCR1 at
++0.4 V). On the low output the sinks and sink cascodes kept only -2 to 40 mV.
+Every device in the output stack ran at 1.2 to 3 uA per square, too dense for
+1.14 V at 85 C, where even weak inversion needs about 0.13 V.
+
+Two faults in the bench hid the real figure.
+
+- Every ``reset`` restores the netlist's AC sources, so the CM probe drove the
+  CMFB wire with 1 V during both end measurements. At ss_hot_low the old cells
+  read 2.43 and 14.2 with the probe on and 8.65 and 7.90 with it off. The bench
+  now silences the probe after each reset.
+- The servo had a gain of 1, so the state stopped at Gm Ro / (1 + Gm Ro) of
+  0.4 V, 0.379 V at ss_hot_low. With a gain of 1000 it is within 0.1 mV of
+  +-0.4 V at every corner.
+
+The corrected bench reads the old cells at 34.05 (tt), 25.74 (ss_cold), 29.45
+(ff_hot), 7.23 (ss_hot_low) and 12.74 (ff_hot_low). It also prints the least
+Vds - Vdsat of the output stack at each end, with the device that has it, and
+the loop cells' supply current.
+
+Failed attempts, all on the crossings and the locked corners without mismatch:
+
+1. Tops and their quarter replicas on a local diode at a quarter of the
+   density, fed from VBN, with wide cascodes and sinks: the widened replica
+   sinks (6 um fingers against an 8 um diode) carried 16 % less than their
+   drawn ratio, the CM rose to 0.62 to 0.69 V and Gm Ro fell to 7 to 15 at
+   every corner. The new gate node also carried about 6 pF from 2.5 uA, which
+   by hand would settle in about 1 us after EN. We kept the tops on IB.
+2. The whole IB line at a quarter of the density (twice the width at
+   L = 1 um, so the same gate area), weak-inversion cascodes, wider sinks and
+   retuned cascode-gate diodes: 24.3 at ss_hot_low at best, with the CM at
+   0.51 V at ff_hot and 0.62 V at ss_cold. The fold current (tops from IB less
+   tails from VBN) and the CMFB's share (its sense tails from VBN) move in
+   opposite directions over process, and the CMFB moves the CM by about 40 mV
+   per uA of imbalance on each side. A replica setting that centred ss_hot_low
+   left ff_hot at 18.4.
+3. The CMFB's sense tails fed from a quarter copy of the fold inside gmc_cmfb
+   (a top copy less a tail copy): the CM spread fell from 0.11 V to 0.08 V and
+   Gm Ro was 33 to 35 at the crossings, but with the CM at 0.51 V the sink
+   cascodes at ff_hot_low sat 12 to 25 mV below Vdsat. The tail copy had its
+   drain on the diode, not below a source follower as the real tails have, so
+   it carried 2.56 uA at both ss_hot_low and ff_hot_low while the quarter tail
+   in gm_deg went from 2.74 to 2.99 uA.
+
+What we committed.
+
+- Every IB mirror runs at 0.31 uA per square (L = 1 um, twice the width), the
+  fold cascodes are 32u/0.5u and the sink cascodes 24u/1u, so the stack's
+  Vdsat is 0.13 to 0.15 V at 85 C. The sinks and their replicas run at 0.6 to
+  0.8 uA per square.
+- The fold copy in gmc_cmfb now has a quarter input device with VCM on its
+  gate, as the ZDG replica in gm_deg has. The CM stays within 0.534 to 0.565 V
+  at all five corners, at the centre and at both ends of the swing.
+- The cascode-gate diodes are 0.45u/0.5u. At that length the top's and the
+  sink's share of the headroom hardly move with temperature. The output stack
+  keeps 52 mV or more over Vdsat at ss_cold, where it had -39 mV. At 85 C and
+  1.14 V the tops keep about 60 mV, the sinks 11 to 32 mV and the fold
+  cascodes -3 to 10 mV.
+- The CMFB diode, its sinks, the sense pairs and tails, and the replica
+  mirrors have twice the length and width. With 10 mismatch samples the
+  worst Gm Ro at ff_hot was 11.1 before this step and is 31.2 after it.
+
+Note that in this kit a transistor's current per um depends strongly on its
+finger width. At tt, with 0.3 V on gate and drain and L = 2 um, a single 8 um
+finger carries 7.97 uA and two 4 um fingers 6.38 uA, so the mirror ratios were
+set by simulation over the corners, not by drawn width. The CMFB diode's
+single finger makes each sink mirror it at about 0.7.
+
+Figures after the mend:
+
+============================  =======  =======  =======  ==========  ==========
+Figure                        tt       ss_cold  ff_hot   ss_hot_low  ff_hot_low
+============================  =======  =======  =======  ==========  ==========
+gm_ro_ends                    54.39    48.31    56.21    36.55       48.78
+gm_ro_ends, least of 10       48.7     43.3     31.2     26.0        32.6
+out_cm_v                      0.563    0.558    0.542    0.559       0.545
+stack margin, mV              29.7     52.2     12.0     -2.6        10.5
+cm_pm_deg                     83.3     86.9     78.6     83.9        78.8
+loop_supply_ua (IB included)  136.5    135.8    137.1    137.2       136.7
+ifb_ratio                     1.0019   1.0020   1.0030   0.9998      1.0018
+============================  =======  =======  =======  ==========  ==========
+
+The old cells drew 127.5 uA at tt. ifb_ratio with 10 samples
+(``signoff sim ... ifb_ratio --corner C``) spreads 0.9965 to 1.0077 at tt,
+0.9953 to 1.0106 at ss_cold and 0.9983 to 1.0070 at ff_hot, and 0.9947 to
+1.0059 at the two crossings. bias_start reads 138.1, 169.2 and 118.9 ns and
+an off current of 4.92 nA at ff_hot, with the loop line's load in the bench
+now 344 um at L = 1 um.
+
+Still open.
+
+- The gmc_loop and ifb_ratio benches feed IB from an ideal 10 uA, while
+  bias_start shows bias_beta delivering 6.1 uA at ss_cold, 15.3 uA at ff_hot
+  and 14.3 uA at ff_hot_low. A copy of the gmc_loop deck with those currents
+  reads 76.1, 40.1 and 25.5 (the old cells 74.2, 9.6 and 5.1), and the loop
+  then draws 209 uA at ff_hot.
+- The bench runs the loop from AVDD, not through its supply gate. A copy at
+  1.125 V, about the gate's drop, reads 33.6 at ss_hot_low.
+- With mismatch the CM spreads from 0.46 to 0.60 V, and the least stack margin
+  at the crossings reaches -52 mV in one sample. The single-stage CMFB's gain is
+  its share of the sink current over its sense range, by hand about 27 uS per
+  side, and only a second gain stage would narrow this.
+- At ss_cold the CMFB's sense tails keep 72 mV of Vds on the low output end,
+  34 mV below Vdsat, and its cascodes MY2 and MBK3 stay in triode as before.
+  The CM at the swing ends is 7 mV above the centre there.
+- The whole converter (adc) and adc_off, which needs the drawn layout, were
+  not run with these cells.

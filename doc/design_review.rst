@@ -188,9 +188,12 @@ on main was stopped when the session ended, so ifb_ratio, mdac_gain and adc_off
 have no crossed figures, and the comparator has none at the two crossings of
 the passives. phasegen is left out, since its deck runs on DVDD alone.
 
-- Failed: the integrator's Gm Ro at the swing ends is 2.43 at ss, 85 C, 1.14 V
-  and 10.9 at ff, 85 C, 1.14 V, against 20. The hot corners at low supply leave
-  the output branch too little headroom. Not mended, listed here.
+- Mended: the integrator's Gm Ro at the swing ends was 2.43 at ss, 85 C, 1.14 V
+  and 10.9 at ff, 85 C, 1.14 V, against 20, because the hot corners at low
+  supply left the output branch too little headroom. With the output stack at
+  lower current density and the CMFB share following the fold current it is
+  36.6 and 48.8 there (design notes, section Integrator at the hot, low-supply
+  crossings).
 - Below budget: the op-amp's A0 is 72.7 and 73.1 dB at the same two crossings
   against the architecture's 74 dB, and its loop crossover is 90.2 MHz at ss,
   85 C, 1.14 V, just over 90 MHz. Phase margins stay at 78 to 82 deg.

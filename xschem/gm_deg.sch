@@ -4,19 +4,19 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MDIO l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MDIO l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=XIB}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=AVDD}
-T {takes the 10 uA sink from bias_beta} 40 40 0 0 0.2 0.2 {}
+T {takes the 10 uA sink from bias_beta at 0.31 uA per square, the density of every IB mirror, so a top keeps Vdsat near 0.15 V at 85 C} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MDIC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l5 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -30 0 0 {name=l7 sig_type=std_logic lab=XIB}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=AVDD}
 T {held on: a gate on VCP deadlocks at start-up, since VCP needs this diode's current} 440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MBN1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MBN1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=XBN}
 C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 sig_type=std_logic lab=AVDD}
@@ -40,30 +40,30 @@ C {lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {2.5 uA} 2040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MBC2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MBC2 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l25 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2380 0 0 1 {name=l26 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2420 -30 0 0 {name=l27 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=AVDD}
-T {diode sets the cascode gate, fold 0.2 V below AVDD at ss_cold for the +0.2 V swing} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MBK1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode sets the cascode gate: tops 55 mV above Vdsat at ss_cold and 60 mV at 85 C, since at L = 0.5 um the split hardly moves with temperature} 2440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MBK1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 0 {name=l29 sig_type=std_logic lab=XBK}
 C {lab_pin.sym} 2780 0 0 1 {name=l30 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2820 -30 0 0 {name=l31 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2820 0 0 0 {name=l32 sig_type=std_logic lab=AVDD}
 T {2.5 uA} 2840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MBK3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MBK3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l33 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} -20 300 0 1 {name=l34 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 20 270 0 0 {name=l35 sig_type=std_logic lab=XBK}
 C {lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=AVDD}
-T {cascode} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MBK2 l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode at the fold cascodes' density} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MBK2 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l37 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 380 300 0 1 {name=l38 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 420 330 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {diode sets the cascode gate, sinks just saturated for the -0.2 V swing} 440 340 0 0 0.2 0.2 {}
+T {diode sets the cascode gate: sinks 52 mV above Vdsat at ss_cold and 11 to 32 mV at 85 C and 1.14 V} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MG1 l=0.5u w=20u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l41 sig_type=std_logic lab=FG1}
 C {lab_pin.sym} 780 300 0 1 {name=l42 sig_type=std_logic lab=INP}
@@ -96,25 +96,25 @@ C {sg13g2_pr/rppd.sym} 2800 300 0 0 {name=RG2 w=1u l=150u model=rppd body=VSS sp
 C {lab_pin.sym} 2800 270 0 0 {name=l59 sig_type=std_logic lab=SGM}
 C {lab_pin.sym} 2800 330 0 0 {name=l60 sig_type=std_logic lab=SG2}
 T {matched} 2840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPG1 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPG1 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l61 sig_type=std_logic lab=FG1}
 C {lab_pin.sym} -20 600 0 1 {name=l62 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 570 0 0 {name=l63 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 20 600 0 0 {name=l64 sig_type=std_logic lab=AVDD}
 T {20 uA, 10 uA left for the cascode} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPG2 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=MPG2 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 630 0 0 {name=l65 sig_type=std_logic lab=FG2}
 C {lab_pin.sym} 380 600 0 1 {name=l66 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 570 0 0 {name=l67 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 420 600 0 0 {name=l68 sig_type=std_logic lab=AVDD}
 T {matched} 440 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MCG1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MCG1 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 0 {name=l69 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 780 600 0 1 {name=l70 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 820 570 0 0 {name=l71 sig_type=std_logic lab=FG1}
 C {lab_pin.sym} 820 600 0 0 {name=l72 sig_type=std_logic lab=AVDD}
-T {cascode, 5 uA out} 840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MCG2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode in weak inversion, Vdsat 0.14 V at 85 C, 10 uA out} 840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MCG2 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 0 {name=l73 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1180 600 0 1 {name=l74 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1220 570 0 0 {name=l75 sig_type=std_logic lab=FG2}
@@ -128,7 +128,7 @@ C {sg13g2_pr/cap_cpara.sym} 2000 600 0 0 {name=CWG2 model=cparasitic C=10f spice
 C {lab_pin.sym} 2000 570 0 0 {name=l79 sig_type=std_logic lab=FG2}
 C {lab_pin.sym} 2000 630 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {fold wire} 2040 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MZG1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MZG1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 630 0 0 {name=l81 sig_type=std_logic lab=FZG}
 C {lab_pin.sym} 2380 600 0 1 {name=l82 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2420 570 0 0 {name=l83 sig_type=std_logic lab=AVDD}
@@ -146,55 +146,55 @@ C {lab_pin.sym} -20 900 0 1 {name=l90 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 930 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {quarter of a tail} 40 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MZG3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MZG3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 0 {name=l93 sig_type=std_logic lab=ZDG}
 C {lab_pin.sym} 380 900 0 1 {name=l94 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 420 870 0 0 {name=l95 sig_type=std_logic lab=FZG}
 C {lab_pin.sym} 420 900 0 0 {name=l96 sig_type=std_logic lab=AVDD}
 T {quarter of a cascode} 440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MZG4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MZG4 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l97 sig_type=std_logic lab=ZSG}
 C {lab_pin.sym} 780 900 0 1 {name=l98 sig_type=std_logic lab=ZDG}
 C {lab_pin.sym} 820 930 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 900 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {quarter of a sink} 840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MZG6 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MZG6 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l101 sig_type=std_logic lab=ZDG}
 C {lab_pin.sym} 1180 900 0 1 {name=l102 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1220 930 0 0 {name=l103 sig_type=std_logic lab=ZSG}
 C {lab_pin.sym} 1220 900 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {cascode, Vds as the sinks} 1240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MSCP l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MSCP l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l105 sig_type=std_logic lab=NSCP}
 C {lab_pin.sym} 1580 900 0 1 {name=l106 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 1620 930 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 900 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {5 uA sink} 1640 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MSCN l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5 uA sink, 0.66 uA per square} 1640 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MSCN l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 0 {name=l109 sig_type=std_logic lab=NSCN}
 C {lab_pin.sym} 1980 900 0 1 {name=l110 sig_type=std_logic lab=CMFB}
 C {lab_pin.sym} 2020 930 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 900 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {matched} 2040 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MKCP l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=MKCP l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 0 {name=l113 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2380 900 0 1 {name=l114 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2420 930 0 0 {name=l115 sig_type=std_logic lab=NSCP}
 C {lab_pin.sym} 2420 900 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {cascode for Gm Ro} 2440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 900 0 0 {name=MKCN l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode for Gm Ro, Vdsat 0.14 V at 85 C} 2440 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 900 0 0 {name=MKCN l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 870 0 0 {name=l117 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2780 900 0 1 {name=l118 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2820 930 0 0 {name=l119 sig_type=std_logic lab=NSCN}
 C {lab_pin.sym} 2820 900 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {matched} 2840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSXP l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MSXP l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l121 sig_type=std_logic lab=NSCP}
 C {lab_pin.sym} -20 1200 0 1 {name=l122 sig_type=std_logic lab=ZDG}
 C {lab_pin.sym} 20 1230 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {tracks the cascode current, less the 5 uA CMFB share, so the output CM stays within 0.55 to 0.61 V} 40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MSXN l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tracks the cascode current, less the 5 uA CMFB share, so the output CM stays within 0.53 to 0.57 V} 40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MSXN l=2u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l125 sig_type=std_logic lab=NSCN}
 C {lab_pin.sym} 380 1200 0 1 {name=l126 sig_type=std_logic lab=ZDG}
 C {lab_pin.sym} 420 1230 0 0 {name=l127 sig_type=std_logic lab=VSS}

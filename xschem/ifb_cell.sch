@@ -10,25 +10,25 @@ C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {2.5 uA} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MBC2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MBC2 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l17 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1580 0 0 1 {name=l18 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=AVDD_GATED}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=AVDD_GATED}
 T {cascode gate as in gm_deg} 1640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MBK1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MBK1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l21 sig_type=std_logic lab=XBK}
 C {lab_pin.sym} 1980 0 0 1 {name=l22 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2020 -30 0 0 {name=l23 sig_type=std_logic lab=AVDD_GATED}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=AVDD_GATED}
 T {2.5 uA} 2040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MBK3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MBK3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l25 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2380 0 0 1 {name=l26 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2420 -30 0 0 {name=l27 sig_type=std_logic lab=XBK}
 C {lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=AVDD_GATED}
-T {cascode} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MBK2 l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode as in gm_deg} 2440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MBK2 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l29 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2780 0 0 1 {name=l30 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2820 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
@@ -122,25 +122,25 @@ C {sg13g2_pr/rppd.sym} 2800 600 0 0 {name=RR2 w=1u l=146.2u model=rppd body=VSS 
 C {lab_pin.sym} 2800 570 0 0 {name=l91 sig_type=std_logic lab=SRM}
 C {lab_pin.sym} 2800 630 0 0 {name=l92 sig_type=std_logic lab=SR2}
 T {matched} 2840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPR1 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPR1 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 0 {name=l93 sig_type=std_logic lab=FR1}
 C {lab_pin.sym} -20 900 0 1 {name=l94 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 870 0 0 {name=l95 sig_type=std_logic lab=AVDD_GATED}
 C {lab_pin.sym} 20 900 0 0 {name=l96 sig_type=std_logic lab=AVDD_GATED}
 T {20 uA, 10 uA left for the cascode} 40 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MPR2 l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MPR2 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 0 {name=l97 sig_type=std_logic lab=FR2}
 C {lab_pin.sym} 380 900 0 1 {name=l98 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 870 0 0 {name=l99 sig_type=std_logic lab=AVDD_GATED}
 C {lab_pin.sym} 420 900 0 0 {name=l100 sig_type=std_logic lab=AVDD_GATED}
 T {matched} 440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MCR1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MCR1 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 930 0 0 {name=l101 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 780 900 0 1 {name=l102 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 820 870 0 0 {name=l103 sig_type=std_logic lab=FR1}
 C {lab_pin.sym} 820 900 0 0 {name=l104 sig_type=std_logic lab=AVDD_GATED}
-T {cascode, 5 uA out} 840 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MCR2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode in weak inversion, Vdsat 0.14 V at 85 C, 10 uA out} 840 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MCR2 l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 0 {name=l105 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1180 900 0 1 {name=l106 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1220 870 0 0 {name=l107 sig_type=std_logic lab=FR2}
@@ -154,7 +154,7 @@ C {sg13g2_pr/cap_cpara.sym} 2000 900 0 0 {name=CWR2 model=cparasitic C=10f spice
 C {lab_pin.sym} 2000 870 0 0 {name=l111 sig_type=std_logic lab=FR2}
 C {lab_pin.sym} 2000 930 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {fold wire} 2040 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=MZF1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=MZF1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 930 0 0 {name=l113 sig_type=std_logic lab=FZF}
 C {lab_pin.sym} 2380 900 0 1 {name=l114 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2420 870 0 0 {name=l115 sig_type=std_logic lab=AVDD_GATED}
@@ -172,43 +172,43 @@ C {lab_pin.sym} -20 1200 0 1 {name=l122 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 1230 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l124 sig_type=std_logic lab=VSS}
 T {quarter of a tail} 40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MZF3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=MZF3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1230 0 0 {name=l125 sig_type=std_logic lab=ZDF}
 C {lab_pin.sym} 380 1200 0 1 {name=l126 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 420 1170 0 0 {name=l127 sig_type=std_logic lab=FZF}
 C {lab_pin.sym} 420 1200 0 0 {name=l128 sig_type=std_logic lab=AVDD_GATED}
 T {quarter of a cascode} 440 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MZF4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MZF4 l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l129 sig_type=std_logic lab=ZSF}
 C {lab_pin.sym} 780 1200 0 1 {name=l130 sig_type=std_logic lab=ZDF}
 C {lab_pin.sym} 820 1230 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1200 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {quarter of a sink} 840 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MZF6 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MZF6 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 0 {name=l133 sig_type=std_logic lab=ZDF}
 C {lab_pin.sym} 1180 1200 0 1 {name=l134 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1220 1230 0 0 {name=l135 sig_type=std_logic lab=ZSF}
 C {lab_pin.sym} 1220 1200 0 0 {name=l136 sig_type=std_logic lab=VSS}
 T {cascode, Vds as the sinks} 1240 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MSFP l=2u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MSFP l=2u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l137 sig_type=std_logic lab=NSFP}
 C {lab_pin.sym} 1580 1200 0 1 {name=l138 sig_type=std_logic lab=ZDF}
 C {lab_pin.sym} 1620 1230 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1200 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {5 uA sink} 1640 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MSFN l=2u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica sink, 2.5 times the quarter fold, sets the output CM with the CMFB in gm_deg} 1640 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MSFN l=2u w=20u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l141 sig_type=std_logic lab=NSFN}
 C {lab_pin.sym} 1980 1200 0 1 {name=l142 sig_type=std_logic lab=ZDF}
 C {lab_pin.sym} 2020 1230 0 0 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1200 0 0 {name=l144 sig_type=std_logic lab=VSS}
 T {matched} 2040 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MKFP l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1200 0 0 {name=MKFP l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 0 {name=l145 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 2380 1200 0 1 {name=l146 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2420 1230 0 0 {name=l147 sig_type=std_logic lab=NSFP}
 C {lab_pin.sym} 2420 1200 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {cascode for Gm Ro} 2440 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MKFN l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode for Gm Ro, Vdsat 0.14 V at 85 C} 2440 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MKFN l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 0 {name=l149 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2780 1200 0 1 {name=l150 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 2820 1230 0 0 {name=l151 sig_type=std_logic lab=NSFN}
