@@ -414,6 +414,52 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
    ff_hot samples were not run. The bench must take its digits from the
    comparator pair through the switch drivers, as the converter does, before
    the row can be judged with samples.
+4. Digits from the comparator pair. Driven through phasegen and swdrv, with
+   the sequencer's role bits from kit flip-flops, one tt run did not finish in
+   signoff's 30 minutes: the logic's fast edges hold the time step near 30 ps
+   and swdrv adds about 1,500 transistors (40 ns took 166 s). The bench now
+   keeps the 50 ohm sources in swdrv's phase order for every control that does
+   not depend on a digit, and a small XSPICE latch takes each decision 1.5 ns
+   into the next phase, as swdrv does, and steers the amplifying bank's DAC.
+   At reltol 1e-3 a tt run takes 6.2 min against 14.4 min at 1e-4, and the
+   two fits agree within 2e-4.
+
+   - The first stimulus left some residues 20 mV inside a threshold, and two
+     decisions on residues (-0.1487 and +0.1346 V against 0.129 V) came out 0.
+     At the strobe the comparators' kickback pulls the op-amp's output by about
+     33 mV and the tap by about 16 mV, so the residue path's thresholds lie
+     about 20 mV further out than the input path's. The comparator bench feeds
+     both paths from 50 ohm and does not see this.
+   - With a stimulus whose residues keep 29 mV from the thresholds, the worse
+     bank is 2.0034 (bank B, bank A 1.9986) at tt without mismatch. Of five tt
+     samples, three gave bank A 1.9922 to 1.9947 and two failed in the script,
+     because a bank B residue aimed at -0.355 V fell inside 0.35 V.
+   - The fit leaves 0.24 to 0.34 mV rms at tt without mismatch and up to
+     0.75 mV with it. In bank A most of it is the first cycle, whose input is
+     sampled while the op-amp is reset: its gain is about 0.3 % lower and its
+     offset is its own, and a fit with both terms leaves 47 uV. With mismatch
+     the later cycles of bank A read 2.017 to 2.020 in the two samples whose
+     outputs sat 4 to 10 mV off, and the previous-digit term grew to 1.1 to
+     1.8 mV. A scratch run with every strobe 1 ns after the top plates open
+     scattered as much, so the kickback is not what the next bank samples.
+5. A stimulus with more room for the residue path (inputs 0.4, -0.15, 0.15,
+   -0.4 and -0.51 V), run without mismatch at the three corners and the six
+   crossings (``signoff sim signoff/crossed/kayshape_crossed.toml mdac_gain``,
+   ``build/sim_rg5``). The worse bank reads 1.9924 at tt (bank B, bank A
+   2.0019), 2.0039 at ff_hot, and 1.9940 to 2.0078 at the crossings that gave
+   a figure. At ss_cold, at ss -40 C 1.26 V and at ss 85 C 1.14 V the
+   comparators left residues of 0.197 V and -0.180 V at digit 0, so the
+   residue path's thresholds sit at least 68 mV out there, and the script
+   found too few residues inside +-0.25 V or none near +-0.2 V. The
+   previous-digit term reaches 0.75 mV at tt and 3.5 mV at ss 85 C 1.14 V.
+
+The row stays pending. The same circuit gives 1.9986 and 2.0034 on one
+stimulus and 2.0019 and 1.9924 on another, so the four-term fit does not
+describe the residue to the row's 0.1 %. Before the gain can be judged we must
+make the residue path's thresholds hold (the kickback reaches the op-amp's
+output through the mux, and the comparator bench does not drive that path from
+the op-amp), and fit the first cycle and each cycle's previous-digit term on
+their own.
 
 Attempts on the comparator threshold rows
 -----------------------------------------

@@ -138,7 +138,7 @@ unless the row says otherwise.
      - The residue bench fitted +-0.20 V only, lined the previous digit up with the input sign, and used an ideal bias and a 30 fF load.
      - Converter's phase order with the op-amp reset, balanced stimulus, fit over +-0.25 V, bias_beta, subadc and the hold.
      - mdac_gain at every corner with 10 samples
-     - Built. Without mismatch the worse bank reads 1.99819, 1.99885 and 1.99771. With samples most runs fail in the residue script, because the fixed digits let offsets grow from cycle to cycle (pending).
+     - Open. The bench now takes its digits from the comparator pair, so offsets no longer grow from cycle to cycle. Without mismatch the worse bank reads 1.9924 (tt) and 2.0039 (ff_hot). At ss_cold the residue script fails, and the fitted gain moves by 0.01 between stimuli (pending, design notes attempts 4 and 5).
    * - D5
      - serious
      - The residue script's tests pass with ``max`` in place of the worse bank.
@@ -156,13 +156,13 @@ unless the row says otherwise.
      - Comparator offset sigma 3.6 to 6.7 mV; decision time had no figure.
      - Long-channel pairs, 8u/0.26u latch NMOS, NOR output latch behind inverters, 8 pF taps behind 46 ohm of rsil.
      - comparator, own rows comparator_threshold_hi/lo (3 sigma) and comparator_decision
-     - Decision 0.920 ns at ss_cold: met. Threshold error at 3 sigma about 18 mV at tt and ss_cold (pending); the mux switches' mismatch adds about 4.7 mV rms.
+     - Decision 0.920 ns at ss_cold: met. Threshold error at 3 sigma about 18 mV at tt and ss_cold (pending); the mux switches' mismatch adds about 4.7 mV rms. The residue path's thresholds lie about 20 mV (tt) to 68 mV or more (ss_cold) further out than the input path's, because the kickback reaches the op-amp's output through the mux. The comparator bench drives both paths from 50 ohm, so no row holds this yet.
    * - D8
      - moderate
      - ifb_ratio spread 0.969 to 1.005 over samples; Gm Ro measured only at the centre of the swing.
      - Replica takes VBN from the main transconductor, degeneration 146.2 um; cascode gates for the state swing.
      - loop_full_scale with 10 samples; own row integrator_gm_ro at the swing ends
-     - Met. Ratio 0.9986 to 1.0100 at every corner; Gm Ro at the ends 33.7, 23.0 and 29.3 (tt, ss_cold, ff_hot).
+     - Met. Ratio 0.9953 to 1.0106 over 10 samples at every corner; Gm Ro at the ends 54.4, 48.3 and 56.2 (tt, ss_cold, ff_hot), at least 31.2 over 10 samples at those corners. The bench had left its CM probe on after each reset, which pulled the old figures down.
    * - D9
      - serious
      - The wake time was read against a line through the run's own word, so it could not fail; the power test's currents were constant.
@@ -183,24 +183,34 @@ Each block's shortest bench was run once outside CI at the crossings of the
 specification's ranges, with ``signoff sim signoff/crossed/kayshape_crossed.toml``
 and no mismatch (``make crossings``). The crossings are ss at -40 C and 1.26 V,
 ss at 85 C and 1.14 V, ff at 85 C and 1.14 V, ff at -40 C and 1.26 V, and the
-passives at the corner opposite the transistors at ss_cold and ff_hot. The run
-on main was stopped when the session ended, so ifb_ratio, mdac_gain and adc_off
-have no crossed figures, and the comparator has none at the two crossings of
-the passives. phasegen is left out, since its deck runs on DVDD alone.
+passives at the corner opposite the transistors at ss_cold and ff_hot. phasegen
+is left out, since its deck runs on DVDD alone. After the integrator was mended,
+gmc_loop, ifb_ratio and bias_start were run again at every crossing
+(``build/crossed4``), and mdac_gain ran with the new residue bench
+(``build/sim_rg5``). The figures below are from those runs where a block
+changed, and from ``build/crossed``, ``build/crossed2`` and ``build/crossed3``
+otherwise.
 
 - Mended: the integrator's Gm Ro at the swing ends was 2.43 at ss, 85 C, 1.14 V
   and 10.9 at ff, 85 C, 1.14 V, against 20, because the hot corners at low
   supply left the output branch too little headroom. With the output stack at
   lower current density and the CMFB share following the fold current it is
-  36.6 and 48.8 there (design notes, section Integrator at the hot, low-supply
-  crossings).
+  36.6 to 74.3 over the six crossings (design notes, section Integrator at the
+  hot, low-supply crossings). Its CM margin is 78.8 to 86.7 deg there.
 - Below budget: the op-amp's A0 is 72.7 and 73.1 dB at the same two crossings
   against the architecture's 74 dB, and its loop crossover is 90.2 MHz at ss,
   85 C, 1.14 V, just over 90 MHz. Phase margins stay at 78 to 82 deg.
-- The comparator's nominal threshold error reaches -6.9 mV (ss, 85 C, 1.14 V)
-  and -6.3 mV (ff, -40 C, 1.26 V), larger than at the locked corners; the
-  decision stays within 0.92 ns.
-- Met everywhere they ran: bias start-up (53 to 158 ns), the bootstrapped
-  switch's on-resistance (84 to 145 ohm), and the integrator's CM margin (81 to
-  86 deg).
+- The comparator's nominal threshold error reaches -8.0 mV (ff_hot with the
+  passives at their worst), -6.9 mV (ss, 85 C, 1.14 V) and -6.3 mV (ff, -40 C,
+  1.26 V), larger than the 1.7 mV at the locked corners. It stays inside the
+  10 mV of its rows, but leaves little room for mismatch. The decision stays
+  within 0.92 ns.
+- The residue bench fails in its script at the ss crossings, as at ss_cold,
+  because the residue path's thresholds move out by 68 mV or more there. Where
+  it gives a figure the worse bank reads 1.9940 to 2.0078 (see D4).
+- Met at every crossing: bias start-up (55 to 157 ns), the bootstrapped
+  switch's on-resistance (84 to 145 ohm), the loop feedback ratio (0.9998 to
+  1.0054) and the powered-down current (0.59 to 76.7 nA, the highest at ff_hot
+  with the passives at their worst, against 250 nA). DVDD draws up to 1148 nA
+  there.
 

@@ -28,16 +28,16 @@ mdac_core) gave the same worst figures. The limits are the specification's, and 
 | Wake time, EN to the first good code | <= 1.5 us | 0.900 | 1.500 | 0.900 | adc (extracted core) |
 | Active power, both supplies | <= 2.4 mW | 1.83 | | | adc (extracted core) |
 | Powered-down AVDD current | <= 250 nA | | | 76.6 | adc_off |
-| Residue gain, worse bank | 1.996 to 2.004 | 1.9982 | 1.9989 | 1.9977 | mdac_gain, schematic without mismatch; with samples the bench fails (pending) |
+| Residue gain, worse bank | 1.996 to 2.004 | 1.9924 (missed) | no figure | 2.0039 | mdac_gain (extracted core) without mismatch; see pending |
 | Op-amp differential phase margin | >= 60 deg | 80.5 | 82.4 | 78.3 | opamp_loop |
 | Op-amp CM phase margin | >= 45 deg | 79.6 | 81.8 | 79.0 | opamp_loop |
 | Op-amp loop crossover | >= 90 MHz | 106.0 | 111.4 | 103.9 | opamp_loop |
 | Op-amp recovery from an output kick | <= 200 uV | | 16.6 | | opamp_kick |
-| Integrator CM phase margin | >= 45 deg | 83.5 | 85.8 | 80.4 | gmc_loop |
-| Integrator Gm Ro at the swing ends | >= 20 | 33.7 | 23.0 | 29.3 | gmc_loop |
-| Bias start-up, EN and 100 us supply ramp | <= 500 ns | 137.9 | 169.1 | 118.4 | bias_start |
+| Integrator CM phase margin | >= 45 deg | 83.3 | 86.9 | 78.6 | gmc_loop |
+| Integrator Gm Ro at the swing ends | >= 20 | 54.4 | 48.3 | 56.2 | gmc_loop |
+| Bias start-up, EN and 100 us supply ramp | <= 500 ns | 138.1 | 169.2 | 118.9 | bias_start |
 | Bias off current | <= 30 nA | | | 4.9 | bias_start |
-| Loop feedback Ifb / (Gm Vref), 10 samples | 0.97 to 1.03 | 0.999 to 1.005 | | | ifb_ratio |
+| Loop feedback Ifb / (Gm Vref), 10 samples | 0.97 to 1.03 | 0.9965 to 1.0077 | | | ifb_ratio |
 | Comparator threshold error, mean +- 3 sigma | +-10 mV | -15.2 to 12.8 (missed) | | | comparator |
 | Comparator decision at 1 mV | <= 1 ns | 0.69 | 0.92 | 0.57 | comparator |
 | Bootstrapped switch on-resistance | <= 340 ohm | | 127 | | switch_ron |
