@@ -446,7 +446,7 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
    -0.4 and -0.51 V), run without mismatch at the three corners and the six
    crossings (``signoff sim signoff/crossed/kayshape_crossed.toml mdac_gain``,
    ``build/sim_rg5``). The worse bank reads 1.9924 at tt (bank B, bank A
-   2.0019), 2.0039 at ff_hot, and 1.9940 to 2.0078 at the crossings that gave
+   2.0019), 2.0039 at ff_hot, and 1.9653 to 2.0078 at the crossings that gave
    a figure. At ss_cold, at ss -40 C 1.26 V and at ss 85 C 1.14 V the
    comparators left residues of 0.197 V and -0.180 V at digit 0, so the
    residue path's thresholds sit at least 68 mV out there, and the script

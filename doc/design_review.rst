@@ -207,7 +207,7 @@ otherwise.
   within 0.92 ns.
 - The residue bench fails in its script at the ss crossings, as at ss_cold,
   because the residue path's thresholds move out by 68 mV or more there. Where
-  it gives a figure the worse bank reads 1.9940 to 2.0078 (see D4).
+  it gives a figure the worse bank reads 1.9653 to 2.0078 (see D4).
 - Met at every crossing: bias start-up (55 to 157 ns), the bootstrapped
   switch's on-resistance (84 to 145 ohm), the loop feedback ratio (0.9998 to
   1.0054) and the powered-down current (0.59 to 76.7 nA, the highest at ff_hot
