@@ -452,6 +452,9 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
    residue path's thresholds sit at least 68 mV out there, and the script
    found too few residues inside +-0.25 V or none near +-0.2 V. The
    previous-digit term reaches 0.75 mV at tt and 3.5 mV at ss 85 C 1.14 V.
+   With 10 mismatch samples a corner, in the clean-clone run of ``.ci/run``
+   on 1f89d36, 9 of the 30 runs gave a figure (1.9924 to 2.0240) and 21
+   failed in the residue script for the same reasons.
 
 The row stays pending. The same circuit gives 1.9986 and 2.0034 on one
 stimulus and 2.0019 and 1.9924 on another, so the four-term fit does not

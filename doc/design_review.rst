@@ -64,7 +64,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - On the plan's CPU figures CI takes about 75 minutes and one adc run may time out.
      - Faults aimed at short runs; the CPU of one adc frame measured before the length is fixed.
      - The CPU line that the adc bench prints
-     - Measured: 82 s of CPU a frame at tt and at ss_cold with the trapezoidal method. At ff_hot that method stopped with a time step too small, and so did Gear in one run. With a 1 Tohm node shunt both finish at every corner with the same codes; Gear costs 150 to 158 s a frame and the trapezoidal method 106 to 110 s with all three corners running at once, so the bench uses the latter. The 12 inputs run as three parallel runs of 12.75 frames, about 25 minutes each with the three corners together, and ``minutes`` is 60. On a clean clone the whole of ``.ci/run`` took 57 minutes with Gear and 25 minutes with the trapezoidal method (74 to 76 s a frame). With the extracted core, the new op-amp and the residue bench in the converter's order, the clean-clone run took 76 minutes (568 CPU-minutes), over the 60 minutes aimed at: the residue bench's 30 sample runs take up to 10 CPU-minutes each on the extracted core, and the adc bench about 30 CPU-minutes for each of its nine runs.
+     - Measured: 82 s of CPU a frame at tt and at ss_cold with the trapezoidal method. At ff_hot that method stopped with a time step too small, and so did Gear in one run. With a 1 Tohm node shunt both finish at every corner with the same codes; Gear costs 150 to 158 s a frame and the trapezoidal method 106 to 110 s with all three corners running at once, so the bench uses the latter. The 12 inputs run as three parallel runs of 12.75 frames, about 25 minutes each with the three corners together, and ``minutes`` is 60. On a clean clone the whole of ``.ci/run`` took 57 minutes with Gear and 25 minutes with the trapezoidal method (74 to 76 s a frame). With the extracted core, the new op-amp and the residue bench in the converter's order, the clean-clone run took 76 minutes (568 CPU-minutes), over the 60 minutes aimed at: the residue bench's 30 sample runs take up to 10 CPU-minutes each on the extracted core, and the adc bench about 30 CPU-minutes for each of its nine runs. With the residue bench's digits from the comparator pair at reltol 1e-3 (6 to 8 CPU-minutes a sample), the clean-clone run on 1f89d36 took 92 minutes, while another worker's comparator runs shared the cores for most of it.
    * - R9
      - serious
      - A 30 mV threshold error lets r6 overload the loop.

@@ -17,18 +17,18 @@ converter is duty-cycled: it wakes in about a microsecond and leaks little while
 ## Results
 
 Figures are from `signoff sim signoff/kayshape.toml BENCH` runs on 2026-12-20 at the corner named, with the mismatch
-samples of each row where it has them. The whole-converter figures come from one run of the adc bench at the three
-corners, and residue_gain and the whole converter use the extracted layout of mdac_core; every other block is simulated
-from its schematic. The clean-clone run of `.ci/run` on 2026-12-20 (SIGNOFF OPEN for kayshape, SIGNOFF PASS for
-mdac_core) gave the same worst figures. The limits are the specification's, and `signoff/pending` lists what is not met.
+samples of each row where it has them, and the whole-converter, residue and power-down figures from the clean-clone run
+of `.ci/run` on 1f89d36 (SIGNOFF OPEN for kayshape, SIGNOFF PASS for mdac_core). residue_gain and the whole converter
+use the extracted layout of mdac_core; every other block is simulated from its schematic. The limits are the
+specification's, and `signoff/pending` lists what is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC codes from the end-point line | <= 2 LSB | 0.91 | 1.91 | 0.82 | adc (extracted core) |
+| DC codes from the end-point line | <= 2 LSB | 1.18 | 1.91 | 1.27 | adc (extracted core) |
 | Wake time, EN to the first good code | <= 1.5 us | 0.900 | 1.500 | 0.900 | adc (extracted core) |
-| Active power, both supplies | <= 2.4 mW | 1.83 | | | adc (extracted core) |
+| Active power, both supplies | <= 2.4 mW | 1.84 | | | adc (extracted core) |
 | Powered-down AVDD current | <= 250 nA | | | 76.6 | adc_off |
-| Residue gain, worse bank | 1.996 to 2.004 | 1.9924 (missed) | no figure | 2.0039 | mdac_gain (extracted core) without mismatch; see pending |
+| Residue gain, worse bank | 1.996 to 2.004 | 1.9924 (missed) | no figure | 2.0039 | mdac_gain (extracted core) without mismatch; 9 of 30 samples in CI gave 1.9924 to 2.0240, the rest failed in the fit (pending) |
 | Op-amp differential phase margin | >= 60 deg | 80.5 | 82.4 | 78.3 | opamp_loop |
 | Op-amp CM phase margin | >= 45 deg | 79.6 | 81.8 | 79.0 | opamp_loop |
 | Op-amp loop crossover | >= 90 MHz | 106.0 | 111.4 | 103.9 | opamp_loop |
