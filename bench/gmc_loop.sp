@@ -100,62 +100,40 @@ echo "gm_ro = $&gm_ro"
 * Left on, it added its common-mode response to adiff. At each end the least Vds - Vdsat
 * in mV over the tops, fold cascodes, sinks and sink cascodes of gm_deg and ifb_cell is
 * kept with the device that has it.
-alterparam vstate=-0.4
-reset
-alter @vprobe[acmag]=0
-op
-let state = v(outp) - v(outn)
-set state_low = "$&state"
-let margin = 1000
-foreach dev xgm.xmpg1 xgm.xmpg2 xgm.xmcg1 xgm.xmcg2 xfb.xmpr1 xfb.xmpr2 xfb.xmcr1 xfb.xmcr2
-  let m = (abs(@n.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.{$dev}.nsg13_lv_pmos[vdss])) * 1000
-  if m < margin
-    let margin = m
-    set worst = $dev
+foreach vs -0.4 0.4
+  set side = high
+  if $vs < 0
+    set side = low
   end
-end
-foreach dev xgm.xmscp xgm.xmscn xgm.xmsxp xgm.xmsxn xgm.xmkcp xgm.xmkcn xfb.xmsfp xfb.xmsfn xfb.xmkfp xfb.xmkfn
-  let m = (abs(@n.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.{$dev}.nsg13_lv_nmos[vdss])) * 1000
-  if m < margin
-    let margin = m
-    set worst = $dev
+  alterparam vstate=$vs
+  reset
+  alter @vprobe[acmag]=0
+  op
+  let state = v(outp) - v(outn)
+  set state_$side = "$&state"
+  let margin = 1000
+  foreach dev xgm.xmpg1 xgm.xmpg2 xgm.xmcg1 xgm.xmcg2 xfb.xmpr1 xfb.xmpr2 xfb.xmcr1 xfb.xmcr2
+    let m = (abs(@n.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.{$dev}.nsg13_lv_pmos[vdss])) * 1000
+    if m < margin
+      let margin = m
+      set worst = $dev
+    end
   end
-end
-set stack_margin_low = "$&margin"
-set stack_device_low = $worst
-alter @vac[acmag]=1
-ac dec 10 0.1 10
-let adiff = mag(v(outp) - v(outn))
-meas ac gm_ro_end find adiff at=1
-set gm_ro_low = "$&gm_ro_end"
-alterparam vstate=0.4
-reset
-alter @vprobe[acmag]=0
-op
-let state = v(outp) - v(outn)
-set state_high = "$&state"
-let margin = 1000
-foreach dev xgm.xmpg1 xgm.xmpg2 xgm.xmcg1 xgm.xmcg2 xfb.xmpr1 xfb.xmpr2 xfb.xmcr1 xfb.xmcr2
-  let m = (abs(@n.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.{$dev}.nsg13_lv_pmos[vdss])) * 1000
-  if m < margin
-    let margin = m
-    set worst = $dev
+  foreach dev xgm.xmscp xgm.xmscn xgm.xmsxp xgm.xmsxn xgm.xmkcp xgm.xmkcn xfb.xmsfp xfb.xmsfn xfb.xmkfp xfb.xmkfn
+    let m = (abs(@n.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.{$dev}.nsg13_lv_nmos[vdss])) * 1000
+    if m < margin
+      let margin = m
+      set worst = $dev
+    end
   end
+  set stack_margin_$side = "$&margin"
+  set stack_device_$side = $worst
+  alter @vac[acmag]=1
+  ac dec 10 0.1 10
+  let adiff = mag(v(outp) - v(outn))
+  meas ac gm_ro_end find adiff at=1
+  set gm_ro_$side = "$&gm_ro_end"
 end
-foreach dev xgm.xmscp xgm.xmscn xgm.xmsxp xgm.xmsxn xgm.xmkcp xgm.xmkcn xfb.xmsfp xfb.xmsfn xfb.xmkfp xfb.xmkfn
-  let m = (abs(@n.{$dev}.nsg13_lv_nmos[vds]) - abs(@n.{$dev}.nsg13_lv_nmos[vdss])) * 1000
-  if m < margin
-    let margin = m
-    set worst = $dev
-  end
-end
-set stack_margin_high = "$&margin"
-set stack_device_high = $worst
-alter @vac[acmag]=1
-ac dec 10 0.1 10
-let adiff = mag(v(outp) - v(outn))
-meas ac gm_ro_end find adiff at=1
-set gm_ro_high = "$&gm_ro_end"
 let gm_ro_ends = $gm_ro_low
 if $gm_ro_high < $gm_ro_low
   let gm_ro_ends = $gm_ro_high
