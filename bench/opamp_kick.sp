@@ -54,7 +54,7 @@ XM2N bn gboost b2n vss sg13_lv_nmos w=12u l=0.13u m=1
 XMT1P t1p avdd vcmi vss sg13_lv_nmos w=16u l=0.13u m=1
 XMT1N t1n avdd vcmi vss sg13_lv_nmos w=16u l=0.13u m=1
 
-* COMPARATOR PAIR IN PRECHARGE, THROUGH ITS RESIDUE SWITCH
+* COMPARATOR PAIR THROUGH ITS RESIDUE SWITCH, PREAMPS BIASED, STRONGARMS IN PRECHARGE
 XMRP bp gboost cmpp vss sg13_lv_nmos w=12u l=0.13u m=1
 XMRN bn gboost cmpn vss sg13_lv_nmos w=12u l=0.13u m=1
 XMIP vcm vss cmpp vss sg13_lv_nmos w=12u l=0.13u m=1
@@ -63,8 +63,10 @@ XMKP cmpp avdd avdd avdd sg13_lv_pmos w=0.3u l=0.5u m=1
 XMKN cmpn avdd avdd avdd sg13_lv_pmos w=0.3u l=0.5u m=1
 XWCP cmpp vss cparasitic C=15f
 XWCN cmpn vss cparasitic C=15f
-Xhi cmpp cmpn tap5 tap3 vss hi hib avdd vss strongarm
-Xlo cmpn cmpp tap5 tap3 vss lo lob avdd vss strongarm
+Xphi cmpp cmpn tap5 tap3 prehp prehn avdd vss preamp
+Xhi prehp prehn vss hi hib avdd vss strongarm_small
+Xplo cmpn cmpp tap5 tap3 prelp preln avdd vss preamp
+Xlo prelp preln vss lo lob avdd vss strongarm_small
 VT5 tap5 0 0.665
 VT3 tap3 0 0.535
 

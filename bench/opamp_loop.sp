@@ -88,7 +88,7 @@ RHP hp vss 1e9
 RHN hn vss 1e9
 VGH ghold 0 {hold*(0.6+boost)}
 
-* comparator pair of subadc in precharge, through its residue switch
+* comparator pair of subadc through its residue switch, preamps biased, StrongARMs in precharge
 * The input switch and the park device are off and add their junctions.
 XMRP bp gboost cmpp vss sg13_lv_nmos w=12u l=0.13u m=1
 XMRN bn gboost cmpn vss sg13_lv_nmos w=12u l=0.13u m=1
@@ -98,8 +98,10 @@ XMKP cmpp avdd avdd avdd sg13_lv_pmos w=0.3u l=0.5u m=1
 XMKN cmpn avdd avdd avdd sg13_lv_pmos w=0.3u l=0.5u m=1
 XWCP cmpp vss cparasitic C=15f
 XWCN cmpn vss cparasitic C=15f
-Xhi cmpp cmpn tap5 tap3 vss hi hib avdd vss strongarm
-Xlo cmpn cmpp tap5 tap3 vss lo lob avdd vss strongarm
+Xphi cmpp cmpn tap5 tap3 prehp prehn avdd vss preamp
+Xhi prehp prehn vss hi hib avdd vss strongarm_small
+Xplo cmpn cmpp tap5 tap3 prelp preln avdd vss preamp
+Xlo prelp preln vss lo lob avdd vss strongarm_small
 VT5 tap5 0 0.665
 VT3 tap3 0 0.535
 

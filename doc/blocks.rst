@@ -48,8 +48,9 @@ AVDD         bias_beta, bootsw gate hold,  live
              reference switch wells, ENB
 AVDD_MDAC    opamp_fc, cmfb_sc, recharge   7.4 ohm, 3000 um
              of the MDAC's switches
-AVDD_SUB     both StrongARMs, recharge of  74 ohm, 300 um
-             the pair's input switches
+AVDD_SUB     both preamps and StrongARMs,  74 ohm, 300 um
+             recharge of the pair's input
+             switches
 AVDD_LOOP    gm_deg, gmc_cmfb, ifb_cell    74 ohm, 300 um
              bias, hold mux, loop
              comparator, recharge of the
@@ -213,40 +214,42 @@ after it:
 Ports
 -----
 
-============ ===================================================================
-Cell         Ports, in order
-============ ===================================================================
-tgate        A B EN ENB AVDD VSS
-bootsw       A B CK CHARGE AVDD VSS (A is the driven side, B the capacitor
-             side, CHARGE the gated rail that recharges the capacitor)
-opamp_fc     INP INN OUTP OUTN CMFB IB EN AVDD VSS
-cmfb_sc      OUTP OUTN VCM IBREF CMFB PH PL EN AVDD VSS
-strongarm    INP INN REFP REFN CK OUTP OUTN AVDD VSS
-gm_deg       INP INN OUTP OUTN CMFB IB VBN EN AVDD VSS (VBN carries the tail bias to the replica)
-gmc_cmfb     OUTP OUTN VCM CMFB IB EN AVDD VSS
-ifb_cell     VREFP VCM BIT OUTP OUTN IB VBN EN AVDD_GATED AVDD VSS
-bias_beta    EN IB_OPA IB_DSM VCMI AVDD VSS
-phasegen     CLK EN PH PL PHE PLE STBH STBL LSTB DVDD VSS
-swdrv        ROLE0 ... ROLE25 PH PL PHE PLE STBH STBL HI LO
-             A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
-             B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
-             SUB_IN SUB_RES STB HS0 HS1 HG0 HG1 INT_RST
-             CMP_HI0 CMP_HI1 CMP_LO0 CMP_LO1 DVDD VSS
-mdac_core    INP INN VREFP VREFN VCM VCMI OPP OPN OUTP OUTN
-             A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
-             B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
-             AVDD_GATED AVDD VSS
-mdac         INP INN VREFP VREFN VCM VCMI IB_OPA EN ENB PH PL OUTP OUTN
-             A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
-             B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
-             AVDD_GATED AVDD VSS
-subadc       INP INN OUTP OUTN VREFP VREFN SUB_IN SUB_RES STB EN ENB HI LO
-             AVDD_GATED AVDD VSS
-dsm          OUTP OUTN VREFP VCM IB_DSM EN ENB HS0 HS1 HG0 HG1 INT_RST LSTB
-             DS_BIT AVDD_GATED AVDD VSS
-kayshape_ana AVDD DVDD VSS INP INN VREFP VREFN VCM CLK EN ROLE[25:0]
-             CMP_HI0 CMP_HI1 CMP_LO0 CMP_LO1 DS_BIT
-============ ===================================================================
+=============== ===================================================================
+Cell            Ports, in order
+=============== ===================================================================
+tgate           A B EN ENB AVDD VSS
+bootsw          A B CK CHARGE AVDD VSS (A is the driven side, B the capacitor
+                side, CHARGE the gated rail that recharges the capacitor)
+opamp_fc        INP INN OUTP OUTN CMFB IB EN AVDD VSS
+cmfb_sc         OUTP OUTN VCM IBREF CMFB PH PL EN AVDD VSS
+strongarm       INP INN REFP REFN CK OUTP OUTN AVDD VSS
+preamp          INP INN REFP REFN OUTP OUTN AVDD VSS
+strongarm_small INP INN CK OUTP OUTN AVDD VSS
+gm_deg          INP INN OUTP OUTN CMFB IB VBN EN AVDD VSS (VBN carries the tail bias to the replica)
+gmc_cmfb        OUTP OUTN VCM CMFB IB EN AVDD VSS
+ifb_cell        VREFP VCM BIT OUTP OUTN IB VBN EN AVDD_GATED AVDD VSS
+bias_beta       EN IB_OPA IB_DSM VCMI AVDD VSS
+phasegen        CLK EN PH PL PHE PLE STBH STBL LSTB DVDD VSS
+swdrv           ROLE0 ... ROLE25 PH PL PHE PLE STBH STBL HI LO
+                A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
+                B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
+                SUB_IN SUB_RES STB HS0 HS1 HG0 HG1 INT_RST
+                CMP_HI0 CMP_HI1 CMP_LO0 CMP_LO1 DVDD VSS
+mdac_core       INP INN VREFP VREFN VCM VCMI OPP OPN OUTP OUTN
+                A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
+                B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
+                AVDD_GATED AVDD VSS
+mdac            INP INN VREFP VREFN VCM VCMI IB_OPA EN ENB PH PL OUTP OUTN
+                A_TOP A_OPIN A_IN A_CSO A_CFO A_DP A_DPB A_DN A_DNB A_DZ
+                B_TOP B_OPIN B_CSO B_CFO B_DP B_DPB B_DN B_DNB B_DZ OA_RST
+                AVDD_GATED AVDD VSS
+subadc          INP INN OUTP OUTN VREFP VREFN SUB_IN SUB_RES STB EN ENB HI LO
+                AVDD_GATED AVDD VSS
+dsm             OUTP OUTN VREFP VCM IB_DSM EN ENB HS0 HS1 HG0 HG1 INT_RST LSTB
+                DS_BIT AVDD_GATED AVDD VSS
+kayshape_ana    AVDD DVDD VSS INP INN VREFP VREFN VCM CLK EN ROLE[25:0]
+                CMP_HI0 CMP_HI1 CMP_LO0 CMP_LO1 DS_BIT
+=============== ===================================================================
 
 The ports of cmfb_sc, strongarm, gm_deg, gmc_cmfb and ifb_cell are the ones
 their levels above use; a cell's symbol is the final word on its own order.

@@ -214,9 +214,11 @@ Comparators and loop
 - **Threshold spread inside subadc.** A lone StrongARM spreads about 3 mV over
   10 seeds, but inside subadc the same cell spreads 5.4 to 5.9 mV. With the
   bootstrapped mux switches' mismatch switched off the spread falls to 2.9 and
-  3.2 mV, so the mux switches add about 4.7 mV rms. Still open. Note that
-  ``mm_ok=0`` on a few instances reshuffles the random draws of every later
-  device, so a split made that way compares statistics, not the same samples.
+  3.2 mV, so the mux switches add about 4.7 mV rms. Note that ``mm_ok=0`` on
+  a few instances reshuffles the random draws of every later device, so a split
+  made that way compares statistics, not the same samples. A later split found
+  the StrongARMs' own gate charge at the strobe behind most of the spread, and a
+  static preamp in front of each StrongARM mends it (attempts 6 to 9 below).
 
 Clocking, switch drivers and bias
 ---------------------------------
@@ -438,10 +440,92 @@ threshold's error within 10 mV over 10 mismatch samples. Each attempt is
    2.95, LO mean 2.85, sigma 3.90, still over 10 mV at 3 sigma, and it doubles
    the load and charge injection on the MDAC side.
 
-The spread comes from the bootstrapped mux switches in front of the pair. A
-fix needs smaller or better matched charge injection at the comparator inputs
-(switches of lower resistance and better matching, or a later mux opening),
-which touches bootsw and the phase timing.
+6. Mismatch split, an experiment and not a mend. We copied the run folder
+   that ``signoff sim signoff/kayshape.toml comparator --corner tt`` writes,
+   set ``mm_ok=0`` on every instance outside one group and ran the threshold
+   search with ngspice at seeds 1 to 10. The committed cell reads HI -4.14 +-
+   3 x 3.70 mV and LO 0.91 +- 3 x 3.97 mV in the signoff run, and sigma 3.30
+   and 3.32 mV at seeds 11 to 20 of the same copy.
+
+   =============================================== ========= =========
+   Mismatch drawn on                               HI sigma  LO sigma
+   =============================================== ========= =========
+   everything (signoff run)                        3.70      3.97
+   StrongARMs and resistors, no mux switch         2.51      2.66
+   mux switches and resistors, no StrongARM        1.10      1.44
+   StrongARM input pairs alone                     1.82      1.43
+   StrongARM latch NMOS alone                      1.37      1.10
+   StrongARM latch PMOS alone                      0.77      0.74
+   StrongARM precharge devices alone               0.25      0.43
+   rest of the StrongARM alone                     0.46      0.48
+   input mux main switches alone                   0.33      0.74
+   input mux bootstrap devices alone               0.60      0.64
+   replica mux alone                               1.06      0.62
+   =============================================== ========= =========
+
+   No group dominates, and the StrongARMs and the mux add up to 2.7 and 3.0 mV
+   rms against 3.3 to 4.0 mV for the whole. A transient of the decision case at
+   ss_cold, 1 mV above the trip, shows the link. At
+   the strobe the StrongARMs draw their gate charge through the mux, so CMP_P
+   falls by 73 mV and CMP_N by 37 mV, and REF_P and REF_N fall alike. During the
+   integration the difference at the gates is 86 to 100 mV against 127 mV
+   applied. The threshold therefore rests on the input network (50 ohm and the
+   mux switch) and the reference network (rsil and the replica switch) carrying
+   a 40 to 70 mV kick alike, and any mismatch of either switch moves it. The
+   kick also shrinks the gate difference, which scales every StrongARM offset
+   at the input by about 1.5.
+7. A two-inverter strobe buffer inside subadc, for a sharper tail edge (scratch
+   copy as in attempt 6): sigma 3.55 and 3.80 mV at tt, and the decision at
+   ss_cold rose from 0.919 to 1.067 ns. The kick is as large, only shorter. Not
+   kept.
+8. Larger StrongARM devices (scratch copies as in attempt 6).
+
+   - Latch NMOS 16u/0.26u, 16u/0.5u, and 16u/0.5u with a 4u/0.26u latch PMOS:
+     decision 0.959, 1.014 and 1.045 ns at ss_cold without mismatch.
+   - Pairs 48u/0.66u, a 12u tail and a 16u/0.26u latch NMOS: decision 0.820 ns
+     at ss_cold, at tt HI -1.02 +- 3 x 4.11 mV and LO -0.48 +- 3 x 3.12 mV.
+   - Pairs 64u/0.8u, a 16u tail, latch 16u/0.5u and 3u/0.26u: decision 0.912
+     ns, at tt HI 0.71 +- 3 x 4.76 mV and LO -2.10 +- 3 x 4.97 mV, and the
+     op-amp loop crossover fell from 103.9 to 98.1 MHz at ff_hot.
+
+   Larger pairs kick harder and lose what their area gains. None kept.
+9. A static preamp in front of each StrongARM (kept). The new cell preamp has
+   two NMOS pairs of 32u/1u, each with its own 10 uA tail. One compares the
+   input with the tap of the same sign and the other the opposite tap with the
+   other input, so both pairs run balanced at the trip. Its 30 kohm rppd loads
+   give a gain of about 4 and 2 ns into the latch, and an rhigh resistor into a
+   diode sets the tails. Behind it sits strongarm_small, the StrongARM with one
+   pair of 8u/0.5u. The mux nodes now carry only preamp gates, which draw no
+   charge at the strobe. strongarm itself is unchanged, since the loop
+   comparator uses it.
+
+   ========= ========================= ========================= ==========
+   Corner    HI mean, sigma, +- 3 s     LO mean, sigma, +- 3 s     Decision
+   ========= ========================= ========================= ==========
+   tt        -1.15, 1.73, -6.35..4.05   -0.66, 1.67, -5.65..4.34   0.437 ns
+   ss_cold   -1.69, 1.90, -7.39..4.00   -0.11, 1.61, -4.93..4.71   0.635 ns
+   ff_hot    -0.84, 1.67, -5.85..4.18   -1.19, 1.94, -7.02..4.65   0.393 ns
+   ========= ========================= ========================= ==========
+
+   The figures are mV from ``signoff sim signoff/kayshape.toml comparator
+   --corner C -j 3`` with the rows' 10 samples, and the decision is the
+   nominal run's. Without mismatch the error is -1.18 and 1.10 mV at tt and
+   -1.60 and 1.60 mV at ss_cold, -0.98 and 0.74 mV at ff_hot.
+
+   The preamp gates load the op-amp more than the StrongARMs in precharge did.
+   ``signoff sim signoff/kayshape.toml opamp_loop --corner C``, with the bench's
+   comparator load changed to the preamps, reads a crossover of 102.3, 110.2
+   and 95.5 MHz at tt, ss_cold and ff_hot (106.0, 111.4 and 103.9 before),
+   differential margins of 82.9, 83.2 and 81.8 deg and common-mode margins of
+   80.3, 82.1 and 80.7 deg. opamp_kick at ss_cold reads 16.7 uV.
+
+   The preamps cost current. The bench's AVDD current between strobes, for its
+   two copies of subadc, is 125.9 uA at tt, 69.1 uA at ss_cold and 219.7 uA at
+   ff_hot against 0.97 uA at tt before, so each pair of comparators now draws
+   about 63 uA at tt, above
+   the architecture's 50 uA line for the comparators and ladder. With the adc
+   bench's 1.83 mW the converter should come to about 1.90 mW at tt, which the
+   adc bench has not yet run.
 
 Measurement code
 ----------------

@@ -120,7 +120,7 @@ unless the row says otherwise.
      - A 160u/0.3u input pair set the feedback factor at 0.245, so the loop crossed over at 65.7 MHz at ss_cold against 90 MHz.
      - Input pair 40u/0.13u, narrow cascodes.
      - opamp_loop at every corner, own row opamp_crossover (at least 90 MHz)
-     - Met. Crossover 111.4, 106.0 and 103.9 MHz (ss_cold, tt, ff_hot) with the merged comparator pair as load, margins 78.3 to 82.4 deg; the op-amp alone gave a feedback factor of 0.43 to 0.44.
+     - Met. Crossover 110.2, 102.3 and 95.5 MHz (ss_cold, tt, ff_hot) with the comparator pair's preamps as load, margins 80.3 to 83.2 deg; the op-amp alone gave a feedback factor of 0.43 to 0.44.
    * - D2
      - serious
      - Slew 80 to 90 V/us against 250; boosters below the loop crossover; resistor level shifts.
@@ -154,9 +154,9 @@ unless the row says otherwise.
    * - D7
      - moderate
      - Comparator offset sigma 3.6 to 6.7 mV; decision time had no figure.
-     - Long-channel pairs, 8u/0.26u latch NMOS, NOR output latch behind inverters, 8 pF taps behind 46 ohm of rsil.
+     - A static preamp in front of each StrongARM, whose pairs run balanced at the trip, a two-input StrongARM behind it with a NOR output latch, 8 pF taps behind 46 ohm of rsil.
      - comparator, own rows comparator_threshold_hi/lo (3 sigma) and comparator_decision
-     - Decision 0.920 ns at ss_cold: met. Threshold error at 3 sigma about 18 mV at tt and ss_cold (pending); the mux switches' mismatch adds about 4.7 mV rms.
+     - Met. Threshold error at 3 sigma within -7.4 to 4.7 mV at tt, ss_cold and ff_hot; decision 0.635 ns at ss_cold. The StrongARMs' gate charge at the strobe, drawn through the mux switches, had set the spread.
    * - D8
      - moderate
      - ifb_ratio spread 0.969 to 1.005 over samples; Gm Ro measured only at the centre of the swing.

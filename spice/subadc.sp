@@ -32,15 +32,12 @@ xdec3 TAP3 VSS cap_cmim w=73u l=73u m=1
 xdec5 TAP5 VSS cap_cmim w=73u l=73u m=1
 
 * REFERENCE MUX REPLICA
-* The comparators see the taps through a copy of the input mux, switched by the
-* same controls, parked and wired alike. The tail step and the mux turn-off then
-* move both gate pairs of each StrongARM by the same common-mode step, which a
-* tap capacitor alone does not.
-* At the strobe each StrongARM draws more gate charge from its higher gate, so
-* each tap must look like the 50 ohm input source for the first nanosecond. An
-* 8 pF tap alone is stiffer and moves the thresholds out by 18 mV, a 2 pF tap
-* sags for 5 ns. 46 ohm of rsil in series with 8 pF matches both, and since
-* rsil falls when cold, it also follows the slower decision at ss_cold.
+* The preamps see the taps through a copy of the input mux, switched by the
+* same controls, parked and wired alike, so that the mux turn-off moves both
+* input pairs of each preamp by the same common-mode step.
+* The 46 ohm of rsil and the 8 pF taps matched the input source while the
+* StrongARMs drew their gate charge from these nodes. The preamps draw none.
+* We keep both, since the replica switches still inject at every turn-off.
 xsrc_p TAP5 SRC_P VSS rsil w=2u l=11u m=1 b=0
 xsrc_n TAP3 SRC_N VSS rsil w=2u l=11u m=1 b=0
 xrin_p SRC_P REF_P SUB_IN AVDD_GATED AVDD VSS bootsw
@@ -53,8 +50,14 @@ xrwire_p REF_P VSS cparasitic C=15f
 xrwire_n REF_N VSS cparasitic C=15f
 
 * comparators at +Vref/4 and -Vref/4
-xhi CMP_P CMP_N REF_P REF_N STB HI HI_B AVDD_GATED VSS strongarm
-xlo CMP_N CMP_P REF_P REF_N STB LO LO_B AVDD_GATED VSS strongarm
+* A static preamp in front of each StrongARM keeps the strobe's gate charge off
+* the mux nodes. Drawn through the mux switches' on-resistance, that charge set
+* most of the threshold spread. Each preamp pair compares an input with the tap
+* of the same sign, so that both pairs run balanced at the trip.
+xpre_hi CMP_P CMP_N REF_P REF_N PRE_HI_P PRE_HI_N AVDD_GATED VSS preamp
+xhi PRE_HI_P PRE_HI_N STB HI HI_B AVDD_GATED VSS strongarm_small
+xpre_lo CMP_N CMP_P REF_P REF_N PRE_LO_P PRE_LO_N AVDD_GATED VSS preamp
+xlo PRE_LO_P PRE_LO_N STB LO LO_B AVDD_GATED VSS strongarm_small
 
 * The decisions drive the switch drivers' logic, so they are parked when the comparators lose
 * their supply.

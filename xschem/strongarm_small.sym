@@ -1,0 +1,36 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -20 -60 100 {}
+L 4 60 -20 60 100 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=INP dir=in}
+L 4 -80 0 -60 0 {}
+T {INP} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=INN dir=in}
+L 4 -80 20 -60 20 {}
+T {INN} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=CK dir=in}
+L 4 -80 40 -60 40 {}
+T {CK} -55 34 0 0 0.2 0.2 {}
+B 5 77.5 57.5 82.5 62.5 {name=OUTP dir=out}
+L 4 60 60 80 60 {}
+T {OUTP} 55 54 0 1 0.2 0.2 {}
+B 5 77.5 77.5 82.5 82.5 {name=OUTN dir=out}
+L 4 60 80 80 80 {}
+T {OUTN} 55 74 0 1 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=AVDD dir=inout}
+L 4 -80 100 -60 100 {}
+T {AVDD} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=VSS dir=inout}
+L 4 -80 120 -60 120 {}
+T {VSS} -55 114 0 0 0.2 0.2 {}
+T {@symname} -40 105 0 0 0.2 0.2 {}
+T {@name} -40 -40 0 0 0.2 0.2 {}
