@@ -526,6 +526,14 @@ threshold's error within 10 mV over 10 mismatch samples. Each attempt is
    the architecture's 50 uA line for the comparators and ladder. With the adc
    bench's 1.83 mW the converter should come to about 1.90 mW at tt, which the
    adc bench has not yet run.
+10. The preamp of attempt 9 with a 150 um bias resistor in place of 110 um
+    (scratch copies of the attempt 9 run folders, threshold search only, seeds 1
+    to 10). The pair draws 47.9 uA at tt, inside the 50 uA line, and the
+    decision at tt is 0.428 ns without mismatch. The lower gain leaves less
+    margin: HI -1.30 +- 3 x 1.98 and LO -0.85 +- 3 x 1.87 mV at tt, HI -1.92 +-
+    3 x 2.21 and LO -0.31 +- 3 x 1.96 mV at ss_cold, HI -1.06 +- 3 x 1.84 and
+    LO -1.13 +- 3 x 2.07 mV at ff_hot. We keep 110 um for the margin at
+    ss_cold. The 150 um resistor is the choice if the 50 uA line must hold.
 
 Measurement code
 ----------------

@@ -37,7 +37,7 @@ xdec5 TAP5 VSS cap_cmim w=73u l=73u m=1
 * input pairs of each preamp by the same common-mode step.
 * The 46 ohm of rsil and the 8 pF taps matched the input source while the
 * StrongARMs drew their gate charge from these nodes. The preamps draw none.
-* We keep both, since the replica switches still inject at every turn-off.
+* Both stay as they were, and the preamp figures were taken with them.
 xsrc_p TAP5 SRC_P VSS rsil w=2u l=11u m=1 b=0
 xsrc_n TAP3 SRC_N VSS rsil w=2u l=11u m=1 b=0
 xrin_p SRC_P REF_P SUB_IN AVDD_GATED AVDD VSS bootsw
