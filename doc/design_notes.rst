@@ -518,6 +518,8 @@ threshold's error within 10 mV over 10 mismatch samples. Each attempt is
    and 95.5 MHz at tt, ss_cold and ff_hot (106.0, 111.4 and 103.9 before),
    differential margins of 82.9, 83.2 and 81.8 deg and common-mode margins of
    80.3, 82.1 and 80.7 deg. opamp_kick at ss_cold reads 16.7 uV.
+   ``signoff sim signoff/kayshape.toml mdac_gain --corner tt --samples 0``,
+   which carries subadc, reads a worse bank of 2.00065 (1.99978 and 2.00065).
 
    The preamps cost current. The bench's AVDD current between strobes, for its
    two copies of subadc, is 125.9 uA at tt, 69.1 uA at ss_cold and 219.7 uA at
