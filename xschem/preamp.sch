@@ -19,7 +19,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l7 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 780 0 0 1 {name=l8 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {10 uA, wide for a small Vds at ss_cold under the low pair} 840 40 0 0 0.2 0.2 {}
+T {about 12 uA at tt, wide for a small Vds at ss_cold under the low pair} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTB l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l11 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 1180 0 0 1 {name=l12 sig_type=std_logic lab=NB}
