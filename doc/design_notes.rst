@@ -490,14 +490,14 @@ threshold's error within 10 mV over 10 mismatch samples. Each attempt is
 
    Larger pairs kick harder and lose what their area gains. None kept.
 9. A static preamp in front of each StrongARM (kept). The new cell preamp has
-   two NMOS pairs of 32u/1u, each with its own tail of about 12 uA. One compares the
-   input with the tap of the same sign and the other the opposite tap with the
-   other input, so both pairs run balanced at the trip. Its 30 kohm rppd loads
-   give a gain of about 4 and 2 ns into the latch, and an rhigh resistor into a
-   diode sets the tails. Behind it sits strongarm_small, the StrongARM with one
-   pair of 8u/0.5u. The mux nodes now carry only preamp gates, which draw no
-   charge at the strobe. strongarm itself is unchanged, since the loop
-   comparator uses it.
+   two NMOS pairs of 32u/1u, each with its own tail of about 12 uA. One
+   compares the input with the tap of the same sign and the other the opposite
+   tap with the other input, so both pairs run balanced at the trip. Its 30
+   kohm rppd loads give a gain of about 4 and 2 ns into the latch, and an rhigh
+   resistor into a diode sets the tails. Behind it sits strongarm_small, the
+   StrongARM with one pair of 8u/0.5u. The mux nodes now carry only preamp
+   gates, which draw no charge at the strobe. strongarm itself is unchanged,
+   since the loop comparator uses it.
 
    ========= ========================= ========================= ==========
    Corner    HI mean, sigma, +- 3 s     LO mean, sigma, +- 3 s     Decision
