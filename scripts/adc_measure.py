@@ -71,6 +71,19 @@ def endpoint_errors(inputs, codes):
     return codes - (codes[0] + slope * (inputs - inputs[0]))
 
 
+def raw_offset_gain(inputs, codes, vref):
+    """Offset in LSB at 0 V and gain error in percent of the end-point line, before any trim."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if len(inputs) != len(codes) or len(inputs) < 2 or inputs[-1] == inputs[0]:
+        raise MeasureError(f"{len(codes)} codes for {len(inputs)} inputs")
+    if not vref > 0:
+        raise MeasureError(f"reference {vref} V")
+    slope = (codes[-1] - codes[0]) / (inputs[-1] - inputs[0])
+    offset = codes[0] - slope * inputs[0]
+    return offset, 100.0 * (slope * vref / (1 << (WORD_BITS - 1)) - 1.0)
+
+
 def settled_time(t_enable, words, expected, tolerance):
     """Time from enable to the first word after which every word stays within tolerance of its expected value."""
     if len(words) != len(expected) or not words:
@@ -132,6 +145,7 @@ def main(argv=None):
     parser.add_argument("--frame", type=float, default=200e-9, help="frame length in seconds")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--dvdd", type=float, required=True)
+    parser.add_argument("--vref", type=float, default=0.52, help="VREFP - VREFN in volts")
     args = parser.parse_args(argv)
 
     try:
@@ -145,6 +159,7 @@ def main(argv=None):
         # The second word of each input is judged.
         judged = [part[1][2 * k + 1][1] for part in parts for k in range(share)]
         errors = endpoint_errors(inputs, judged)
+        offset, gain_error = raw_offset_gain(inputs, judged, args.vref)
 
         # Each part's words are judged against a line that none of them helped to draw.
         if len(parts) < 2:
@@ -163,6 +178,8 @@ def main(argv=None):
     for k, (v, code, error) in enumerate(zip(inputs, judged, errors)):
         print(f"# input {k}: {v:+.4f} V, code {code:+d}, {error:+.2f} LSB from the end-point line")
     print(f"code_err_lsb = {np.max(np.abs(errors)):.4f}")
+    print(f"raw_offset_lsb = {offset:.3f}")
+    print(f"raw_gain_err_pct = {gain_error:.3f}")
     for index, value in enumerate(wakes):
         print(f"# part {index}: words stay within 2 LSB from {value * 1e6:.4f} us after EN")
     print(f"wake_us = {wake * 1e6:.4f}")

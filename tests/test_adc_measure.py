@@ -247,3 +247,27 @@ def test_inputs_that_do_not_share_fail(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert "share" in err
     assert " = " not in out
+
+
+# RAW OFFSET AND GAIN
+@pytest.mark.parametrize("gain, offset", [(1.01, 3.0), (0.99, -3.0)])
+def test_raw_offset_and_gain_error(gain, offset):
+    inputs = np.linspace(-0.49, 0.49, 12)
+    codes = inputs * 256 / 0.52 * gain + offset
+    found_offset, found_gain = am.raw_offset_gain(inputs, codes, 0.52)
+    assert found_offset == pytest.approx(offset, abs=1e-9)
+    assert found_gain == pytest.approx(100 * (gain - 1), abs=1e-9)
+
+
+def test_raw_gain_follows_the_reference():
+    inputs = np.linspace(-0.49, 0.49, 12)
+    codes = inputs * 256 / 0.26
+    assert am.raw_offset_gain(inputs, codes, 0.52)[1] == pytest.approx(100.0)
+    assert am.raw_offset_gain(inputs, codes, 0.26)[1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_raw_offset_needs_two_inputs_and_a_reference():
+    with pytest.raises(am.MeasureError):
+        am.raw_offset_gain([0.1], [5], 0.52)
+    with pytest.raises(am.MeasureError):
+        am.raw_offset_gain([0.1, 0.2], [5, 9], 0.0)
