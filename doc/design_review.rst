@@ -69,8 +69,8 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - serious
      - A 30 mV threshold error lets r6 overload the loop.
      - Vref = 0.52 V, threshold error at most 10 mV, and the model carries count saturation and clip.
-     - adc inputs at +-0.49 V; model sweep with thresholds at +-30 and +-10 mV
-     - The inputs are in the adc bench. The model sweep is not made yet.
+     - adc inputs at +-0.49 V; model sweep with thresholds at +-30 and +-10 mV (tests/test_model.py)
+     - The inputs are in the adc bench. In the model's quarter-LSB ramp every code is within 0.981 LSB with no missing code at +-10 and +-30 mV, and the state peaks at 0.29 V against the 0.4 V clip. An input held where r6 = 0.31 V saturates the count and reaches the clip, so such an input loses its overshoot from the average (Real-number model, Results).
    * - R10
      - serious
      - A transmission gate at mid-rail barely conducts at ss_cold.
