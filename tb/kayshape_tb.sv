@@ -2,13 +2,21 @@
 `timescale 1ns / 1ps
 
 module kayshape_tb;
+    import kayshape_pkg::*;
 
-    localparam real VREF   = 0.52;
-    localparam real PERIOD = 50.0;
-    localparam int  CLOCKS = 4;             // clocks per frame
+    localparam real VREF        = 0.52;
+    localparam real PERIOD      = 50.0;
+    localparam int  CLOCKS      = 4;        // clocks per frame
+    localparam int  WAIT        = 8;
+    localparam int  FIRST_VALID = 2 + WAIT + 2 * CLOCKS;    // rising edges from EN to the first VALID
+
+    // Resets of both banks, the op-amp and the integrator, in both halves.
+    localparam logic [25:0] IDLE_ROLES = (26'b11 << 2 * RESET_A) | (26'b11 << 2 * RESET_B)
+                                         | (26'b11 << 2 * RESET_OPAMP) | (26'b11 << 2 * RESET_INT);
 
     logic        clk = 1'b0;
-    logic        en = 1'b0;
+    logic        clock_on = 1'b0;
+    logic        en = 1'b1;
     real         vin = 0.0;
     logic [25:0] role;
     logic [1:0]  cmp_hi, cmp_lo;
@@ -20,9 +28,12 @@ module kayshape_tb;
     int unknown = 0;
     int words = 0;
 
-    always #(PERIOD / 2) clk = !clk;
+    initial begin
+        wait (clock_on);
+        forever #(PERIOD / 2) clk = !clk;
+    end
 
-    kayshape_seq #(.WAIT(8)) sequencer (
+    kayshape_seq #(.WAIT(WAIT)) sequencer (
         .clk, .en, .cmp_hi, .cmp_lo, .ds_bit, .role, .word, .valid
     );
 
@@ -39,9 +50,45 @@ module kayshape_tb;
         end
     endtask
 
+    task automatic check_idle(input string when);
+        count_unknown();
+        if (role !== IDLE_ROLES || word !== '0 || valid !== 1'b0) begin
+            failures++;
+            $display("%s at %0t ns: role %b (idle %b) word %b valid %b", when, $time, role, IDLE_ROLES,
+                     word, valid);
+        end
+    endtask
+
     logic checking = 1'b0;
 
-    always @(clk) if (checking) count_unknown();
+    always @(clk) begin
+        if (checking) count_unknown();
+        if (checking && !en) check_idle("EN low");
+    end
+
+    // FIRST WORD
+    // Rising edges are counted from EN at the bench. VALID read at an edge was set by the one before.
+    int wakes = 0;
+    int first_valid = -1;
+
+    always @(posedge en) begin
+        int clocks;
+        clocks = 0;
+        forever begin
+            @(posedge clk);
+            if (!en || valid === 1'b1) break;
+            clocks++;
+        end
+        if (en) begin
+            wakes++;
+            if (first_valid < 0) first_valid = clocks;
+            $display("wake %0d: first VALID %0d clocks after EN", wakes, clocks);
+            if (clocks != FIRST_VALID) begin
+                failures++;
+                $display("first VALID %0d clocks after EN, expected %0d", clocks, FIRST_VALID);
+            end
+        end
+    end
 
     // INPUT HISTORY
     // Bank A takes the input at the end of P0; its word leaves two frames later.
@@ -91,8 +138,16 @@ module kayshape_tb;
         int seed;
 
         seed = 7;
-        #(3 * PERIOD);
+
+        // EN dropped with the clock stopped
+        // The registers are unknown until EN falls, and no clock edge may be needed to clear them.
+        #(2 * PERIOD);
+        en = 1'b0;
+        #1;
+        check_idle("EN low with the clock stopped");
+        #(PERIOD);
         checking = 1'b1;
+        clock_on = 1'b1;
         #(7 * PERIOD);
         @(negedge clk) en = 1'b1;
 
@@ -118,12 +173,10 @@ module kayshape_tb;
         // EN low in mid-frame, then a second wake
         #(3.3 * PERIOD);
         en = 1'b0;
+        #1;
+        check_idle("EN low in mid-frame");
         #(0.5 * PERIOD);
-        count_unknown();
-        if (valid !== 1'b0 || word !== '0) begin
-            failures++;
-            $display("EN low did not clear the word");
-        end
+        check_idle("EN low in mid-frame, one edge later");
         sampled.delete();
         previous = 1.0e9;
         #(4 * PERIOD);
@@ -135,8 +188,13 @@ module kayshape_tb;
             failures++;
             $display("only %0d words", words);
         end
+        if (wakes != 2) begin
+            failures++;
+            $display("%0d of 2 wakes gave a VALID", wakes);
+        end
         $display("words = %0d", words);
         $display("worst_error_lsb = %.3f", worst);
+        $display("first_valid_clocks = %0d", first_valid);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown);
         $finish;
