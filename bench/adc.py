@@ -23,6 +23,9 @@ SUPPLY_RAMP = 20e-9
 SOURCE_OHMS = 50
 LEVELS = ["kayshape_ana", "mdac", "subadc", "dsm"]  # mdac_core comes drawn in $SIGNOFF_NETLIST
 PARTS = 3                                   # runs in parallel, each with its own share of the inputs
+# bench/adc_inputs.txt interleaves the inputs among the parts, so that the line each part's wake is
+# judged against spans the whole range. With contiguous shares it was extrapolated over a quarter of
+# the range, and the converter's bow alone put settled words 2 LSB off it.
 STALL_SECONDS = 120                         # a run whose CPU time stands still this long has stalled
 RESTARTS = 2
 

@@ -271,3 +271,16 @@ def test_raw_offset_needs_two_inputs_and_a_reference():
         am.raw_offset_gain([0.1], [5], 0.52)
     with pytest.raises(am.MeasureError):
         am.raw_offset_gain([0.1, 0.2], [5, 9], 0.0)
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4], [2, 4, 0, 3, 1], [4, 3, 2, 1, 0]])
+def test_end_points_are_the_extreme_inputs_in_any_order(order):
+    inputs = np.array([-0.4, -0.2, 0.0, 0.2, 0.4])
+    codes = np.array([-200.0, -97.0, 3.0, 101.0, 196.0])
+    errors = am.endpoint_errors(inputs[order], codes[order])
+    assert errors[order.index(1)] == pytest.approx(-97.0 - (-200.0 + 396.0 * 0.2 / 0.8))
+    assert errors[order.index(0)] == pytest.approx(0.0)
+    assert errors[order.index(4)] == pytest.approx(0.0)
+    offset, gain = am.raw_offset_gain(inputs[order], codes[order], 0.52)
+    assert offset == pytest.approx(-2.0)
+    assert gain == pytest.approx(100 * (396.0 / 0.8 * 0.52 / 256 - 1))
