@@ -138,6 +138,47 @@ def measure_part(path, inputs, vdd, dvdd, frame):
     return enable[0], words[:needed], power
 
 
+def measure(records, inputs, vdd, dvdd, frame=200e-9, vref=0.52):
+    """Judged codes, their end-point errors, raw offset and gain, each part's wake and the mean power.
+
+    The inputs are shared among the records in order."""
+    inputs = np.asarray(inputs, dtype=float)
+    if len(inputs) % len(records):
+        raise MeasureError(f"{len(inputs)} inputs do not share among {len(records)} records")
+    share = len(inputs) // len(records)
+    parts = [measure_part(path, inputs[i * share:(i + 1) * share], vdd, dvdd, frame)
+             for i, path in enumerate(records)]
+
+    # The second word of each input is judged.
+    judged = [part[1][2 * k + 1][1] for part in parts for k in range(share)]
+    errors = endpoint_errors(inputs, judged)
+    offset, gain_error = raw_offset_gain(inputs, judged, vref)
+
+    # Each part's words are judged against a line that none of them helped to draw.
+    if len(parts) < 2:
+        raise MeasureError("the wake time needs at least two records")
+    wakes = []
+    for index, (enable, words, _) in enumerate(parts):
+        line = line_without(inputs, judged, index, share)
+        expected = np.polyval(line, inputs[index * share + np.arange(len(words)) // 2])
+        wakes.append(settled_time(enable, words, expected, 2.0))
+    power = np.mean([part[2] for part in parts])
+    return {"judged": judged, "errors": errors, "offset": offset, "gain_error": gain_error, "wakes": wakes,
+            "power": power}
+
+
+def report(inputs, result):
+    for k, (v, code, error) in enumerate(zip(inputs, result["judged"], result["errors"])):
+        print(f"# input {k}: {v:+.4f} V, code {code:+d}, {error:+.2f} LSB from the end-point line")
+    print(f"code_err_lsb = {np.max(np.abs(result['errors'])):.4f}")
+    print(f"raw_offset_lsb = {result['offset']:.3f}")
+    print(f"raw_gain_err_pct = {result['gain_error']:.3f}")
+    for index, value in enumerate(result["wakes"]):
+        print(f"# part {index}: words stay within 2 LSB from {value * 1e6:.4f} us after EN")
+    print(f"wake_us = {max(result['wakes']) * 1e6:.4f}")
+    print(f"power_mw = {result['power'] * 1e3:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("records", nargs="+",
@@ -152,40 +193,11 @@ def main(argv=None):
 
     try:
         inputs = np.loadtxt(args.inputs, ndmin=1)
-        if len(inputs) % len(args.records):
-            raise MeasureError(f"{len(inputs)} inputs do not share among {len(args.records)} records")
-        share = len(inputs) // len(args.records)
-        parts = [measure_part(path, inputs[i * share:(i + 1) * share], args.vdd, args.dvdd, args.frame)
-                 for i, path in enumerate(args.records)]
-
-        # The second word of each input is judged.
-        judged = [part[1][2 * k + 1][1] for part in parts for k in range(share)]
-        errors = endpoint_errors(inputs, judged)
-        offset, gain_error = raw_offset_gain(inputs, judged, args.vref)
-
-        # Each part's words are judged against a line that none of them helped to draw.
-        if len(parts) < 2:
-            raise MeasureError("the wake time needs at least two records")
-        wakes = []
-        for index, (enable, words, _) in enumerate(parts):
-            line = line_without(inputs, judged, index, share)
-            expected = np.polyval(line, inputs[index * share + np.arange(len(words)) // 2])
-            wakes.append(settled_time(enable, words, expected, 2.0))
-        wake = max(wakes)
-        power = np.mean([part[2] for part in parts])
+        result = measure(args.records, inputs, args.vdd, args.dvdd, args.frame, args.vref)
     except (MeasureError, OSError, ValueError) as error:
         print(f"adc_measure: {error}", file=sys.stderr)
         return 1
-
-    for k, (v, code, error) in enumerate(zip(inputs, judged, errors)):
-        print(f"# input {k}: {v:+.4f} V, code {code:+d}, {error:+.2f} LSB from the end-point line")
-    print(f"code_err_lsb = {np.max(np.abs(errors)):.4f}")
-    print(f"raw_offset_lsb = {offset:.3f}")
-    print(f"raw_gain_err_pct = {gain_error:.3f}")
-    for index, value in enumerate(wakes):
-        print(f"# part {index}: words stay within 2 LSB from {value * 1e6:.4f} us after EN")
-    print(f"wake_us = {wake * 1e6:.4f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    report(inputs, result)
     return 0
 
 
