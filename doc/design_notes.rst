@@ -457,6 +457,14 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
    With 10 mismatch samples a corner, in the clean-clone run of ``.ci/run``
    on 1f89d36, 9 of the 30 runs gave a figure (1.9924 to 2.0240) and 21
    failed in the residue script for the same reasons.
+6. Static preamps in front of the comparator pair (see the comparator
+   attempts), which keep the StrongARMs' gate charge off the op-amp's output.
+   At tt without mismatch (``build/s11_rg_tt``) every residue near a threshold
+   now gets the right digit, and the fit reads 2.0001 for bank A and 1.9950
+   for bank B, with 0.51 and 0.77 mV rms left over. With 15 residues a bank
+   that residual alone puts about 0.08 % (1 sigma) on the fitted gain, and a
+   cubic term does not lower it, so the errors of about 1 mV are not a smooth
+   function of the input. Their source is not found yet.
 
 The row stays pending. The same circuit gives 1.9986 and 2.0034 on one
 stimulus and 2.0019 and 1.9924 on another, so the four-term fit does not
@@ -597,6 +605,14 @@ Measurement code
   runs' judged codes, the wake is the first word after which every word stays
   within 2 LSB, and the worst run counts. EN rises 0.75 ns after a rising clock
   edge, which is the slowest case for the synchroniser.
+- **The wake line was extrapolated.** With the inputs in contiguous shares,
+  the first run held the four most negative inputs, and its line came from the
+  other runs' codes at -0.13 to +0.49 V. Extrapolated to -0.31 V, the bow of
+  a settled converter (1.36 LSB at tt with the static preamps,
+  ``build/s11_adc_tt``) and one LSB of loop quantization put a first word
+  2.04 LSB off, and the wake read 1.8996 us. The inputs are now interleaved
+  among the runs, so each line spans the whole range, and the end points of
+  the DC figures are the lowest and the highest input, whatever their order.
 - **A stalled cosimulation ran on to the time limit.** After its two restarts a
   stalled run was left alone until signoff stopped the bench. It now stops
   every run at once and fails, and the bench prints the restart count as
