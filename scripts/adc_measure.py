@@ -154,14 +154,16 @@ def measure(records, inputs, vdd, dvdd, frame=200e-9, vref=0.52):
     errors = endpoint_errors(inputs, judged)
     offset, gain_error = raw_offset_gain(inputs, judged, vref)
 
-    # Each part's words are judged against a line that none of them helped to draw.
+    # Each part's words are judged against a line that none of them helped to draw. The first word
+    # after a step carries the loop state of the input before, so it is left out after the first input.
     if len(parts) < 2:
         raise MeasureError("the wake time needs at least two records")
     wakes = []
     for index, (enable, words, _) in enumerate(parts):
         line = line_without(inputs, judged, index, share)
-        expected = np.polyval(line, inputs[index * share + np.arange(len(words)) // 2])
-        wakes.append(settled_time(enable, words, expected, 2.0))
+        kept = [k for k in range(len(words)) if k < 2 or k % 2 == 1]
+        expected = np.polyval(line, inputs[index * share + np.array(kept) // 2])
+        wakes.append(settled_time(enable, [words[k] for k in kept], expected, 2.0))
     power = np.mean([part[2] for part in parts])
     return {"judged": judged, "errors": errors, "offset": offset, "gain_error": gain_error, "wakes": wakes,
             "power": power}

@@ -127,7 +127,7 @@ def test_wake_is_the_worst_part(tmp_path, capsys, late):
     inputs = np.linspace(-0.49, 0.49, 12)
     codes = ideal_codes(inputs)
     parts = split(codes)
-    parts[late][4] += 3
+    parts[late][3] += 3
     parts[1 - late][0] -= 3
     assert run(tmp_path, parts, inputs) == 0
     assert figures(capsys.readouterr().out)["wake_us"] == pytest.approx((1e-6 + 5 * FRAME - 100e-9) * 1e6,
@@ -139,7 +139,7 @@ def test_wake_needs_every_later_word_good(tmp_path, capsys):
     inputs = np.linspace(-0.49, 0.49, 12)
     codes = ideal_codes(inputs)
     parts = split(codes, first_words=[int(codes[0]) + 3])
-    parts[0][6] -= 3
+    parts[0][5] -= 3
     assert run(tmp_path, parts, inputs) == 0
     assert figures(capsys.readouterr().out)["wake_us"] == pytest.approx((1e-6 + 7 * FRAME - 100e-9) * 1e6,
                                                                         abs=1e-3)
@@ -284,3 +284,17 @@ def test_end_points_are_the_extreme_inputs_in_any_order(order):
     offset, gain = am.raw_offset_gain(inputs[order], codes[order], 0.52)
     assert offset == pytest.approx(-2.0)
     assert gain == pytest.approx(100 * (396.0 / 0.8 * 0.52 / 256 - 1))
+
+
+def test_wake_leaves_out_the_first_word_after_a_step(tmp_path, capsys):
+    # Word 4 is the first of input 2, 3 LSB off; word 1, the first input's second, is also 3 off.
+    inputs = np.linspace(-0.49, 0.49, 12)
+    codes = ideal_codes(inputs)
+    parts = split(codes)
+    parts[0][4] += 3
+    assert run(tmp_path, parts, inputs) == 0
+    assert figures(capsys.readouterr().out)["wake_us"] == pytest.approx((1e-6 - 100e-9) * 1e6, abs=1e-3)
+    parts[0][1] += 3
+    assert run(tmp_path, parts, inputs) == 0
+    assert figures(capsys.readouterr().out)["wake_us"] == pytest.approx((1e-6 + 3 * FRAME - 100e-9) * 1e6,
+                                                                        abs=1e-3)
