@@ -613,6 +613,13 @@ Measurement code
   2.04 LSB off, and the wake read 1.8996 us. The inputs are now interleaved
   among the runs, so each line spans the whole range, and the end points of
   the DC figures are the lowest and the highest input, whatever their order.
+- **Steps counted as wake.** With the interleaved inputs each step is 0.27 V,
+  and at ss_cold the first word after the step to +0.0445 V read 24 against a
+  second word of 22 and a line at 22.0 (``build/s11_adc2``). The first word
+  after a step carries the loop state left by the input before, and a residue
+  r6 beyond +-Vref/2 saturates the count, so that word can be 2 LSB off in a
+  settled converter, and the wake read 1.8999 us. The wake now judges both
+  words of each run's first input and the second word of every later input.
 - **A stalled cosimulation ran on to the time limit.** After its two restarts a
   stalled run was left alone until signoff stopped the bench. It now stops
   every run at once and fails, and the bench prints the restart count as
