@@ -1,0 +1,225 @@
+import math
+from pathlib import Path
+
+import pytest
+
+import block_params as bp
+
+CASES = Path(__file__).resolve().parent / "cases"
+KELVIN = 300.15
+
+
+def chain(params, inputs=bp.RESIDUE_INPUTS, cycles=bp.RESIDUE_CYCLES, vref_pins=0.5149, threshold=0.1275):
+    """Residues of the model's own equation, frame by frame, as the residue deck records them
+    (every cycle but the last, which fills the hold capacitors)."""
+    rows = []
+    for vin in inputs:
+        v, previous = vin, 0
+        for cycle in range(1, cycles + 1):
+            bank = "a" if cycle % 2 else "b"
+            digit = 1 if v > threshold else (-1 if v < -threshold else 0)
+            if cycle == 1:
+                out = (params["first_gain"] * v + params["cubic_a"] * v ** 3 + params["first_offset"]
+                       - params["dac_a"] * digit * bp.VREF)
+            else:
+                out = (params[f"gain_{bank}"] * v + params[f"cubic_{bank}"] * v ** 3 + params[f"offset_{bank}"]
+                       - params[f"dac_{bank}"] * digit * bp.VREF + params[f"prev_{bank}"] * previous)
+            if cycle < cycles:
+                rows.append({"bank": bank, "first": int(cycle == 1), "vin": v, "vout": out, "digit": digit,
+                             "prev": previous, "vref": vref_pins})
+            v, previous = out, digit
+    return rows
+
+
+LOW_A = {"gain_a": 1.996, "cubic_a": -0.04, "dac_a": 0.995, "offset_a": 0.5e-3, "prev_a": 0.3e-3,
+         "first_gain": 1.992, "first_offset": -0.4e-3,
+         "gain_b": 2.003, "cubic_b": 0.02, "dac_b": 1.004, "offset_b": -0.7e-3, "prev_b": -0.2e-3}
+LOW_B = {"gain_a": 2.003, "cubic_a": 0.02, "dac_a": 1.004, "offset_a": -0.7e-3, "prev_a": -0.2e-3,
+         "first_gain": 2.001, "first_offset": 0.6e-3,
+         "gain_b": 1.996, "cubic_b": -0.04, "dac_b": 0.995, "offset_b": 0.5e-3, "prev_b": 0.3e-3}
+
+
+# RESIDUE FIT
+@pytest.mark.parametrize("params", [LOW_A, LOW_B], ids=["bank_a_low", "bank_b_low"])
+def test_fit_returns_known_terms(params):
+    fit = bp.fit_residues(chain(params))
+    for name, value in params.items():
+        assert fit[name] == pytest.approx(value, abs=1e-7), name
+    assert fit["fit_rms_a"] < 1e-9 and fit["fit_rms_b"] < 1e-9
+
+
+def test_fit_keeps_signs_of_cubic_and_previous_digit():
+    fit = bp.fit_residues(chain(LOW_A))
+    assert fit["cubic_a"] < 0 < fit["cubic_b"]
+    assert fit["prev_b"] < 0 < fit["prev_a"]
+    assert fit["first_offset"] < 0 < fit["offset_a"]
+
+
+def test_fit_through_record_file(tmp_path):
+    path = tmp_path / "residue.txt"
+    bp.write_record(path, chain(LOW_B))
+    fit = bp.fit_residues(bp.read_record(path))
+    assert fit["gain_b"] == pytest.approx(1.996, abs=1e-7)
+    assert fit["gain_a"] == pytest.approx(2.003, abs=1e-7)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(bp.ExtractError, match="line 3"):
+        bp.read_record(CASES / "block_residue_garbled.txt")
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(bp.ExtractError, match="cannot read"):
+        bp.read_record(tmp_path / "residue.txt")
+
+
+def test_short_record_fails():
+    rows = bp.read_record(CASES / "block_residue_short.txt")
+    with pytest.raises(bp.ExtractError, match="at least 8"):
+        bp.fit_residues(rows)
+
+
+def test_record_without_wide_residues_fails():
+    rows = chain(LOW_A, inputs=(0.2, -0.25))
+    with pytest.raises(bp.ExtractError, match="beyond"):
+        bp.fit_residues(rows)
+
+
+def test_digits_from_dac_controls():
+    samples = [{"bank": "a", "first": True}, {"bank": "b", "first": False}, {"bank": "a", "first": False},
+               {"bank": "a", "first": True}]
+    levels = [(0.49, 0.46, 1.2, 0.0), (0.46, 0.41, 0.0, 1.2), (0.41, 0.31, 0.0, 0.0), (-0.48, -0.44, 0.0, 1.2)]
+    lines = []
+    for index, (vin, vout, dp, dn) in enumerate(levels):
+        lines += [f"vin_{index}            =  {vin:e}", f"vout_{index}           =  {vout:e}",
+                  f"ref_{index}            =  5.149e-01", f"dp_{index}             =  {dp:e}",
+                  f"dn_{index}             =  {dn:e}"]
+    rows = bp.residue_record("\n".join(lines), samples)
+    assert [row["digit"] for row in rows] == [1, -1, 0, -1]
+    assert [row["prev"] for row in rows] == [0, 1, -1, 0]
+    assert rows[1]["vin"] == pytest.approx(0.46) and rows[1]["vout"] == pytest.approx(0.41)
+
+
+def test_frame_order_of_banks():
+    phases = bp.frame_phases(4)
+    assert phases[0] >= {"sample_in_a", "reset_opamp", "subadc_in"}
+    assert phases[1] >= {"amp_a", "sample_out_b", "strobe"}
+    assert phases[2] >= {"amp_b", "sample_out_a", "strobe"}
+    assert phases[4] >= {"amp_b", "reset_a", "hold_sample"} and "strobe" not in phases[4]
+    _, _, samples = bp.residue_schedule((0.4, -0.4), 4)
+    assert [(s["bank"], s["first"]) for s in samples] == [("a", True), ("b", False), ("a", False),
+                                                         ("a", True), ("b", False), ("a", False)]
+    assert [s["phase"] for s in samples] == [1, 2, 3, 6, 7, 8]
+
+
+def test_control_closed_at_start():
+    text = bp.pwl([(0.0, 24e-9), (50.5e-9, 74e-9)], 1.2)
+    assert text.startswith("0.000n 1.2 24.000n 1.2 24.500n 0")
+    with pytest.raises(bp.ExtractError):
+        bp.pwl([(1e-9, 5e-9), (4e-9, 8e-9)], 1.2)
+
+
+# THRESHOLDS
+def threshold_log(**changes):
+    figures = {"thr_hi_in": 0.1275, "thr_lo_in": -0.1269, "thr_hi_res": 0.1282, "thr_lo_res": -0.1302,
+               "open_hi_in": 0, "open_lo_in": 0, "open_hi_res": 0, "open_lo_res": 0,
+               "search_failed": 0, "searched_phases": 20}
+    figures.update(changes)
+    return "\n".join(f"{name} = {value}" for name, value in figures.items() if value is not None)
+
+
+def test_thresholds_read_with_their_signs():
+    found = bp.threshold_figures(threshold_log())
+    assert found == {"thr_hi_in": 0.1275, "thr_lo_in": -0.1269, "thr_hi_res": 0.1282, "thr_lo_res": -0.1302}
+
+
+@pytest.mark.parametrize("changes", [{"search_failed": 1}, {"open_lo_res": 1}, {"thr_hi_res": None},
+                                     {"thr_lo_in": 0.1269}, {"thr_hi_in": "nan"}])
+def test_threshold_search_that_did_not_finish_fails(changes):
+    with pytest.raises(bp.ExtractError):
+        bp.threshold_figures(threshold_log(**changes))
+
+
+# LOOP
+STATIC = {"gm_ro_centre": 60.0, "gm_ro_low": 40.0, "gm_ro_high": 50.0, "clip_low": 0.55, "clip_high": 0.52,
+          "ifb_ratio": 1.002}
+TRANSIENT = {"loop_gain": 0.35, "hold_share": 0.075, "feedback_step": 0.18, "held_bit": 0.0}
+
+
+@pytest.mark.parametrize("low, high, clip_low, clip_high", [(40.0, 50.0, 0.55, 0.52), (50.0, 40.0, 0.52, 0.55)])
+def test_leak_and_clip_at_the_worse_end_in_both_orders(low, high, clip_low, clip_high):
+    static = dict(STATIC, gm_ro_low=low, gm_ro_high=high, clip_low=clip_low, clip_high=clip_high)
+    params = bp.loop_params(TRANSIENT, static)
+    assert params["leak"] == pytest.approx(2 * 0.35 / 40.0)
+    assert params["state_clip"] == pytest.approx(0.52)
+    assert params["loop_gain"] == 0.35 and params["hold_share"] == 0.075 and params["ifb_ratio"] == 1.002
+
+
+@pytest.mark.parametrize("transient", [dict(TRANSIENT, loop_gain=0.02), dict(TRANSIENT, hold_share=-0.01)])
+def test_loop_figures_out_of_reason_fail(transient):
+    with pytest.raises(bp.ExtractError):
+        bp.loop_params(transient, STATIC)
+
+
+# NOISE
+def test_resistor_noise_against_4ktr():
+    density = math.sqrt(4 * bp.BOLTZMANN * KELVIN * 1250.0)
+    assert bp.resistor_noise_ratio(1250.0, density, KELVIN) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("factor", [0.0, 0.5, 2.0])
+def test_resistor_noise_missing_or_off_fails(factor):
+    density = factor * math.sqrt(4 * bp.BOLTZMANN * KELVIN * 1250.0)
+    with pytest.raises(bp.ExtractError, match="thermal noise"):
+        bp.resistor_noise_ratio(1250.0, density, KELVIN)
+
+
+def test_noise_referred_to_the_input():
+    assert bp.input_referred_noise(100e-6, 0.0, 0.0) == pytest.approx(100e-6)
+    assert bp.input_referred_noise(0.0, 400e-6, 0.0) == pytest.approx(400e-6 * math.sqrt(1 / 4 + 1 / 64 + 1 / 1024))
+    assert bp.input_referred_noise(0.0, 0.0, 400e-6) == pytest.approx(400e-6 * math.sqrt(1 / 16 + 1 / 256))
+
+
+# FIGURES AND PARAMETERS
+@pytest.mark.parametrize("text", ["gain = 2.0", "gm_ro = abc\ngain = 2", "gm_ro = nan\ngain = 2"])
+def test_missing_or_garbled_figure_fails(text):
+    with pytest.raises(bp.ExtractError):
+        bp.read_figures(text, ["gm_ro", "gain"])
+
+
+def test_meas_and_echo_lines_are_read():
+    figures = bp.read_figures("gm_ro_low           =  5.376982e+01\nloop_gain = 0.361909\n",
+                              ["gm_ro_low", "loop_gain"])
+    assert figures == {"gm_ro_low": pytest.approx(53.76982), "loop_gain": pytest.approx(0.361909)}
+
+
+def plausible_params():
+    params = {name: (low + high) / 2 for name, (low, high) in bp.PLAUSIBLE.items()}
+    return params
+
+
+def test_params_file_round_trip(tmp_path):
+    params = plausible_params()
+    bp.write_params(tmp_path / "params.txt", params)
+    assert bp.read_params(tmp_path / "params.txt") == pytest.approx(params)
+    lines = (tmp_path / "params.txt").read_text().splitlines()
+    assert [line.split(" = ")[0] for line in lines] == bp.NAMES
+
+
+def test_params_file_garbled_or_short_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    bp.write_params(path, plausible_params())
+    path.write_text(path.read_text().replace("leak = ", "leak: "))
+    with pytest.raises(bp.ExtractError, match="line"):
+        bp.read_params(path)
+    path.write_text("vref = 0.52\n")
+    with pytest.raises(bp.ExtractError, match="lacks"):
+        bp.read_params(path)
+
+
+def test_implausible_parameter_fails():
+    params = plausible_params()
+    bp.check_plausible(params)
+    params["gain_b"] = 4.0
+    with pytest.raises(bp.ExtractError, match="gain_b"):
+        bp.check_plausible(params)
