@@ -6,6 +6,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -13,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import adc_measure  # noqa: E402
+import block_params  # noqa: E402
+import model_run  # noqa: E402
 
 PERIOD = 50e-9
 FRAME = 4 * PERIOD
@@ -180,10 +183,26 @@ def main():
                                             inputs[part * share:(part + 1) * share], stop))
         runs.append(folder)
 
+    # MODEL PARAMETERS
+    # The block decks run beside the converter, one thread, at the same corner and seed.
+    blocks = {}
+
+    def extract():
+        try:
+            blocks["params"] = block_params.extract(out / "blocks", os.environ["SIGNOFF_HEADER"],
+                                                    os.environ["SIGNOFF_NETLIST"], corner, vdd, dvdd)
+        except Exception as error:  # reported below, and the bench fails
+            blocks["error"] = error
+
+    (out / "blocks").mkdir(exist_ok=True)
+    extraction = threading.Thread(target=extract)
+    extraction.start()
+
     # RUNS
     # ivlng can deadlock its two threads at the start of a cosimulation; such a run uses no CPU
     # and is started again from scratch.
     restarts, codes, stalled = run_parts(runs)
+    extraction.join()
     for folder, count in restarts.items():
         print(f"# {folder.name}: the cosimulation stalled and was started again {count} times")
     print(f"cosim_restarts = {sum(restarts.values())}")
@@ -213,8 +232,29 @@ def main():
     print(f"# CPU {cpu.ru_utime + cpu.ru_stime:.0f} s for {PARTS} runs of {stop * 1e6:.2f} us, "
           f"{(cpu.ru_utime + cpu.ru_stime) / (PARTS * stop / FRAME):.1f} s per frame")
     records = [str(folder / "adc.txt") for folder in runs]
-    return adc_measure.main(records + ["--inputs", str(out / "inputs.txt"), "--vdd", str(vdd),
-                                       "--dvdd", str(dvdd)])
+    try:
+        result = adc_measure.measure(records, inputs, vdd, dvdd)
+    except (adc_measure.MeasureError, OSError, ValueError) as error:
+        print(f"adc: {error}", file=sys.stderr)
+        return 1
+    adc_measure.report(inputs, result)
+
+    # MODEL ON THE SAME INPUTS
+    if "error" in blocks:
+        print(f"adc: the block runs for the model failed: {blocks['error']}", file=sys.stderr)
+        return 1
+    try:
+        model = model_run.dc_codes(blocks["params"], inputs, out / "model")
+    except Exception as error:
+        print(f"adc: the model run failed: {error}", file=sys.stderr)
+        return 1
+    if len(model) != len(inputs):
+        print(f"adc: the model gave {len(model)} codes for {len(inputs)} inputs", file=sys.stderr)
+        return 1
+    for k, (v, code, estimate) in enumerate(zip(inputs, result["judged"], model)):
+        print(f"# input {k}: {v:+.4f} V, transistors {code:+d}, model {estimate:+d}")
+    print(f"model_diff_lsb = {max(abs(a - b) for a, b in zip(result['judged'], model)):.0f}")
+    return 0
 
 
 if __name__ == "__main__":
