@@ -994,16 +994,17 @@ def noise(folder, header, netlist, vdd, kelvin):
 RESIDUE_INPUTS = (0.49, -0.48)              # V; each frame's first residues reach +-0.46 V
 RESIDUE_CYCLES = 10
 
-# Bounds outside which a parameter comes from a broken run, not from the circuit.
+# Bounds outside which a parameter comes from a broken run, not from the circuit. They stay wide,
+# so that a poor circuit still reaches the model and moves its figures.
 PLAUSIBLE = {
-    "gain_a": (1.8, 2.2), "gain_b": (1.8, 2.2), "first_gain": (1.8, 2.2),
-    "dac_a": (0.9, 1.1), "dac_b": (0.9, 1.1),
+    "gain_a": (1.5, 2.5), "gain_b": (1.5, 2.5), "first_gain": (1.5, 2.5),
+    "dac_a": (0.5, 1.5), "dac_b": (0.5, 1.5),
     "cubic_a": (-1.0, 1.0), "cubic_b": (-1.0, 1.0),
     "offset_a": (-0.02, 0.02), "offset_b": (-0.02, 0.02), "first_offset": (-0.02, 0.02),
     "prev_a": (-0.01, 0.01), "prev_b": (-0.01, 0.01),
     "thr_hi_in": (REACH[0], REACH[1]), "thr_hi_res": (REACH[0], REACH[1]),
     "thr_lo_in": (-REACH[1], -REACH[0]), "thr_lo_res": (-REACH[1], -REACH[0]),
-    "loop_gain": (0.1, 1.0), "leak": (0.0, 0.2), "state_clip": (0.1, 1.0), "ifb_ratio": (0.8, 1.2),
+    "loop_gain": (0.1, 1.0), "leak": (0.0, 0.2), "state_clip": (0.1, 1.0), "ifb_ratio": (0.2, 5.0),
     "hold_share": (0.0, 0.5), "noise_rms": (1e-6, 1e-3), "vref": (0.5, 0.54),
 }
 
