@@ -534,7 +534,9 @@ def threshold_deck(header, netlist, vdd):
              "xsub inp inn outp outn vrefp vrefn sub_in sub_res stb en enb hi lo avdd avdd 0 subadc",
              "chi hi 0 10f", "clo lo 0 10f", "",
              "* DC SERVOS"] + servo_lines("", summing=True) + [
-             ".options method=gear reltol=1e-3 rshunt=1e12",
+             "* At reltol 1e-3 two of six tt mismatch samples stopped at 5 ps with a time step too",
+             "* small on vcmi.",
+             ".options method=gear reltol=1e-4 rshunt=1e12",
              ".control",
              "save hi lo inp inn outp outn",
              f"stop when time = {2 * PHASE * 1e9 + 0.25:.3f}n",
