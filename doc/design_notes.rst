@@ -620,6 +620,15 @@ Measurement code
   r6 beyond +-Vref/2 saturates the count, so that word can be 2 LSB off in a
   settled converter, and the wake read 1.8999 us. The wake now judges both
   words of each run's first input and the second word of every later input.
+- **The model's parameters were held to the design's own range.** The block
+  runs refused an Ifb ratio outside 0.8 to 1.2 as a broken run, so a replica
+  drawn with twice its degeneration (ratio 0.62) never reached the model and
+  the sndr figure was missing instead of low. The bounds now catch only a run
+  that went wrong, and that fault reads 59.3 dB at tt (``signoff sim ... sndr``
+  on a patched copy).
+- **The threshold staircase stopped at 5 ps.** At reltol 1e-3 two of six tt
+  mismatch samples of the sndr bench stopped with a time step too small on
+  vcmi. The staircase now runs at reltol 1e-4, about 46 s a run.
 - **A stalled cosimulation ran on to the time limit.** After its two restarts a
   stalled run was left alone until signoff stopped the bench. It now stops
   every run at once and fails, and the bench prints the restart count as
