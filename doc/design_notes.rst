@@ -602,6 +602,49 @@ Measurement code
   every run at once and fails, and the bench prints the restart count as
   cosim_restarts.
 
+Model parameters
+----------------
+
+The block runs behind the sndr bench (``scripts/block_params.py``) met the
+failures below. The figures come from copies of its decks run with ngspice at
+tt without mismatch unless a corner is named. They are scratch runs and are not
+kept.
+
+- **The first residues moved by 0.7 mV with the CMFB started from .ic.** The
+  short residue deck first set the CMFB node with ``.ic`` to the CMFB's
+  reference diode, 0.381 V, while the node settles near 0.365 V, and the
+  CMFB's switched capacitors started empty. The output CM started far off and
+  the first frame's residues were up to 0.7 mV off a run with the node settled.
+  The deck now sets the CMFB node and the summing nodes at the operating point
+  through 1 MH inductors from behavioural sources, which carry no current
+  change worth counting in the run, and starts with PH closed, so that the
+  CMFB's capacitors hold their steady charge. On the same inputs the fit's rms
+  residual fell from 0.10 and 0.27 mV (banks A and B) to 0.04 and 0.18 mV.
+- **The last cycle of a frame does not fit its bank.** It drives the hold
+  capacitors from their old level and sat up to 0.6 mV off the fit, while the
+  other cycles stay within 0.3 mV. It is no longer recorded.
+- **Gear at reltol 2e-3 and the trapezoidal method moved the residues.** The
+  first residue moved by 0.2 mV at reltol 2e-3, and bank B's first residue by
+  0.2 mV with the trapezoidal method, against 0.07 mV between 1e-3 and 5e-4.
+  The residue deck stays at Gear with reltol 1e-3 and KLU. At 1e-4 its
+  operating point did not converge.
+- **Closed bootstrapped switches opened in the noise runs.** At ss_cold the
+  input sample read 1.19 mV rms, fourteen times its kT/C. A closed
+  bootstrapped switch has no DC level on its capacitor, so at the operating
+  point its gate followed the 1 Tohm node shunts toward VSS, the switch opened
+  and the bank's plates floated. At tt leakage had held the gates up. A servo
+  now holds the top plate of each bootstrapped switch at 0.85 of the supply
+  above its bottom plate, and the run fails unless the sampling bank's plates
+  reach their sources within 10 mV.
+- **Leakage noise on the summing nodes.** Integrated from 1 kHz, an amplify
+  phase read 529 uV at ff_hot, 372 uV of it below 1 MHz with a 1/f^2 slope:
+  the shot noise of the open switches' junction and gate leakage, integrating
+  on Cf. In the converter a summing node starts afresh in every phase, so that
+  current integrates for 25 ns at most. The amplify phases are now integrated
+  from 1 MHz, where the .noise integral of a current on a capacitor equals its
+  charge over one phase. The op-amp's flicker noise below 1 MHz is left out
+  with it.
+
 
 Integrator at the hot, low-supply crossings
 -------------------------------------------

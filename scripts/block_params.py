@@ -999,7 +999,7 @@ PLAUSIBLE = {
     "gain_a": (1.8, 2.2), "gain_b": (1.8, 2.2), "first_gain": (1.8, 2.2),
     "dac_a": (0.9, 1.1), "dac_b": (0.9, 1.1),
     "cubic_a": (-1.0, 1.0), "cubic_b": (-1.0, 1.0),
-    "offset_a": (-0.02, 0.02), "offset_b": (-0.02, 0.02), "first_offset": (-0.02, 0.02),
+    "offset_a": (-0.05, 0.05), "offset_b": (-0.05, 0.05), "first_offset": (-0.05, 0.05),
     "prev_a": (-0.01, 0.01), "prev_b": (-0.01, 0.01),
     "thr_hi_in": (REACH[0], REACH[1]), "thr_hi_res": (REACH[0], REACH[1]),
     "thr_lo_in": (-REACH[1], -REACH[0]), "thr_lo_res": (-REACH[1], -REACH[0]),

@@ -89,4 +89,4 @@ pytest, and the IHP SG13G2 kit.
 | `scripts/` | measurement code |
 | `tests/` | pytest tests, cases and planted faults |
 | `signoff/` | configurations (kayshape of kind models, mdac_core of kind analog), locked limits and the pending list; `signoff/crossed/` holds the crossed corners that `make crossings` runs outside CI |
-| `doc/` | block interfaces, design review, design notes |
+| `doc/` | block interfaces, design review, design notes, model parameters |
