@@ -651,8 +651,9 @@ LOOP_PERIOD = 50e-9
 
 
 def loop_transient_deck(header, netlist, vdd):
-    """Hold H0 at +0.2 V and H1 at -0.2 V, integrate each for a period with the loop comparator idle
-    after one strobe, so that the feedback steers the same way throughout."""
+    """Hold H0 at +0.1 V and H1 at -0.2 V and integrate each for about a period. The loop comparator
+    is strobed once, 10 ns after the integrator's reset opens, so that the feedback steers the same
+    way throughout both slopes."""
     lines = ["* residue loop: integrator slope per volt at the Gm input and charge sharing at a swap",
              includes(header, netlist, ["kayshape_ana", "dsm"]), "",
              f"vdd avdd 0 {vdd}",
@@ -663,7 +664,7 @@ def loop_transient_deck(header, netlist, vdd):
              "xbias en ib_opa ib_dsm vcmi avdd 0 bias_beta",
              "xmopa ib_opa ib_opa avdd avdd sg13_lv_pmos w=25u l=0.5u ng=4 m=1", "",
              "* RESIDUES, STANDING IN FOR THE OP-AMP OUTPUT",
-             "vres res 0 pwl(0 0.2 25n 0.2 25.5n -0.2)",
+             "vres res 0 pwl(0 0.1 25n 0.1 25.5n -0.2)",
              f"bop op_s 0 v = {VCM} + v(res) / 2", f"bon on_s 0 v = {VCM} - v(res) / 2",
              f"rop op_s op {SOURCE_OHMS}", f"ron on_s on {SOURCE_OHMS}", "",
              "* CONTROLS",
@@ -672,7 +673,7 @@ def loop_transient_deck(header, netlist, vdd):
              f"vhg0 hg0_s 0 pwl(0 {vdd} 99.5n {vdd} 100n 0)",
              f"vhg1 hg1_s 0 pwl(0 0 100.5n 0 101n {vdd})",
              f"vrst rst_s 0 pwl(0 {vdd} 49.5n {vdd} 50n 0)",
-             f"vlstb lstb_s 0 pwl(0 0 40n 0 40.5n {vdd} 45n {vdd} 45.5n 0)"]
+             f"vlstb lstb_s 0 pwl(0 0 60n 0 60.5n {vdd} 65n {vdd} 65.5n 0)"]
     for name in ("hs0", "hs1", "hg0", "hg1", "rst", "lstb"):
         lines.append(f"r{name} {name}_s {name} {SOURCE_OHMS}")
     lines += ["", "xdut op on vrefp vcm ib_dsm en enb hs0 hs1 hg0 hg1 rst lstb ds_bit avdd_loop avdd 0 dsm",
@@ -685,24 +686,22 @@ def loop_transient_deck(header, netlist, vdd):
               "let state = v(xdut.intp) - v(xdut.intn)",
               "let gm_in = v(xdut.gip) - v(xdut.gin)",
               "let held = v(xdut.h1p) - v(xdut.h1n)",
-              "meas tran state_a1 find state at=60n",
-              "meas tran state_a2 find state at=95n",
+              "meas tran state_a1 find state at=67n",
+              "meas tran state_a2 find state at=97n",
               "meas tran state_b1 find state at=110n",
               "meas tran state_b2 find state at=145n",
-              "meas tran gm_a find gm_in at=95n",
+              "meas tran gm_a find gm_in at=97n",
               "meas tran gm_b find gm_in at=145n",
               "meas tran gm_before find gm_in at=99.5n",
               "meas tran gm_after find gm_in at=104n",
               "meas tran held_b find held at=99.5n",
               "meas tran bit find v(ds_bit) at=140n",
-              f"let slope_a = (state_a2 - state_a1) / 35n * {LOOP_PERIOD}",
+              f"let slope_a = (state_a2 - state_a1) / 30n * {LOOP_PERIOD}",
               f"let slope_b = (state_b2 - state_b1) / 35n * {LOOP_PERIOD}",
               "let loop_gain = (slope_a - slope_b) / (gm_a - gm_b) / 2",
-              "let feedback_step = (slope_a + slope_b) / 2 - (gm_a + gm_b) / 2 * 2 * loop_gain",
               "let hold_share = (gm_after - held_b) / (gm_before - held_b)",
               'echo "loop_gain = $&loop_gain"',
               'echo "hold_share = $&hold_share"',
-              'echo "feedback_step = $&feedback_step"',
               'echo "held_bit = $&bit"',
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -785,7 +784,7 @@ def loop_dc_deck(header, netlist, vdd):
 STATE_END = 0.4                             # V of differential state where Gm Ro is read
 GAIN_STEP = 0.01
 
-LOOP_TRANSIENT = ["loop_gain", "hold_share", "feedback_step", "held_bit"]
+LOOP_TRANSIENT = ["loop_gain", "hold_share", "held_bit"]
 LOOP_STATIC = ["gm_ro_centre", "gm_ro_low", "gm_ro_high", "clip_low", "clip_high", "ifb_ratio"]
 
 

@@ -143,7 +143,7 @@ def test_threshold_search_that_did_not_finish_fails(changes):
 # LOOP
 STATIC = {"gm_ro_centre": 60.0, "gm_ro_low": 40.0, "gm_ro_high": 50.0, "clip_low": 0.55, "clip_high": 0.52,
           "ifb_ratio": 1.002}
-TRANSIENT = {"loop_gain": 0.35, "hold_share": 0.075, "feedback_step": 0.18, "held_bit": 0.0}
+TRANSIENT = {"loop_gain": 0.35, "hold_share": 0.075, "held_bit": 0.0}
 
 
 @pytest.mark.parametrize("low, high, clip_low, clip_high", [(40.0, 50.0, 0.55, 0.52), (50.0, 40.0, 0.52, 0.55)])
