@@ -143,7 +143,7 @@ def test_threshold_search_that_did_not_finish_fails(changes):
 # LOOP
 STATIC = {"gm_ro_centre": 60.0, "gm_ro_low": 40.0, "gm_ro_high": 50.0, "clip_low": 0.55, "clip_high": 0.52,
           "ifb_ratio": 1.002}
-TRANSIENT = {"loop_gain": 0.35, "hold_share": 0.075, "feedback_step": 0.18, "held_bit": 0.0}
+TRANSIENT = {"loop_gain": 0.35, "hold_share": 0.075, "held_bit": 0.0}
 
 
 @pytest.mark.parametrize("low, high, clip_low, clip_high", [(40.0, 50.0, 0.55, 0.52), (50.0, 40.0, 0.52, 0.55)])
@@ -223,3 +223,25 @@ def test_implausible_parameter_fails():
     params["gain_b"] = 4.0
     with pytest.raises(bp.ExtractError, match="gain_b"):
         bp.check_plausible(params)
+
+
+# RETRY AT THE TIGHTER TOLERANCE
+def test_time_step_failure_is_run_once_more_at_tighter_tolerance(tmp_path, monkeypatch):
+    seen = []
+
+    def fake(folder, name, text, timeout):
+        seen.append((name, "reltol=1e-4" in text))
+        if len(seen) == 1:
+            raise bp.ExtractError(f"{name} failed (Timestep too small), see log")
+        return "ok"
+    monkeypatch.setattr(bp, "run_once", fake)
+    assert bp.run_deck(tmp_path, "deck", ".options reltol=1e-3\n") == "ok"
+    assert seen == [("deck", False), ("deck_retry", True)]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    def fake(folder, name, text, timeout):
+        raise bp.ExtractError(f"{name} failed (Error: no such vector), see log")
+    monkeypatch.setattr(bp, "run_once", fake)
+    with pytest.raises(bp.ExtractError, match="no such vector"):
+        bp.run_deck(tmp_path, "deck", ".options reltol=1e-3\n")
