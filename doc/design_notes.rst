@@ -468,11 +468,16 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
 
 The row stays pending. The same circuit gives 1.9986 and 2.0034 on one
 stimulus and 2.0019 and 1.9924 on another, so the four-term fit does not
-describe the residue to the row's 0.1 %. Before the gain can be judged we must
-make the residue path's thresholds hold (the kickback reaches the op-amp's
-output through the mux, and the comparator bench does not drive that path from
-the op-amp), and fit the first cycle and each cycle's previous-digit term on
-their own.
+describe the residue to the row's 0.1 %. Since the preamps the residue path's
+thresholds sit within 0.9 to 1.7 mV of the input path's (the threshold
+staircase of the sndr bench), so that cause is gone. The residue deck of the
+sndr bench, on the same extracted core, fits its residues with a first-cycle
+gain and offset and a cubic term to 0.04 to 0.20 mV rms, against 0.51 to
+0.77 mV here. The XSPICE bridges and gates of the digit latch in this bench
+keep their default 1 ns delays, which would release the DAC 2 to 3 ns into the
+next phase. That was read from the deck and has not been rerun. The next step
+is to set those delays, fit the first cycle on its own, and run the samples
+again.
 
 Attempts on the comparator threshold rows
 -----------------------------------------
