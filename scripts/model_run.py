@@ -161,6 +161,17 @@ def dc_averages(params, inputs, folder, average=sndr_measure.AVERAGE):
     return [sum(words[1:]) / average for words in run_dc(params, inputs, folder, frames=average + 1)[0]]
 
 
+def parse_pair(text, where):
+    """Name and value of one 'name = value' setting; where says what to blame."""
+    name, equals, value = (part.strip() for part in text.partition("="))
+    if not equals or not name.isidentifier() or not value:
+        raise ModelError(f"{where} is not 'name = value': {text!r}")
+    try:
+        return name, int(value) if name in INTEGER_PARAMETERS else float(value)
+    except ValueError:
+        raise ModelError(f"{where}: {value!r} is not a number") from None
+
+
 def read_params(path):
     """name = value a line; blank lines and lines from # on are skipped."""
     params = {}
@@ -172,30 +183,16 @@ def read_params(path):
         text = line.split("#", 1)[0].strip()
         if not text:
             continue
-        name, equals, value = (part.strip() for part in text.partition("="))
-        if not equals or not name.isidentifier() or not value:
-            raise ModelError(f"{path} line {number} is not 'name = value': {line.strip()!r}")
+        name, value = parse_pair(text, f"{path} line {number}")
         if name in params:
             raise ModelError(f"{path} line {number} gives {name} a second time")
-        try:
-            params[name] = int(value) if name in INTEGER_PARAMETERS else float(value)
-        except ValueError:
-            raise ModelError(f"{path} line {number}: {value!r} is not a number") from None
+        params[name] = value
     return params
 
 
 def parse_settings(settings):
     """name=value pairs from the command line, given after the file and taking precedence."""
-    params = {}
-    for setting in settings:
-        name, equals, value = (part.strip() for part in setting.partition("="))
-        if not equals or not name.isidentifier() or not value:
-            raise ModelError(f"--set {setting!r} is not name=value")
-        try:
-            params[name] = int(value) if name in INTEGER_PARAMETERS else float(value)
-        except ValueError:
-            raise ModelError(f"--set {setting!r}: {value!r} is not a number") from None
-    return params
+    return dict(parse_pair(setting, f"--set {setting!r}") for setting in settings)
 
 
 def main(argv=None):
