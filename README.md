@@ -16,35 +16,36 @@ converter is duty-cycled: it wakes in about a microsecond and leaks little while
 
 ## Results
 
-Figures are from `signoff sim signoff/kayshape.toml BENCH` runs on 2026-12-20 at the corner named, with the mismatch
-samples of each row where it has them, and the whole-converter, residue and power-down figures from the clean-clone run
-of `.ci/run` on 1f89d36 (SIGNOFF OPEN for kayshape, SIGNOFF PASS for mdac_core). residue_gain and the whole converter
-use the extracted layout of mdac_core; every other block is simulated from its schematic. The limits are the
-specification's, and `signoff/pending` lists what is not met.
+Figures are from the clean-clone run of `.ci/run` on 0107625 on 2026-12-20 (SIGNOFF OPEN for kayshape with 25 of 27
+rows met and both open rows on `signoff/pending`, SIGNOFF PASS for mdac_core), with the mismatch samples of each row
+where it has them. The whole converter, residue_gain and the block runs of the sndr bench use the extracted layout of
+mdac_core, every other block its schematic, and the SNDR is taken on the real-number model with those block
+parameters. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC codes from the end-point line | <= 2 LSB | 1.18 | 1.91 | 1.27 | adc (extracted core) |
-| Wake time, EN to the first good code | <= 1.5 us | 0.900 | 1.500 | 0.900 | adc (extracted core) |
-| Active power, both supplies | <= 2.4 mW | 1.84 | | | adc (extracted core) |
+| DC codes from the end-point line | <= 2 LSB | 1.18 | 2.00 | 1.09 | adc (extracted core) |
+| Raw offset and gain error before trim | reported | -0.5 LSB, 0.94 % | 0.0 LSB, 0.32 % | -0.5 LSB, 0.94 % | adc (extracted core) |
+| Wake time, EN to the first good code | <= 1.5 us | 0.900 | 1.100 | 0.900 | adc (extracted core) |
+| Active power, both supplies, sequencer excluded | <= 2.4 mW | 1.89 | | | adc (extracted core); the routed sequencer adds 0.18 mW (flow, 0.5 transitions a clock) |
+| Model against transistors on the 12 DC codes | <= 1 LSB | 1 | 1 | 1 | adc, model with block parameters |
+| SNDR, -1 dBFS at 49.7 kHz, 16-word average | >= 62 dB | 69.60; seeds 65.57 to 69.77 | seeds 50.19 to 69.54 (missed) | seeds 68.77 to 69.48, two without a figure | sndr, model with block parameters (pending) |
 | Powered-down AVDD current | <= 250 nA | | | 76.6 | adc_off |
-| Residue gain, worse bank | 1.996 to 2.004 | 1.9924 (missed) | no figure | 2.0039 | mdac_gain (extracted core) without mismatch; 9 of 30 samples in CI gave 1.9924 to 2.0240, the rest failed in the fit (pending) |
-| Op-amp differential phase margin | >= 60 deg | 80.5 | 82.4 | 78.3 | opamp_loop |
-| Op-amp CM phase margin | >= 45 deg | 79.6 | 81.8 | 79.0 | opamp_loop |
-| Op-amp loop crossover | >= 90 MHz | 106.0 | 111.4 | 103.9 | opamp_loop |
-| Op-amp recovery from an output kick | <= 200 uV | | 16.6 | | opamp_kick |
+| Residue gain, worse bank, 10 samples | 1.996 to 2.004 | 1.9934 to 2.0053 | 1.9698 to 2.0283 | 1.9977 to 2.0043 | mdac_gain (extracted core); 15 of 30 samples gave a figure (pending) |
+| Op-amp differential phase margin | >= 60 deg | 82.9 | 83.2 | 81.8 | opamp_loop |
+| Op-amp CM phase margin | >= 45 deg | 80.3 | 82.1 | 80.7 | opamp_loop |
+| Op-amp loop crossover | >= 90 MHz | 102.3 | 110.2 | 95.5 | opamp_loop |
+| Op-amp recovery from an output kick | <= 200 uV | | 16.7 | | opamp_kick |
 | Integrator CM phase margin | >= 45 deg | 83.3 | 86.9 | 78.6 | gmc_loop |
 | Integrator Gm Ro at the swing ends | >= 20 | 54.4 | 48.3 | 56.2 | gmc_loop |
 | Bias start-up, EN and 100 us supply ramp | <= 500 ns | 138.1 | 169.2 | 118.9 | bias_start |
 | Bias off current | <= 30 nA | | | 4.9 | bias_start |
 | Loop feedback Ifb / (Gm Vref), 10 samples | 0.97 to 1.03 | 0.9965 to 1.0077 | | | ifb_ratio |
-| Comparator threshold error, mean +- 3 sigma | +-10 mV | -15.2 to 12.8 (missed) | | | comparator |
-| Comparator decision at 1 mV | <= 1 ns | 0.69 | 0.92 | 0.57 | comparator |
+| Comparator threshold error, mean +- 3 sigma, 10 samples | +-10 mV | HI -6.35 to 4.05, LO -5.65 to 4.34 | | | comparator (static preamps) |
+| Comparator decision at 1 mV | <= 1 ns | 0.44 | 0.63 | 0.39 | comparator |
 | Bootstrapped switch on-resistance | <= 340 ohm | | 127 | | switch_ron |
-| MDAC array (Cs + Cf) / Cf, extracted | 1.998 to 2.002 | 1.9998, 1.9996 | 1.9998, 1.9997 | 1.9997, 1.9996 | mdac_core_ratio |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic |
 | Sequencer slack setup, hold; violations | >= 0, >= 0; 0 | 18.8, 0.07 ns; 0 | | | flow |
-| Model agreement, SNDR on the model | <= 1 LSB, >= 62 dB | not built | | | adc, sndr |
 
 The mdac_core layout passes the kit's DRC and an LVS match (`signoff run signoff/mdac_core.toml`). The converter's
 three supply gates are thick-oxide sg13_hv_pmos devices used only as power switches, the one device type outside
@@ -89,4 +90,4 @@ pytest, and the IHP SG13G2 kit.
 | `scripts/` | measurement code |
 | `tests/` | pytest tests, cases and planted faults |
 | `signoff/` | configurations (kayshape of kind models, mdac_core of kind analog), locked limits and the pending list; `signoff/crossed/` holds the crossed corners that `make crossings` runs outside CI |
-| `doc/` | block interfaces, design review, design notes, model parameters |
+| `doc/` | datasheet, block interfaces, real-number model, design review, design notes, plots (made by `scripts/plots.py`) |
