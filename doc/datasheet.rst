@@ -13,7 +13,7 @@ each sample. The last residue is held on a capacitor and measured during the
 next frame by a continuous-time first-order Gm-C loop (MASH 0-1), so the loop's
 error is first-order shaped and the 16-word average resolves far below one LSB.
 The converter is duty-cycled. Its first good word comes 0.9 us after enable at
-tt and 1.5 us at ss_cold, and it draws under 100 nA from AVDD while off.
+tt and ff_hot and 1.1 us at ss_cold, and it draws under 100 nA from AVDD while off.
 
 The IP is two cells. kayshape_ana holds every analog block and the switch
 drivers, and kayshape_seq is the SystemVerilog sequencer that sets the switch
@@ -154,8 +154,8 @@ Wake and power-down:
 .. image:: plot_wake.png
    :width: 100%
 
-The plot above shows one part of a whole-converter run at tt (``build/sim_adc``,
-part 0, 2026-12-20, extracted core, comparators before the static preamps). The
+The plot above shows one part of the whole-converter run at tt in the
+clean-clone run on 0107625 (part 0, extracted core, static preamps). The
 upper panel has each word at VALID + 5 ns against the ideal code of the input
 being held, and the lower panel the AVDD current with its mean over each
 clock.
@@ -186,7 +186,7 @@ cycle's range. Two bounds follow:
   (r1, r2 and r3 reach 0.48, 0.44 and 0.36 V at a 0.5 V input). Taking the
   range as the +-0.5 V of the input, the bound is (0.5 - 0.26) / 2 = 120 mV.
 
-The measured threshold error is -7.4 to +4.7 mV at 3 sigma, more than a decade
+The measured threshold error is -7.4 to +4.7 mV at 3 sigma (10 samples at each corner, signoff sim comparator), more than a decade
 inside either bound. Before the static preamps, the comparators' kickback on
 the op-amp output moved the residue path's thresholds out by 68 mV or more at
 ss_cold (design notes, section Attempts on the residue gain row), which is
@@ -253,25 +253,29 @@ measured value of each term where a run has one.
    * - Thermal noise, .noise estimate
      - 165 uV rms per sample at ff_hot
      - about 77.5 dB
-     - not yet measured
-     -
+     - 201, 171 and 231 uV at tt, ss_cold and ff_hot, above the budget
+     - block runs of the sndr bench, ``signoff sim ... sndr --samples 0`` on
+       0107625 (``build/s11_sndr_nom``)
    * - Residue gain error (finite gain, settling, mismatch)
      - 0.1 %
      - about 70 dB
-     - worse bank 1.9924 at tt (0.38 %, missed), 2.0039 at ff_hot, no figure
-       at ss_cold, without mismatch. Array ratio within 0.02 % of 2.
-     - extracted core, clean-clone run on 1f89d36 (mdac_gain,
-       mdac_core_ratio)
+     - 1.9934 to 2.0053 (tt), 1.9698 to 2.0283 (ss_cold) and 1.9977 to
+       2.0043 (ff_hot) over the samples that gave a figure (missed). The
+       sndr bench's residue fit reads 2.0001 to 2.0072 without mismatch.
+       Array ratio within 0.02 % of 2.
+     - extracted core, clean-clone run on 0107625 (mdac_gain,
+       mdac_core_ratio), ``build/s11_sndr_nom``
    * - Previous-digit term
      - 0.2 mV
      -
-     - 0.77 mV (bank A) at tt
-     - extracted core, ``build/s11_rg_tt``
+     - 0.18 to 0.73 mV from the sndr bench's fit, 0.77 mV (bank A) at tt
+       from the residue bench's
+     - extracted core, ``build/s11_sndr_nom``, ``build/s11_rg_tt``
    * - Hold swap charge sharing
      - 6 % of each residue step
      - 0.7 dB off quantization
-     - not yet measured
-     -
+     - 6.7 to 8.3 %
+     - ``build/s11_sndr_nom``
    * - Loop full scale Ifb / (Gm Vref)
      - 3 %
      - about 80 dB
@@ -290,9 +294,10 @@ measured value of each term where a run has one.
    * - Sum
      -
      - about 67 dB
-     - model with every budget term 69.66 to 70.37 dB (seeds 1 to 6). From
-       block-extracted parameters not yet measured.
-     - model, ``model_run.py sndr --params model/budget.params``
+     - 69.60 dB at tt from block parameters without mismatch; 69.66 to
+       70.37 dB with every budget term (seeds 1 to 6)
+     - model, clean-clone run on 0107625; ``model_run.py sndr --params
+       model/budget.params``
 
 The hand figure for quantization is 1/768 LSB squared in a 16-word average
 against a tone of 210.4 LSB (Real-number model, section Results).
@@ -300,255 +305,71 @@ against a tone of 210.4 LSB (Real-number model, section Results).
 .. image:: plot_spectrum.png
    :width: 100%
 
-The spectrum is the model with the architecture's budget terms at seed 1
-(``build/model_budget``), computed by the same 16-word average and FFT as the
-SNDR figure. The tone reads -1.36 dBFS because the host's average lowers a
-49.7 kHz tone by 0.36 dB.
+The spectrum is the sndr run at tt without mismatch in the clean-clone run on
+0107625, the model with its block parameters, computed by the same 16-word
+average and FFT as the SNDR figure. The host's average lowers a 49.7 kHz tone
+by 0.36 dB.
 
 Results
 -------
 
-Figures come from these runs:
+Every figure below is from the clean-clone run of ``.ci/run`` on 0107625
+(2026-12-20). The whole converter and the residue bench use the extracted
+layout of mdac_core and every other block its schematic. The SNDR and the
+model agreement are taken on the real-number model with the parameters that
+block runs on the same netlists gave at the same corner and seed. The limits
+are the specification's.
 
-- clean clone: ``.ci/run`` on 1f89d36 (SIGNOFF OPEN for kayshape, SIGNOFF PASS
-  for mdac_core). The whole converter, the residue bench and the
-  powered-down current use the extracted layout of mdac_core, and every other
-  block its schematic. These runs predate the static preamps of the comparator
-  pair.
-- signoff sim: ``signoff sim signoff/kayshape.toml BENCH --corner C`` on
-  2026-12-20, on schematics, with each row's mismatch samples where it has
-  them.
-- model: ``python3 scripts/model_run.py sndr``, ideal or with
-  ``--params model/budget.params``.
-- flow: ``bash flow/run.sh``, the routed sequencer.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 26 12 10 10 10 14 18
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - From
-     - Run
-   * - DC codes from the end-point line (LSB)
-     - 2
-     - 1.18
-     - 1.91
-     - 1.27
-     - extracted core
-     - clean clone, adc
-   * - Raw offset (LSB) and gain error (%) before trim
-     - reported
-     - waits
-     - waits
-     - waits
-     - extracted core
-     - waits for the clean-clone run, adc
-   * - Wake, EN to the first good code (us)
-     - 1.5
-     - 0.900
-     - 1.500
-     - 0.900
-     - extracted core
-     - clean clone, adc
-   * - Active power, AVDD and DVDD, sequencer excluded (mW)
-     - 2.4 at tt
-     - 1.84
-     -
-     -
-     - extracted core
-     - clean clone, adc
-   * - Sequencer power, 0.5 transitions per clock (uW)
-     - reported
-     - 175.5
-     -
-     -
-     - routed block
-     - flow
-   * - Powered-down AVDD current (nA)
-     - 250 at ff_hot
-     -
-     -
-     - 76.6
-     - extracted core
-     - clean clone, adc_off
-   * - Residue gain, worse bank
-     - 1.996 to 2.004
-     - 1.9924 (missed)
-     - no figure
-     - 2.0039
-     - extracted core
-     - clean clone, mdac_gain, without mismatch (pending)
-   * - MDAC array (Cs + Cf) / Cf, banks A and B
-     - 1.998 to 2.002
-     - 1.9998, 1.9996
-     - 1.9998, 1.9997
-     - 1.9997, 1.9996
-     - extracted core
-     - clean clone, mdac_core_ratio
-   * - Op-amp differential phase margin (deg)
-     - 60
-     - 80.5
-     - 82.4
-     - 78.3
-     - schematic
-     - signoff sim, opamp_loop
-   * - Op-amp CM phase margin (deg)
-     - 45
-     - 79.6
-     - 81.8
-     - 79.0
-     - schematic
-     - signoff sim, opamp_loop
-   * - Op-amp loop crossover (MHz)
-     - 90
-     - 106.0
-     - 111.4
-     - 103.9
-     - schematic
-     - signoff sim, opamp_loop
-   * - Op-amp recovery from an output kick (uV)
-     - 200
-     -
-     - 16.6
-     -
-     - schematic
-     - signoff sim, opamp_kick
-   * - Comparator with static preamps, threshold error, mean +- 3 sigma (mV)
-     - +-10
-     - -6.35 to 4.34
-     - -7.39 to 4.71
-     - -7.02 to 4.65
-     - schematic
-     - signoff sim, comparator, 10 samples
-   * - Comparator with static preamps, decision at 1 mV (ns)
-     - 1
-     - 0.437
-     - 0.635
-     - 0.393
-     - schematic
-     - signoff sim, comparator
-   * - Integrator CM phase margin (deg)
-     - 45
-     - 83.3
-     - 86.9
-     - 78.6
-     - schematic
-     - signoff sim, gmc_loop
-   * - Integrator Gm Ro at the swing ends
-     - 20
-     - 54.4
-     - 48.3
-     - 56.2
-     - schematic
-     - signoff sim, gmc_loop
-   * - Loop feedback Ifb / (Gm Vref), 10 samples
-     - 0.97 to 1.03
-     - 0.9965 to 1.0077
-     - 0.9953 to 1.0106
-     - 0.9983 to 1.0070
-     - schematic
-     - signoff sim, ifb_ratio
-   * - Bias start-up after EN and a 100 us supply ramp (ns)
-     - 500
-     - 138.1
-     - 169.2
-     - 118.9
-     - schematic
-     - signoff sim, bias_start
-   * - Bias off current (nA)
-     - 30
-     -
-     -
-     - 4.9
-     - schematic
-     - signoff sim, bias_start
-   * - Bootstrapped switch on-resistance (ohm)
-     - 340
-     -
-     - 127
-     -
-     - schematic
-     - signoff sim, switch_ron
-   * - Sequencer bench failures, unknown outputs after reset
-     - 0, 0
-     - 0, 0
-     -
-     -
-     - RTL
-     - signoff sim, logic
-   * - Sequencer slack setup, hold (ns), violations
-     - 0, 0, 0
-     - 18.8, 0.07, 0
-     -
-     -
-     - routed block
-     - flow, slow and fast corners with 5 % derate
-   * - SNDR, -1 dBFS near 50 kHz, 16-word average (dB)
-     - 62
-     - 71.93 ideal, 69.66 to 70.37 with the budget terms
-     -
-     -
-     - model
-     - model. From block-extracted parameters not yet measured.
-   * - Model against transistors on the 12 DC codes (LSB)
-     - 1
-     - not yet measured
-     -
-     -
-     -
-     -
-
-Limits are the specification's, and a lone number is a maximum or a minimum as
-the row reads. The stretch wake of 0.8 us is missed (0.900 us at tt). The
-stretch SNDR of 68 dB waits for the model with block-extracted parameters, like
-the binding SNDR row.
+=============================================== ============== ================ ================ ================
+Figure                                          Limit          tt               ss_cold          ff_hot
+=============================================== ============== ================ ================ ================
+DC codes from the end-point line (LSB)          at most 2      1.18             2.00             1.09
+Raw offset (LSB), gain error (%), before trim   reported       -0.5, 0.94       0.0, 0.32        -0.5, 0.94
+Wake, EN to the first good code (us)            at most 1.5    0.900            1.100            0.900
+Active power, sequencer excluded (mW)           2.4 at tt      1.89
+Sequencer, routed, 0.5 transitions a clock (mW) reported       0.18
+Model against transistors, 12 DC codes (LSB)    at most 1      1                1                1
+SNDR, model, no mismatch (dB)                   at least 62    69.60
+SNDR, model, six seeds (dB)                     at least 62    65.57 to 69.77   50.19 to 69.54   68.77 to 69.48
+Powered-down AVDD current (nA)                  250 at ff_hot                                    76.6
+Residue gain, worse bank, 10 samples            1.996 to 2.004 1.9934 to 2.0053 1.9698 to 2.0283 1.9977 to 2.0043
+Op-amp differential phase margin (deg)          at least 60    82.9             83.2             81.8
+Op-amp loop crossover (MHz)                     at least 90    102.3            110.2            95.5
+Integrator Gm Ro at the swing ends              at least 20    54.4             48.3             56.2
+Bias start-up (ns)                              at most 500    138.1            169.2            118.9
+Comparator threshold, mean +- 3 sigma (mV)      +-10           -6.35 to 4.34
+Comparator decision at 1 mV (ns)                at most 1      0.44             0.63             0.39
+=============================================== ============== ================ ================ ================
 
 Notes on the table:
 
-- The comparator rows are taken with a static preamp in front of each StrongARM
-  (design review, finding D7). Every whole-converter and residue figure from the clean
-  clone was taken with the comparators before the preamps, whose threshold
-  error was -15.2 to 12.8 mV at tt and decision 0.69, 0.92 and 0.57 ns.
-- The op-amp rows were taken with the old comparators as the op-amp's load.
-  With the preamps as load, ``signoff sim ... opamp_loop`` reads a crossover of
-  102.3, 110.2 and 95.5 MHz at tt, ss_cold and ff_hot, with differential
-  margins of 81.8 deg or more and CM margins of 80.3 deg or more.
-- A later adc run at tt with the preamps (``build/s11_adc_tt``, 2026-12-20, not
-  a sign-off) reads 1.36 LSB on the DC codes, 1.885 mW and a wake of 1.90 us.
-  The wake misses 1.5 us because in one part the first word after a step to
-  -0.31 V lies 2.04 LSB from the line through the other parts' codes, and the
-  wake rule judges every word after the wake.
-- power_mw of the adc bench holds the analog block and its drivers only. The
-  sequencer runs as a cosimulation there and draws nothing, so its power is
-  the routed block's estimate at tt with 0.5 transitions per clock on every net
-  but the clock and EN. The two together come to about 2.02 mW at tt.
-- DVDD draws about 1 uA while off (1026.7 nA at ff_hot, design notes, section
-  Power-down), all of it in phasegen and swdrv.
-- The residue gain row stays pending. With 10 mismatch samples a corner in the
-  clean clone, 9 of 30 runs gave a figure (1.9924 to 2.0240) and the rest
-  failed in the residue script (design notes, section Attempts on the residue
-  gain row).
+- The SNDR row is not met. Two ff_hot seeds stopped in a block deck, and the
+  two low ss_cold seeds (50.19 and 60.68 dB) come with residue fits whose cubic
+  term (0.13 and 0.03) and offsets of 5 to 7 mV are not separated from the gain
+  by the eight residues a bank. Without mismatch every corner reads 69.4 to
+  70.0 dB.
+- The residue gain row is not met, and 15 of its 30 samples gave no figure
+  (design notes, section Attempts on the residue gain row).
+- The model agreement is an integer count of LSB. It reads 1 at every corner,
+  and the same tt records against the model with the DAC step set to 1.0 in
+  place of the measured 0.990 read 3.
+- The wake judges both words of each run's first input and the second word of
+  every later input, against a line through the other runs' codes. The first
+  word after a 0.27 V step can lie 2 LSB off in a settled converter.
+- DVDD draws about 1 uA while off (1026.7 nA at ff_hot), all of it in phasegen
+  and swdrv.
 
 .. image:: plot_dc_codes.png
    :width: 100%
 
-The DC codes above are an older whole-converter run at the three corners
-(``build/sim_adc``, 2026-12-20, extracted core, comparators before the static
-preamps). It reads 0.91, 1.91 and 0.82 LSB, against 1.18, 1.91 and 1.27 LSB
-in the clean clone.
-
 .. image:: plot_residue.png
    :width: 100%
 
-The residue transfer is the latest residue bench at tt without mismatch
+The residue transfer is the residue bench at tt without mismatch
 (``build/s11_rg_tt``, 2026-12-20, extracted core, static preamps). Its fit
-gives 2.0001 for bank A and 1.9950 for bank B, so it misses the row too. The
-lower panel is each residue's distance from 2 vin - d Vref with the reference
-as the bench measured it.
+gives 2.0001 for bank A and 1.9950 for bank B. The lower panel is each
+residue's distance from 2 vin - d Vref with the reference as the bench
+measured it.
 
 Plots
 -----
@@ -559,19 +380,21 @@ the run's own folders:
 
 .. code-block:: text
 
-   python3 scripts/plots.py dc build/sim_adc/spec/adc/{tt,ss_cold,ff_hot}/command.log \
-       --label "signoff sim adc, build/sim_adc (2026-12-20), extracted core, comparators without preamps" \
+   python3 scripts/plots.py dc build/ci_0107625/adc/{tt,ss_cold,ff_hot}/command.log \
+       --label "clean-clone .ci/run on 0107625 (2026-12-20), adc, extracted core" \
        --out doc/plot_dc_codes.png
    python3 scripts/plots.py residue build/s11_rg_tt/spec/mdac_gain/tt/residue.txt \
        --label "signoff sim mdac_gain tt, build/s11_rg_tt (2026-12-20), extracted core, no mismatch" \
        --out doc/plot_residue.png
-   python3 scripts/plots.py wake build/sim_adc/spec/adc/tt/part0 \
-       --label "signoff sim adc tt, build/sim_adc part0 (2026-12-20), extracted core, comparators without preamps" \
+   python3 scripts/plots.py wake build/ci_0107625/adc/tt/part0 \
+       --label "clean-clone .ci/run on 0107625 (2026-12-20), adc tt part0, extracted core" \
        --out doc/plot_wake.png
-   python3 scripts/model_run.py sndr --params model/budget.params --out build/model_budget
-   python3 scripts/plots.py spectrum build/model_budget/sndr_words.txt \
-       --label "model with the architecture's budget terms, seed 1 (model_run.py sndr, build/model_budget)" \
+   python3 scripts/plots.py spectrum build/ci_0107625/sndr/tt/sndr_words.txt \
+       --label "clean-clone .ci/run on 0107625 (2026-12-20), sndr tt, model with block parameters" \
        --out doc/plot_spectrum.png
+
+Here build/ci_0107625 holds the adc and sndr folders of that run's
+build/signoff/kayshape/spec.
 
 ``dc`` takes the command.log of an adc run at each corner. ``residue`` takes
 the residue.txt of a mdac_gain run. ``wake`` takes one part folder of an adc

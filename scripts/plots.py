@@ -21,6 +21,7 @@ VREF = 0.52
 WORD_SETTLE = 5e-9                          # after the VALID rise, as the adc bench reads
 INPUT_LINE = re.compile(r"# input (\d+): ([+-]?\d+\.\d+) V, code ([+-]?\d+), "
                         r"([+-]?\d+\.\d+) LSB from the end-point line")
+MODEL_LINE = re.compile(r"# input \d+: [+-]?\d+\.\d+ V, transistors [+-]?\d+, model [+-]?\d+")
 FIGURE_LINE = re.compile(r"code_err_lsb = ([0-9.]+)")
 
 
@@ -70,6 +71,8 @@ def read_command_log(path):
     rows = []
     worst = None
     for number, line in enumerate(lines, start=1):
+        if MODEL_LINE.fullmatch(line.strip()):
+            continue
         if line.startswith("# input"):
             match = INPUT_LINE.fullmatch(line.strip())
             if not match:
