@@ -59,30 +59,34 @@ def decode_words(time, valid, bits, level, settle):
     return words
 
 
-def endpoint_errors(inputs, codes):
-    """Each code's distance in LSB from the line through the codes of the lowest and the highest input."""
-    inputs = np.asarray(inputs, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if len(inputs) != len(codes) or len(inputs) < 3:
-        raise MeasureError(f"{len(codes)} codes for {len(inputs)} inputs")
+def endpoint_line(inputs, codes):
+    """Slope and 0 V intercept of the line through the codes of the lowest and the highest input."""
     low, high = np.argmin(inputs), np.argmax(inputs)
     if inputs[high] == inputs[low]:
         raise MeasureError("the end points have the same input")
     slope = (codes[high] - codes[low]) / (inputs[high] - inputs[low])
-    return codes - (codes[low] + slope * (inputs - inputs[low]))
+    return slope, codes[low] - slope * inputs[low]
+
+
+def endpoint_errors(inputs, codes):
+    """Each code's distance in LSB from the end-point line."""
+    inputs = np.asarray(inputs, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if len(inputs) != len(codes) or len(inputs) < 3:
+        raise MeasureError(f"{len(codes)} codes for {len(inputs)} inputs")
+    slope, intercept = endpoint_line(inputs, codes)
+    return codes - (intercept + slope * inputs)
 
 
 def raw_offset_gain(inputs, codes, vref):
     """Offset in LSB at 0 V and gain error in percent of the end-point line, before any trim."""
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
-    if len(inputs) != len(codes) or len(inputs) < 2 or np.ptp(inputs) == 0:
+    if len(inputs) != len(codes) or len(inputs) < 2:
         raise MeasureError(f"{len(codes)} codes for {len(inputs)} inputs")
     if not vref > 0:
         raise MeasureError(f"reference {vref} V")
-    low, high = np.argmin(inputs), np.argmax(inputs)
-    slope = (codes[high] - codes[low]) / (inputs[high] - inputs[low])
-    offset = codes[low] - slope * inputs[low]
+    slope, offset = endpoint_line(inputs, codes)
     return offset, 100.0 * (slope * vref / (1 << (WORD_BITS - 1)) - 1.0)
 
 
