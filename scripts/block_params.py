@@ -48,9 +48,6 @@ def write_spiceinit(folder):
 CPU_SECONDS = {}                            # CPU time of each deck run, by deck name
 
 
-RETRIES = []                                # decks run again at the tighter tolerance
-
-
 def run_deck(folder, name, text, timeout=900):
     """Run one deck, and once more at reltol 1e-4 when it stops with a time step too small."""
     try:
@@ -58,7 +55,6 @@ def run_deck(folder, name, text, timeout=900):
     except ExtractError as error:
         if "too small" not in str(error).lower() or "reltol=1e-3" not in text:
             raise
-        RETRIES.append(name)
         return run_once(folder, f"{name}_retry", text.replace("reltol=1e-3", "reltol=1e-4"), timeout)
 
 
@@ -1091,7 +1087,7 @@ def extract(folder, header, netlist, corner, vdd, dvdd):
                     "gm_ro": loop_figures["gm_ro"], "gm_ro_centre": loop_figures["gm_ro_centre"],
                     "noise_sample": noise_figures["noise_sample"], "noise_amp_a": noise_figures["noise_amp_a"],
                     "noise_amp_b": noise_figures["noise_amp_b"], "rppd_noise_ratio": ratio,
-                    "retried": " ".join(RETRIES) or "none"})
+                    "retried": " ".join(name for name in CPU_SECONDS if name.endswith("_retry")) or "none"})
     (folder / "details.txt").write_text("".join(f"{name} = {value}\n" for name, value in details.items()))
     return params
 
