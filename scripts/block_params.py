@@ -119,6 +119,7 @@ def includes(header, netlist, levels):
 # leaves the output within 50 mV of zero.
 SERVO_HENRY = "1meg"
 SERVO_GAIN = 0.1
+BOOTSTRAP = 0.85                            # a closed bootstrapped switch's top plate over its bottom plate, in VDD
 
 
 def servo_lines(prefix, summing):
@@ -682,7 +683,13 @@ def loop_transient_deck(header, netlist, vdd):
     lines += ["", "xdut op on vrefp vcm ib_dsm en enb hs0 hs1 hg0 hg1 rst lstb ds_bit avdd_loop avdd 0 dsm",
               "xgate enb avdd avdd_loop 0 supply_gate fingers={fingers_loop}",
               "cbit ds_bit 0 10f", "",
-              ".options method=gear reltol=1e-3",
+              "* DC SERVOS",
+              "* The hold capacitors start at VCM, and the integrator's reset switch, closed from the",
+              "* start, holds its bootstrap as the noise deck's switches do.",
+              f"bservo_rst servo_rst 0 v = v(xdut.xrst.bot) + {BOOTSTRAP * vdd:.4f}",
+              f"lservo_rst servo_rst xdut.xrst.top {SERVO_HENRY}"]
+    lines += [f"lservo_{node} vcm xdut.{node} {SERVO_HENRY}" for node in ("h0p", "h0n", "h1p", "h1n")]
+    lines += [".options method=gear reltol=1e-3 noopiter",
               ".control",
               "save xdut.intp xdut.intn xdut.gip xdut.gin xdut.h1p xdut.h1n ds_bit",
               "tran 0.5n 150n 0 0.5n",
@@ -843,7 +850,6 @@ SAMPLED_BANK = {"sample": "a", "amp_a": "b", "amp_b": "a"}
 BOOTSTRAPPED = ["xisap", "xifap", "xisan", "xifan", "xrst", "xdzap", "xdzan", "xdzbp", "xdzbn",
                 "xofap", "xofan", "xofbp", "xofbn", "xosap", "xosan", "xosbp", "xosbn"]
 MUX_BOOTSTRAPPED = ["xin_p", "xin_n", "xrin_p", "xrin_n", "xres_p", "xres_n", "xrres_p", "xrres_n"]
-BOOTSTRAP = 0.85
 MDAC_CONTROLS = ["a_top", "a_opin", "a_in", "a_cso", "a_cfo", "a_dp", "a_dn", "a_dz",
                  "b_top", "b_opin", "b_cso", "b_cfo", "b_dp", "b_dn", "b_dz",
                  "oa_rst", "sub_in", "sub_res", "stb", "hs0", "ph", "pl"]
