@@ -628,6 +628,15 @@ kept.
   0.2 mV with the trapezoidal method, against 0.07 mV between 1e-3 and 5e-4.
   The residue deck stays at Gear with reltol 1e-3 and KLU. At 1e-4 its
   operating point did not converge.
+- **Operating points that did not converge.** With the summing nodes servoed
+  at the full output difference, the residue deck's operating point failed at
+  ss_cold in mismatch sample 1 (gmin and source stepping, then the transient
+  start). A tenth of the output difference converged there and at every other
+  corner and sample tried. The loop transient's operating point failed at
+  ss_cold after its first residue moved from 0.2 to 0.1 V, because its
+  integrator reset is a bootstrapped switch that starts closed and the hold
+  capacitors floated. The reset switch and the hold capacitors are now servoed
+  as well.
 - **Closed bootstrapped switches opened in the noise runs.** At ss_cold the
   input sample read 1.19 mV rms, fourteen times its kT/C. A closed
   bootstrapped switch has no DC level on its capacitor, so at the operating
