@@ -636,7 +636,10 @@ kept.
   ss_cold after its first residue moved from 0.2 to 0.1 V, because its
   integrator reset is a bootstrapped switch that starts closed and the hold
   capacitors floated. The reset switch and the hold capacitors are now servoed
-  as well.
+  as well. At ff_hot in mismatch sample 1, the DC sweep that reads Gm Ro
+  started at a state of -0.41 V and settled on a saturated state that its
+  servo could not hold, so Gm Ro read 0.29. Both sweeps now start from the
+  centre, and the run fails unless the servo holds the state within 1 mV.
 - **Closed bootstrapped switches opened in the noise runs.** At ss_cold the
   input sample read 1.19 mV rms, fourteen times its kT/C. A closed
   bootstrapped switch has no DC level on its capacitor, so at the operating

@@ -94,37 +94,37 @@ rms residual are in mV, the noise in uV rms.
 ================== ========= ========= =========
 Parameter          tt        ss_cold   ff_hot
 ================== ========= ========= =========
-gain_a             2.00009   2.00706   2.00137
-cubic_a            0.0048    -0.0213   0.0008
-dac_a              0.99012   0.99390   0.98944
-offset_a           0.14      0.15      0.15
-prev_a             -0.29     -0.32     -0.29
-first_gain         1.99741   2.00741   1.99894
-first_offset       -0.18     0.13      0.02
-gain_b             2.00277   2.00231   2.00134
-cubic_b            -0.0098   0.0094    -0.0087
-dac_b              0.99101   0.99320   0.98928
-offset_b           -0.65     -0.60     -0.77
-prev_b             -0.29     -0.73     -0.18
+gain_a             2.00008   2.00720   2.00140
+cubic_a            0.0047    -0.0210   0.0006
+dac_a              0.99012   0.99402   0.98942
+offset_a           0.14      0.14      0.15
+prev_a             -0.29     -0.33     -0.29
+first_gain         1.99743   2.00748   1.99897
+first_offset       -0.18     0.12      0.02
+gain_b             2.00284   2.00229   2.00132
+cubic_b            -0.0101   0.0097    -0.0086
+dac_b              0.99103   0.99322   0.98928
+offset_b           -0.66     -0.60     -0.78
+prev_b             -0.30     -0.73     -0.18
 thr_hi_in          127.0     127.0     127.0
 thr_lo_in          -127.0    -127.0    -127.0
-thr_hi_res         128.2     128.7     128.2
+thr_hi_res         128.2     128.7     128.1
 thr_lo_res         -128.2    -127.9    -128.1
-loop_gain          0.3603    0.2921    0.4271
-leak               0.0134    0.0077    0.0213
+loop_gain          0.3602    0.2923    0.4244
+leak               0.0134    0.0077    0.0212
 state_clip         0.521     0.510     0.516
 ifb_ratio          1.0017    1.0091    0.9979
-hold_share         0.0747    0.0660    0.0819
+hold_share         0.0748    0.0664    0.0827
 noise_rms          201       171       231
-fit rms, bank A    0.04      0.15      0.03
+fit rms, bank A    0.04      0.16      0.03
 fit rms, bank B    0.15      0.18      0.20
-CPU time, s        177       203       165
+CPU time, s        154       179       180
 ================== ========= ========= =========
 
 - The DAC steps near 0.990 of vref follow the reference at the array, which
   the threshold ladder's current pulls to 0.515 V behind the 50 ohm sources.
 - At ss_cold bank A's gain and DAC step are both about 0.35 % above their tt
-  values, and its fit leaves 0.15 mV rms against 0.04 mV at tt. The residue
+  values, and its fit leaves 0.16 mV rms against 0.04 mV at tt. The residue
   bench (mdac_gain) gives no figure at ss_cold to compare, since its own fit
   fails there, and a four-term fit of its record leaves 1.5 mV rms.
 - The residue path's thresholds lie 0.9 to 1.7 mV further out than the input

@@ -115,8 +115,8 @@ def includes(header, netlist, levels):
 # current grows by under 2 pA and moves a held node by microvolts. At 1 kHz it is 6 Gohm, so the
 # noise bands are left alone too. The CMFB node takes the level at which its switched capacitors
 # carry no charge, VBREF + (output CM - VCM). The summing nodes follow a tenth of the output
-# difference: at full loop gain the operating point failed at ss_cold with mismatch, and a tenth
-# leaves the output within 50 mV of zero.
+# difference: at full loop gain the operating point failed at ss_cold with mismatch. A tenth leaves
+# ten times the op-amp's offset on the output, 83 mV in one sample at ff_hot.
 SERVO_HENRY = "1meg"
 SERVO_GAIN = 0.1
 BOOTSTRAP = 0.85                            # a closed bootstrapped switch's top plate over its bottom plate, in VDD
@@ -763,16 +763,27 @@ def loop_dc_deck(header, netlist, vdd):
              "* The plain Newton start does not converge here, so gmin stepping begins at once.",
              ".options reltol=1e-5 abstol=1e-14 noopiter",
              ".control",
-             "* DC gain as the state's step over the input's step while the servo holds the state",
-             f"dc vtarget -{STATE_END + GAIN_STEP} {STATE_END + GAIN_STEP} {GAIN_STEP}",
-             "let state = v(outp) - v(outn)",
-             "let drive = v(inp) - v(inn)",
-             "let last = length(state) - 1",
-             "let middle = last / 2"]
-    for label, index in (("low", "1"), ("centre", "middle"), ("high", "last - 1")):
-        lines += [f"let gm_ro_{label} = (state[{index} + 1] - state[{index} - 1]) / "
-                  f"(drive[{index} + 1] - drive[{index} - 1])",
-                  f'echo "gm_ro_{label} = $&gm_ro_{label}"']
+             "* DC gain as the state's step over the input's step while the servo holds the state.",
+             "* Each sweep starts from the centre: begun at -0.41 V, one sample's first point settled",
+             "* on a saturated state that the servo could not hold.",
+             f"dc vtarget 0 {STATE_END + GAIN_STEP} {GAIN_STEP}",
+             "let up_state = v(outp) - v(outn)",
+             "let up_drive = v(inp) - v(inn)",
+             f"dc vtarget 0 -{STATE_END + GAIN_STEP} -{GAIN_STEP}",
+             "let down_state = v(outp) - v(outn)",
+             "let down_drive = v(inp) - v(inn)",
+             "let last = length(down_state) - 1",
+             "let up_state = dc1.up_state",
+             "let up_drive = dc1.up_drive",
+             "let gm_ro_centre = (up_state[1] - down_state[1]) / (up_drive[1] - down_drive[1])",
+             "let gm_ro_low = (down_state[last - 2] - down_state[last]) / (down_drive[last - 2] - down_drive[last])",
+             "let gm_ro_high = (up_state[last] - up_state[last - 2]) / (up_drive[last] - up_drive[last - 2])",
+             "let state_low = down_state[last - 1]",
+             "let state_high = up_state[last - 1]",
+             'echo "state_low = $&state_low"',
+             'echo "state_high = $&state_high"']
+    for label in ("low", "centre", "high"):
+        lines.append(f'echo "gm_ro_{label} = $&gm_ro_{label}"')
     lines += ["alter vtarget dc = 0", "alter vservo dc = 0",
               "dc vsw -0.6 0.6 1.2",
               "let swing = v(outp) - v(outn)",
@@ -797,7 +808,8 @@ STATE_END = 0.4                             # V of differential state where Gm R
 GAIN_STEP = 0.01
 
 LOOP_TRANSIENT = ["loop_gain", "hold_share", "held_bit"]
-LOOP_STATIC = ["gm_ro_centre", "gm_ro_low", "gm_ro_high", "clip_low", "clip_high", "ifb_ratio"]
+LOOP_STATIC = ["gm_ro_centre", "gm_ro_low", "gm_ro_high", "state_low", "state_high", "clip_low", "clip_high",
+               "ifb_ratio"]
 
 
 def loop(folder, header, netlist, vdd):
@@ -805,6 +817,9 @@ def loop(folder, header, netlist, vdd):
                              LOOP_TRANSIENT, "loop_tran")
     static = read_figures(run_deck(folder, "loop_dc", loop_dc_deck(header, netlist, vdd)),
                           LOOP_STATIC, "loop_dc")
+    if abs(static["state_low"] + STATE_END) > 1e-3 or abs(static["state_high"] - STATE_END) > 1e-3:
+        raise ExtractError(f"loop_dc: the servo held the state at {static['state_low']:.4f} and "
+                           f"{static['state_high']:.4f} V, not at -+{STATE_END} V")
     if 0.1 * vdd < transient["held_bit"] < 0.9 * vdd:
         raise ExtractError(f"loop_tran: the loop comparator's bit sits at {transient['held_bit']:.3f} V, "
                            "so the feedback was not steady")
@@ -981,7 +996,7 @@ def noise(folder, header, netlist, vdd, kelvin):
         names += [f"noise_{state}", f"out_cm_{state}", f"out_diff_{state}", f"plate_error_{state}"]
     figures = read_figures(output, names, "noise")
     for state in NOISE_STATES:
-        if abs(figures[f"out_cm_{state}"] - VCM) > 0.1 or abs(figures[f"out_diff_{state}"]) > 0.05:
+        if abs(figures[f"out_cm_{state}"] - VCM) > 0.1 or abs(figures[f"out_diff_{state}"]) > 0.2:
             raise ExtractError(f"noise, state {state}: the op-amp's operating point is off, output CM "
                                f"{figures[f'out_cm_{state}']:.3f} V and difference "
                                f"{figures[f'out_diff_{state}'] * 1e3:.1f} mV")
