@@ -134,6 +134,20 @@ CPU time, s        154       179       180
 - Each amplify phase leaves 270 to 360 uV rms on the sampling bank, so the
   noise at the input, 171 to 231 uV, is above the 165 uV of the architecture's
   error budget.
-- Two mismatch samples at tt (``--samples 2``) read gains of 1.99911 and
-  1.99987 (bank A), 1.99987 and 2.00007 (bank B), residue offsets down to
-  -10.7 mV, input-path thresholds of 129 to 131 mV, and 201 uV of noise.
+- Two mismatch samples at each corner (``--samples 2``) all ran through.
+
+  ========= ================ ================ ============== ==========
+  Corner    gain_a           gain_b           offsets, mV    noise, uV
+  ========= ================ ================ ============== ==========
+  tt        1.99912, 1.99989 1.99991, 2.00003 -1.6 to -10.7  202, 201
+  ss_cold   1.99991, 1.98888 1.99740, 2.02140 -0.9 to 2.9    173, 170
+  ff_hot    1.99985, 2.00086 2.00161, 2.00283 -4.1 to -19.1  231, 228
+  ========= ================ ================ ============== ==========
+
+  In the second sample at ss_cold the fourth residue met a threshold and the
+  first frame's last three stayed within 5 mV of zero, so bank B's eight
+  residues hardly separate its gain from its cubic term: 2.02140 with
+  -0.081 V/V^3, which still follows every sample within 0.6 mV. Eight
+  residues a bank leave the gain and the cubic term uncertain to about 0.1 %
+  at the fit's 0.2 mV residual, while the transfer curve over the sampled
+  range holds.
