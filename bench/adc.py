@@ -93,8 +93,9 @@ a_roles [{" ".join(f"role{i}" for i in range(26))}] [{role_ports}] to_level
 a_word [valid {word}] [valid_a {word_a}] to_level
 
 * 1 Tohm from every node to ground: without it runs at ff_hot stopped with a time step too
-* small at a role edge, and it moves a held node by under 2 uV in a frame.
-.options method=trap klu rshunt=1e12
+* small at a role edge, and it moves a held node by under 2 uV in a frame. reltol 2e-3 takes a
+* quarter off the CPU time, and the judged words stayed within one count of those at 1e-3.
+.options method=trap klu rshunt=1e12 reltol=2e-3
 .control
 save v(valid_a) {" ".join(f"v(w{i}_a)" for i in range(8, -1, -1))} v(en) i(vavdd) i(vdvdd) v(role5_a)
 tran 1n {stop:.4e}

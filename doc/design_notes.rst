@@ -276,6 +276,19 @@ Whole converter
   device evaluation. The default tolerances, the KLU solver and a 1 ns step
   limit cut it to about 4 minutes a microsecond while idle. The 12 inputs run
   as three parallel runs of four, each from its own wake.
+- **The adc bench timed out at ss_cold in CI.** signoff starts the benches in
+  the order of the rows, so the 30 residue-gain samples went first and the adc
+  runs began 24 minutes in. With 17 processes on 8 cores each adc run then
+  needed more than the bench's 60 minutes, against about 35 CPU-minutes on an
+  idle core. We compared tolerances on copies of the tt run of the first four
+  inputs, cut at 1.35 us and run side by side (``build/speed_reltol``, the
+  folders ``tt_short_v0`` to ``v3``). reltol = 2e-3 took 642 s against 834 s,
+  looser abstol and vntol saved 3 % and Gear cost 35 % more. At 2e-3 the whole
+  first run of 2.6 us took 1306, 1511 and 1584 CPU-seconds at tt, ss_cold and
+  ff_hot, and its judged words matched the clean-clone run on 0107625 at tt
+  and ff_hot and differed by one count in one word at ss_cold, where the
+  loop's last count toggles. The bench now runs at 2e-3 with a 75 minute
+  time-out.
 
 Power-down
 ----------
