@@ -285,9 +285,9 @@ Whole converter
   folders ``tt_short_v0`` to ``v3``). reltol = 2e-3 took 642 s against 834 s,
   looser abstol and vntol saved 3 % and Gear cost 35 % more. At 2e-3 the whole
   first run of 2.6 us took 1306, 1511 and 1584 CPU-seconds at tt, ss_cold and
-  ff_hot, and its judged words matched the clean-clone run on 0107625 at tt
-  and ff_hot and differed by one count in one word at ss_cold, where the
-  loop's last count toggles. The bench now runs at 2e-3 with a 75 minute
+  ff_hot. Its judged words matched the clean-clone run on 0107625 at ff_hot,
+  and at tt and ss_cold one of the four differed by one count, where the
+  loop's last count toggles between the two words of an input. The bench now runs at 2e-3 with a 75 minute
   time-out.
 
 Power-down
