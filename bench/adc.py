@@ -20,7 +20,7 @@ import model_run  # noqa: E402
 PERIOD = 50e-9
 FRAME = 4 * PERIOD
 EN_RISE = 251e-9                            # just after a rising edge, the slowest wake
-FIRST_FRAME = 750e-9                        # 2 synchroniser clocks and WAIT = 8 after EN
+FIRST_FRAME = 650e-9                        # 2 synchroniser clocks and WAIT = 6 after EN
 EDGE = 0.5e-9
 SUPPLY_RAMP = 20e-9
 SOURCE_OHMS = 50

@@ -17,7 +17,7 @@ module seq_cosim (
             if (in[i] === 1'b0 || in[i] === 1'b1)
                 known[i] = in[i];
 
-    kayshape_seq #(.WAIT(8)) sequencer (
+    kayshape_seq #(.WAIT(6)) sequencer (
         .clk    (known[0]),
         .en     (known[1]),
         .cmp_hi (known[3:2]),

@@ -66,7 +66,7 @@ role[25:0]          out       ROLE25 to ROLE0. Bit 2i is role i for the next
                               high half, bit 2i+1 for the next low half
 word[8:0]           out       output word, two's complement
 valid               out       one clock high when a new word is out
-WAIT                parameter clocks with the op-amp in reset after wake, 8
+WAIT                parameter clocks with the op-amp in reset after wake, 6
 =================== ========= ==================================================
 
 The roles and the gate controls that swdrv decodes from them are listed in
@@ -145,8 +145,12 @@ Wake and power-down:
   flip-flops, waits WAIT clocks with the op-amp in reset and then starts
   frames. The integrator stays shorted until the first residue is integrated.
 - The first VALID rises 2 + WAIT + 8 clocks after the last rising CLK edge
-  before EN, 18 clocks for WAIT = 8. The adc bench raises EN 0.75 ns after a
-  rising edge, the slowest case, and its first VALID comes 0.90 us after EN.
+  before EN, 16 clocks for WAIT = 6. The adc bench raises EN 0.75 ns after a
+  rising edge, the slowest case, and its first VALID comes 0.80 us after EN.
+- WAIT must not go below 6 at 20 MHz. At ss_cold the op-amp's output common
+  mode is still settling 350 ns after EN, and with WAIT = 5 the first word
+  came out 2.5 LSB off (design notes, section Attempts on the wake stretch
+  row).
 - EN low resets the sequencer at once (WORD and VALID low), stops phasegen and
   every strobe, opens every signal switch, parks the comparator and integrator
   nodes at VSS, and turns the bias and the three supply gates off.
@@ -356,6 +360,10 @@ Notes on the table:
 - The wake judges both words of each run's first input and the second word of
   every later input, against a line through the other runs' codes. The first
   word after a 0.27 V step can lie 2 LSB off in a settled converter.
+- The wake row was run with WAIT = 8. With WAIT = 6, part 0 of the adc bench
+  alone gives the same words at every corner and is good from 0.7996, 0.7998
+  and 0.7995 us. At ss_cold part 1's first word lies 2.44 LSB off the line
+  at both settings, so the ss_cold figure becomes 0.9998 us.
 - DVDD draws about 1 uA while off (1026.7 nA at ff_hot), all of it in phasegen
   and swdrv.
 

@@ -599,6 +599,57 @@ threshold's error within 10 mV over 10 mismatch samples. Each attempt is
     LO -1.13 +- 3 x 2.07 mV at ff_hot. We keep 110 um for the margin at
     ss_cold. The 150 um resistor is the choice if the 50 uA line must hold.
 
+Attempts on the wake stretch row
+--------------------------------
+
+The row wake_time_stretch holds the wake within 0.8 us. The first VALID comes
+2 + WAIT + 8 clocks after EN, so the row needs WAIT of 6 or less and a first
+word that is already good. Each attempt below is a copy of part 0 of the adc
+bench (inputs -0.49, -0.2227, +0.0445 and +0.3118 V) on the extracted core,
+with its own sequencer build, stopped four or five frames after the first
+frame. Its words are judged against the line through the other parts' codes
+in the clean-clone run on 0107625 at the same corner, as the bench judges
+them. The runs are in ``build/wk``.
+
+1. WAIT = 8, the clean-clone run on 0107625: 0.8996, 1.0998 and 0.8995 us at
+   tt, ss_cold and ff_hot. At ss_cold part 1 is late. Its first word reads
+   -201 at -0.4009 V against a line at -198.56, and its second word -200. The
+   ss_cold converter lies 2 LSB off its end-point line at +-0.40 V, and one
+   LSB of loop quantization in the first word takes it past 2 LSB. Parts 0
+   and 2 are good from their first word.
+2. WAIT = 6 at ss_cold, parts 0 and 1 (``ss_w6_p0``, ``ss_w6_p1``). Every word
+   equals the WAIT = 8 run: part 0 reads -243, -242, -110, -111 and part 1
+   -201, -200, -67, -66. Part 0 is good from 0.7998 us and part 1 from
+   0.9998 us.
+3. WAIT = 5 at ss_cold and ff_hot, part 0 (``ss_w5_p0``, ``ff_w5_p0``). ff_hot
+   equals the WAIT = 8 run and is good from 0.7495 us. At ss_cold the first
+   word reads -241 against a line at -243.50, and the later words change with
+   the loop state. The first frame's residues differ from the WAIT = 6 run by
+   1.4 mV after the second cycle and 7 mV after the fifth, and the sixth
+   cycle's digit flips.
+4. WAIT = 6 at tt and ff_hot, part 0 (``tt_w6_p0``, ``ff_w6_p0``). Both equal
+   the WAIT = 8 runs and are good from 0.7996 and 0.7995 us.
+
+A copy of attempt 3 at ss_cold that saves the op-amp's nodes
+(``ss_w5_diag``) shows the late block. IB_OPA, VSP, VBF, VCN, VCP and both
+boosters' nodes are within a few mV of their running levels 290 ns after EN,
+and VCMI earlier still. The op-amp's output common mode is not. It falls from
+0.70 V towards 0.589 V as the switched-capacitor CMFB refreshes its
+capacitors, about halving every 20 ns, and stands 8 mV high 10 ns before the
+first frame with WAIT = 5 against 1.6 mV with WAIT = 6. We take this as the
+cause of the first residue's error: at 1.14 V the high output then runs
+nearer its PMOS cascodes, where the op-amp loses gain. No run isolated the two
+effects.
+
+We set WAIT to 6. The bias start-up (169 ns at ss_cold) is not the limit, and
+a shorter wait would need the CMFB's capacitors charged to their running level
+during the wait, a change to cmfb_sc and its phases that every op-amp row
+would have to be run again for. At 16 clocks the first VALID already meets
+the row's count, so we left the CMFB alone. The row still reads 0.9998 us at
+ss_cold, set by part 1's first word, which is the converter's error at
++-0.40 V and not the wake. The routed sequencer with WAIT = 6 reports setup
+and hold slack of 18.807 and 0.070 ns and no violation (``build/flow``).
+
 Measurement code
 ----------------
 

@@ -93,7 +93,7 @@ which the bench prints as ``state_peak`` and ``clipped``.
 Benches
 -------
 
-``tb/sndr_tb.sv`` runs the sequencer (WAIT 8) with the model. It drives vin
+``tb/sndr_tb.sv`` runs the sequencer (WAIT 6) with the model. It drives vin
 one picosecond ahead of every clock edge with the value that the input has at
 that edge, so the model's sampling edge never races the update.
 

@@ -4,7 +4,7 @@
 module kayshape_seq
     import kayshape_pkg::*;
 #(
-    parameter int WAIT = 8                  // clocks with the op-amp in reset after wake
+    parameter int WAIT = 6                  // clocks with the op-amp in reset after wake
 ) (
     input  logic        clk,
     input  logic        en,                 // asynchronous enable

@@ -7,7 +7,7 @@ module kayshape_tb;
     localparam real VREF        = 0.52;
     localparam real PERIOD      = 50.0;
     localparam int  CLOCKS      = 4;        // clocks per frame
-    localparam int  WAIT        = 8;
+    localparam int  WAIT        = 6;
     localparam int  FIRST_VALID = 2 + WAIT + 2 * CLOCKS;    // rising edges from EN to the first VALID
 
     // Resets of both banks, the op-amp and the integrator, in both halves.

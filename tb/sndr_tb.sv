@@ -19,7 +19,7 @@ module sndr_tb;
 
     always #(PERIOD / 2) clk = !clk;
 
-    kayshape_seq #(.WAIT(8)) sequencer (.clk, .en, .cmp_hi, .cmp_lo, .ds_bit, .role, .word, .valid);
+    kayshape_seq #(.WAIT(6)) sequencer (.clk, .en, .cmp_hi, .cmp_lo, .ds_bit, .role, .word, .valid);
     kayshape_model model (.vin, .clk, .en, .role, .cmp_hi, .cmp_lo, .ds_bit);
 
     // SETTINGS
