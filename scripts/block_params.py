@@ -224,18 +224,22 @@ def pwl(windows, level):
     return " ".join(f"{t * 1e9:.3f}n {v:.4g}" for t, v in points)
 
 
-def residue_schedule(inputs, cycles):
-    """Phases of the residue deck, one frame for each input. Returns the phases, the input levels
-    with the phase that samples each, and what each phase records."""
+def residue_schedule(inputs, cycles, lead_in=None):
+    """Phases of the residue deck, one frame for each input, after a frame at lead_in that is not
+    recorded. Returns the phases, the input levels with the phase that samples each, and what each
+    phase records."""
     phases = []
     samples = []
     levels = []
-    for frame, vin in enumerate(inputs):
+    frames = ([lead_in] if lead_in is not None else []) + list(inputs)
+    for index, vin in enumerate(frames):
         first = len(phases)
         levels.append((first, vin))
+        recorded = lead_in is None or index > 0
+        frame = index - (0 if lead_in is None else 1)
         for cycle, roles in enumerate(frame_phases(cycles)):
             # The last cycle drives the hold capacitors, not a bank, and is not recorded.
-            if 0 < cycle < cycles:
+            if recorded and 0 < cycle < cycles:
                 samples.append({"phase": first + cycle, "bank": "a" if cycle % 2 else "b",
                                 "first": cycle == 1, "frame": frame, "cycle": cycle})
             phases.append(roles)
@@ -256,8 +260,8 @@ RESIDUE_OPTIONS = "method=gear reltol=1e-3 klu"
 RESIDUE_STEP = "2n"
 
 
-def residue_deck(header, netlist, vdd, inputs, cycles, options=RESIDUE_OPTIONS, step=RESIDUE_STEP):
-    phases, levels, samples = residue_schedule(inputs, cycles)
+def residue_deck(header, netlist, vdd, inputs, cycles, lead_in=None, options=RESIDUE_OPTIONS, step=RESIDUE_STEP):
+    phases, levels, samples = residue_schedule(inputs, cycles, lead_in)
     windows = control_windows(phases)
     # PH is closed at the operating point, so that the CMFB's capacitors start charged
     windows["ph"][0] = (0.0, windows["ph"][0][1])
@@ -417,66 +421,99 @@ def read_record(path):
 
 
 # RESIDUE FIT
-# out = gain v + cubic v^3 + offset - dac d vref + prev d_prev for each bank. Bank A's first cycle,
-# whose input is sampled while the op-amp is reset, has its own gain and offset and shares the
-# bank's cubic term and DAC step.
+# out = gain v + cubic v^3 + offset - dac d vref + prev d_prev, fitted over both banks at once.
+# Bank A's first cycle, whose input is sampled while the op-amp is reset, has its own gain and
+# offset and shares bank A's DAC step. The banks share the op-amp and its output swing, so they
+# share one cubic term. Fitted a bank at a time, the cubic term and the gain traded places within
+# the residual: 0.13 V/V^3 and a gain 0.3 % low for one bank of one ss_cold sample.
+FIT_TERMS = ("gain_a", "offset_a", "prev_a", "dac_a", "first_gain", "first_offset",
+             "gain_b", "offset_b", "prev_b", "dac_b", "cubic")
 WIDE = 0.35                                 # V, where the cubic term is seen
-MAX_CONDITION = 1e4
+SPREAD = 0.1                                # V, least spread of a bank's samples with each nonzero digit
+MAX_FIT_RMS = 2e-3                          # V, beyond this the residues do not follow the model
+# Conditioning: how far a residual of 1 mV rms on every sample could move a term. The residue
+# schedule gives at most 0.022 V/V^3 and 0.011 with gains, thresholds and offsets a few percent
+# off ideal.
+MAX_CUBIC_SPREAD = 0.03                     # V/V^3 per mV
+MAX_GAIN_SPREAD = 0.015                     # V/V per mV
 
 
-def least_squares(columns, target, what):
-    matrix = np.column_stack(columns)
-    scale = np.linalg.norm(matrix, axis=0)
-    if np.any(scale == 0):
-        raise ExtractError(f"{what}: a term of the fit never varies")
-    singular = np.linalg.svd(matrix / scale, compute_uv=False)
-    if singular[-1] <= 0 or singular[0] / singular[-1] > MAX_CONDITION:
-        raise ExtractError(f"{what}: the samples do not separate the terms of the fit")
-    solution, *_ = np.linalg.lstsq(matrix / scale, target, rcond=None)
-    solution = solution / scale
-    residual = target - matrix @ solution
-    return solution, float(np.sqrt(np.mean(residual ** 2)))
+def residue_matrix(rows, vref):
+    """Columns of the fit in FIT_TERMS order, a row for each residue."""
+    matrix = np.zeros((len(rows), len(FIT_TERMS)))
+    column = {name: index for index, name in enumerate(FIT_TERMS)}
+    for index, row in enumerate(rows):
+        bank, v = row["bank"], row["vin"]
+        if row["first"]:
+            matrix[index, column["first_gain"]] = v
+            matrix[index, column["first_offset"]] = 1.0
+        else:
+            matrix[index, column[f"gain_{bank}"]] = v
+            matrix[index, column[f"offset_{bank}"]] = 1.0
+            matrix[index, column[f"prev_{bank}"]] = row["prev"]
+        matrix[index, column[f"dac_{bank}"]] = -row["digit"] * vref
+        matrix[index, column["cubic"]] = v ** 3
+    return matrix
 
 
 def check_coverage(rows, bank):
-    """Refuse a bank whose samples cannot carry every term."""
+    """Refuse a bank whose samples cannot carry its terms."""
     later = [row for row in rows if not row["first"]]
     if len(later) < 8:
         raise ExtractError(f"bank {bank} has {len(later)} residues after the first cycle, at least 8 needed")
-    digits = {row["digit"] for row in rows}
-    if len(digits) < 2:
-        raise ExtractError(f"bank {bank} saw only the digit {digits.pop()}")
     if len({row["prev"] for row in later}) < 2:
         raise ExtractError(f"bank {bank} followed only one previous digit")
+    for digit in (-1, 0, 1):
+        values = [row["vin"] for row in rows if row["digit"] == digit]
+        if not values:
+            raise ExtractError(f"bank {bank} never took the digit {digit:+d}")
+        if digit and max(values) - min(values) < SPREAD:
+            raise ExtractError(f"bank {bank} sampled only {min(values):+.3f} to {max(values):+.3f} V with the "
+                               f"digit {digit:+d}, which leaves its cubic term to its DAC step")
     values = [row["vin"] for row in rows]
     if max(values) < WIDE or min(values) > -WIDE:
         raise ExtractError(f"bank {bank} sampled nothing beyond +-{WIDE} V, where the cubic term shows")
 
 
 def fit_residues(rows, vref=VREF):
-    """Least-squares fit of both banks; rows as read_record returns them."""
-    fit = {}
+    """Joint least-squares fit of both banks; rows as read_record returns them."""
     for bank in "ab":
         chosen = [row for row in rows if row["bank"] == bank]
         if not chosen:
             raise ExtractError(f"no residues of bank {bank}")
         check_coverage(chosen, bank)
-        first_rows = [row for row in chosen if row["first"]]
-        if bank == "a" and len(first_rows) < 2:
-            raise ExtractError(f"bank a has {len(first_rows)} first cycles, at least 2 needed")
-        v = np.array([row["vin"] for row in chosen])
-        later = np.array([0.0 if row["first"] else 1.0 for row in chosen])
-        columns = [later * v, v ** 3, -np.array([row["digit"] for row in chosen]) * vref, later,
-                   np.array([row["prev"] for row in chosen], dtype=float)]
-        if bank == "a":
-            columns += [(1 - later) * v, 1 - later]
-        target = np.array([row["vout"] for row in chosen])
-        solution, rms = least_squares(columns, target, f"bank {bank}")
-        fit[f"gain_{bank}"], fit[f"cubic_{bank}"], fit[f"dac_{bank}"] = solution[0], solution[1], solution[2]
-        fit[f"offset_{bank}"], fit[f"prev_{bank}"] = solution[3], solution[4]
-        if bank == "a":
-            fit["first_gain"], fit["first_offset"] = solution[5], solution[6]
-        fit[f"fit_rms_{bank}"] = rms
+    if sum(row["first"] for row in rows) < 2:
+        raise ExtractError(f"bank a has {sum(row['first'] for row in rows)} first cycles, at least 2 needed")
+
+    matrix = residue_matrix(rows, vref)
+    target = np.array([row["vout"] for row in rows])
+    scale = np.linalg.norm(matrix, axis=0)
+    if np.any(scale == 0):
+        raise ExtractError("residue fit: a term never varies")
+    scaled = matrix / scale
+    singular = np.linalg.svd(scaled, compute_uv=False)
+    if singular[-1] <= 1e-9 * singular[0]:
+        raise ExtractError("residue fit: the samples do not separate the terms")
+    solution, *_ = np.linalg.lstsq(scaled, target, rcond=None)
+    solution = solution / scale
+    residual = target - matrix @ solution
+
+    # Spread of each term for a residual of 1 mV rms on every sample
+    spread = 1e-3 * np.sqrt(np.diag(np.linalg.inv(scaled.T @ scaled))) / scale
+    fit = dict(zip(FIT_TERMS, solution))
+    fit["cubic_a"] = fit["cubic_b"] = fit.pop("cubic")
+    fit["cubic_spread"] = spread[FIT_TERMS.index("cubic")]
+    fit["gain_spread"] = max(spread[FIT_TERMS.index(name)] for name in ("gain_a", "gain_b", "first_gain"))
+    if fit["cubic_spread"] > MAX_CUBIC_SPREAD or fit["gain_spread"] > MAX_GAIN_SPREAD:
+        raise ExtractError(f"residue fit: 1 mV rms of residual could move the cubic term by "
+                           f"{fit['cubic_spread']:.3f} V/V^3 and a gain by {fit['gain_spread']:.4f}, more than "
+                           f"{MAX_CUBIC_SPREAD} and {MAX_GAIN_SPREAD}, so the samples are too few or too alike")
+    for bank in "ab":
+        mine = np.array([row["bank"] == bank for row in rows])
+        fit[f"fit_rms_{bank}"] = float(np.sqrt(np.mean(residual[mine] ** 2)))
+        if fit[f"fit_rms_{bank}"] > MAX_FIT_RMS:
+            raise ExtractError(f"residue fit: bank {bank} leaves {fit[f'fit_rms_{bank}'] * 1e3:.2f} mV rms, more "
+                               f"than {MAX_FIT_RMS * 1e3:g} mV, so its residues do not follow the model")
     return fit
 
 
@@ -1026,8 +1063,13 @@ def noise(folder, header, netlist, vdd, kelvin):
 
 
 # EXTRACTION
-RESIDUE_INPUTS = (0.49, -0.48)              # V; each frame's first residues reach +-0.46 V
-RESIDUE_CYCLES = 10
+# The first frame after the operating point runs but is not recorded: at ss_cold with mismatch its
+# residues lay up to 5 mV off those of the same inputs in later frames, while vcmi left its
+# operating point. Four frames of the converter's six cycles then give each bank residues with
+# every digit spread over +-0.1 to +-0.46 V.
+RESIDUE_LEAD_IN = 0.3                       # V
+RESIDUE_INPUTS = (0.49, -0.48, 0.29, -0.30)  # V
+RESIDUE_CYCLES = 6
 
 # Bounds outside which a parameter comes from a broken run, not from the circuit. They stay wide,
 # so that a poor circuit still reaches the model and moves its figures.
@@ -1045,7 +1087,7 @@ PLAUSIBLE = {
 
 
 def residue(folder, header, netlist, vdd):
-    text, samples, clock = residue_deck(header, netlist, vdd, RESIDUE_INPUTS, RESIDUE_CYCLES)
+    text, samples, clock = residue_deck(header, netlist, vdd, RESIDUE_INPUTS, RESIDUE_CYCLES, RESIDUE_LEAD_IN)
     (folder / "capture.txt").write_text(clock)
     rows = residue_record(run_deck(folder, "residue", text), samples)
     write_record(folder / "residue.txt", rows)
@@ -1107,6 +1149,7 @@ def extract(folder, header, netlist, corner, vdd, dvdd):
     details = {"corner": corner, "vdd": vdd, "dvdd": dvdd, "cpu_s": round(cpu, 1)}
     details.update({f"cpu_{name}_s": round(seconds, 1) for name, seconds in CPU_SECONDS.items()})
     details.update({"fit_rms_a": fit["fit_rms_a"], "fit_rms_b": fit["fit_rms_b"],
+                    "cubic_spread": fit["cubic_spread"], "gain_spread": fit["gain_spread"],
                     "gm_ro": loop_figures["gm_ro"], "gm_ro_centre": loop_figures["gm_ro_centre"],
                     "noise_sample": noise_figures["noise_sample"], "noise_amp_a": noise_figures["noise_amp_a"],
                     "noise_amp_b": noise_figures["noise_amp_b"], "rppd_noise_ratio": ratio,

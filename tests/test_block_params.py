@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import block_params as bp
@@ -9,9 +10,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 KELVIN = 300.15
 
 
-def chain(params, inputs=bp.RESIDUE_INPUTS, cycles=bp.RESIDUE_CYCLES, vref_pins=0.5149, threshold=0.1275):
+def chain(params, inputs=bp.RESIDUE_INPUTS, cycles=bp.RESIDUE_CYCLES, vref_pins=0.5149, threshold=0.1275,
+          error=None):
     """Residues of the model's own equation, frame by frame, as the residue deck records them
-    (every cycle but the last, which fills the hold capacitors)."""
+    (every cycle but the last, which fills the hold capacitors). error(index) is added to the
+    recorded output of each sample."""
     rows = []
     for vin in inputs:
         v, previous = vin, 0
@@ -25,18 +28,24 @@ def chain(params, inputs=bp.RESIDUE_INPUTS, cycles=bp.RESIDUE_CYCLES, vref_pins=
                 out = (params[f"gain_{bank}"] * v + params[f"cubic_{bank}"] * v ** 3 + params[f"offset_{bank}"]
                        - params[f"dac_{bank}"] * digit * bp.VREF + params[f"prev_{bank}"] * previous)
             if cycle < cycles:
-                rows.append({"bank": bank, "first": int(cycle == 1), "vin": v, "vout": out, "digit": digit,
+                recorded = out + (error(len(rows)) if error else 0.0)
+                rows.append({"bank": bank, "first": int(cycle == 1), "vin": v, "vout": recorded, "digit": digit,
                              "prev": previous, "vref": vref_pins})
             v, previous = out, digit
     return rows
 
 
-LOW_A = {"gain_a": 1.996, "cubic_a": -0.04, "dac_a": 0.995, "offset_a": 0.5e-3, "prev_a": 0.3e-3,
-         "first_gain": 1.992, "first_offset": -0.4e-3,
-         "gain_b": 2.003, "cubic_b": 0.02, "dac_b": 1.004, "offset_b": -0.7e-3, "prev_b": -0.2e-3}
-LOW_B = {"gain_a": 2.003, "cubic_a": 0.02, "dac_a": 1.004, "offset_a": -0.7e-3, "prev_a": -0.2e-3,
-         "first_gain": 2.001, "first_offset": 0.6e-3,
-         "gain_b": 1.996, "cubic_b": -0.04, "dac_b": 0.995, "offset_b": 0.5e-3, "prev_b": 0.3e-3}
+SHARED = {"cubic_a": -0.012, "cubic_b": -0.012}
+LOW_A = dict(SHARED, gain_a=1.996, dac_a=0.995, offset_a=0.5e-3, prev_a=0.3e-3, first_gain=1.992,
+             first_offset=-0.4e-3, gain_b=2.003, dac_b=1.004, offset_b=-0.7e-3, prev_b=-0.2e-3)
+LOW_B = dict(SHARED, gain_a=2.003, dac_a=1.004, offset_a=-0.7e-3, prev_a=-0.2e-3, first_gain=2.001,
+             first_offset=0.6e-3, gain_b=1.996, dac_b=0.995, offset_b=0.5e-3, prev_b=0.3e-3)
+
+
+def pseudo_error(rms):
+    """Errors that follow no term of the fit, the same in every run."""
+    errors = np.random.default_rng(5).normal(0.0, rms, 100)
+    return lambda index: errors[index]
 
 
 # RESIDUE FIT
@@ -49,8 +58,8 @@ def test_fit_returns_known_terms(params):
 
 
 def test_fit_keeps_signs_of_cubic_and_previous_digit():
-    fit = bp.fit_residues(chain(LOW_A))
-    assert fit["cubic_a"] < 0 < fit["cubic_b"]
+    fit = bp.fit_residues(chain(dict(LOW_A, cubic_a=0.02, cubic_b=0.02)))
+    assert fit["cubic_a"] == pytest.approx(0.02, abs=1e-7) and fit["cubic_b"] == fit["cubic_a"]
     assert fit["prev_b"] < 0 < fit["prev_a"]
     assert fit["first_offset"] < 0 < fit["offset_a"]
 
@@ -61,6 +70,53 @@ def test_fit_through_record_file(tmp_path):
     fit = bp.fit_residues(bp.read_record(path))
     assert fit["gain_b"] == pytest.approx(1.996, abs=1e-7)
     assert fit["gain_a"] == pytest.approx(2.003, abs=1e-7)
+    assert fit["cubic_a"] == pytest.approx(-0.012, abs=1e-6)
+
+
+def per_bank_cubic(rows, bank):
+    """Cubic term of the former fit, one bank alone with its own cubic term."""
+    chosen = [row for row in rows if row["bank"] == bank]
+    v = np.array([row["vin"] for row in chosen])
+    later = np.array([0.0 if row["first"] else 1.0 for row in chosen])
+    columns = [later * v, v ** 3, -np.array([row["digit"] for row in chosen]) * bp.VREF, later,
+               np.array([row["prev"] for row in chosen], dtype=float)]
+    if bank == "a":
+        columns += [(1 - later) * v, 1 - later]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), [row["vout"] for row in chosen], rcond=None)
+    return solution[1]
+
+
+def test_residual_of_a_fifth_of_a_millivolt_leaves_the_cubic_term():
+    fit = bp.fit_residues(chain(LOW_A, error=pseudo_error(0.2e-3)))
+    assert fit["cubic_a"] == pytest.approx(-0.012, abs=0.01)
+    for name in ("gain_a", "gain_b", "first_gain"):
+        assert fit[name] == pytest.approx(LOW_A[name], abs=3e-3), name
+    assert 0.05e-3 < fit["fit_rms_a"] < 0.2e-3
+
+
+def test_ss_cold_record_of_the_former_schedule_is_refused():
+    # Two frames of ten cycles at ss_cold, sample 3: bank A took the digit -1 only from -0.48 to
+    # -0.39 V, and its own cubic term came out at 0.13 V/V^3.
+    rows = bp.read_record(CASES / "block_residue_ss_cold_3.txt")
+    assert per_bank_cubic(rows, "a") > 0.1
+    with pytest.raises(bp.ExtractError, match="digit -1"):
+        bp.fit_residues(rows)
+
+
+def test_schedule_covers_every_digit_over_spread_circuits():
+    for gain in (1.99, 2.0, 2.01):
+        for threshold in (0.12, 0.1275, 0.135):
+            params = dict(LOW_A, gain_a=gain, gain_b=4 - gain, first_gain=gain)
+            fit = bp.fit_residues(chain(params, threshold=threshold))
+            assert fit["cubic_spread"] < bp.MAX_CUBIC_SPREAD and fit["gain_spread"] < bp.MAX_GAIN_SPREAD
+            assert fit["gain_a"] == pytest.approx(gain, abs=1e-7)
+
+
+def test_lead_in_frame_is_run_but_not_recorded():
+    phases, levels, samples = bp.residue_schedule((0.4, -0.4), 4, lead_in=0.3)
+    assert len(phases) == 15 and [level for _, level in levels] == [0.3, 0.4, -0.4]
+    assert samples[0]["phase"] == 6 and samples[0]["first"] and samples[0]["frame"] == 0
+    assert [s["phase"] for s in samples] == [6, 7, 8, 11, 12, 13]
 
 
 def test_garbled_record_fails():
@@ -80,8 +136,21 @@ def test_short_record_fails():
 
 
 def test_record_without_wide_residues_fails():
-    rows = chain(LOW_A, inputs=(0.2, -0.25))
-    with pytest.raises(bp.ExtractError, match="beyond"):
+    rows = chain(LOW_A, inputs=(0.2, -0.25, 0.22, -0.21))
+    with pytest.raises(bp.ExtractError, match="beyond|digit"):
+        bp.fit_residues(rows)
+
+
+def test_degenerate_record_fails():
+    # every frame from the same input: the same eight residues four times over
+    rows = chain(LOW_A, inputs=(0.49, 0.49, 0.49, 0.49))
+    with pytest.raises(bp.ExtractError):
+        bp.fit_residues(rows)
+
+
+def test_residues_off_the_model_fail():
+    rows = chain(LOW_A, error=pseudo_error(4e-3))
+    with pytest.raises(bp.ExtractError, match="do not follow"):
         bp.fit_residues(rows)
 
 
