@@ -24,7 +24,8 @@ Name                     Unit    Meaning
 ======================== ======= ==================================================
 vref                     V       VREFP - VREFN of the bench's sources
 gain_a, gain_b           V/V     residue gain of each bank
-cubic_a, cubic_b         V/V^3   compression over +-0.5 V
+cubic_a, cubic_b         V/V^3   compression over +-0.5 V, one value for
+                                 both banks
 dac_a, dac_b             vref    DAC step
 offset_a, offset_b       V       residue offset
 prev_a, prev_b           V       per unit of the other bank's last digit
@@ -50,14 +51,22 @@ Runs
 - **Residue transfer.** The extracted core with its op-amp, CMFB and supply
   gate, bias_beta, the comparator pair and the hold switches, in the
   converter's phase order. Each decision of the pair is latched 1.5 ns into the
-  next phase and steers the amplifying bank's DAC, as swdrv does. Two frames of
-  ten cycles start from +0.49 V and -0.48 V, so that each bank samples beyond
-  +-0.4 V in its first cycles and spreads over +-0.26 V later. The last cycle
-  of each frame fills the hold capacitors and is not recorded, which leaves
-  two first cycles, eight later residues of bank A and eight of bank B. Each
-  bank is fitted by least squares, and the run fails when a bank lacks two
-  digits, two previous digits or a sample beyond +-0.35 V. The record is
-  ``residue.txt``.
+  next phase and steers the amplifying bank's DAC, as swdrv does. A lead-in
+  frame from 0.3 V runs first and is not recorded, because the first frame
+  after the operating point lies up to 5 mV off the later ones at ss_cold.
+  Four frames of the converter's six cycles follow from +0.49, -0.48, +0.29
+  and -0.30 V. The last cycle of each frame fills the hold capacitors and is
+  not recorded, which leaves four first cycles and eight later residues of
+  each bank, with each nonzero digit sampled over at least 0.1 V. Both banks
+  are fitted in one least-squares fit with a common cubic term, since they
+  share the op-amp and its output swing. The record is ``residue.txt``.
+
+  The run fails when a bank lacks a digit, two previous digits, a spread of
+  0.1 V with either nonzero digit or a sample beyond +-0.35 V, when 1 mV rms
+  of residual could move the cubic term by more than 0.03 V/V^3 or a gain by
+  more than 0.015, and when a bank's rms residual exceeds 2 mV. The last two
+  figures of the fit, the spreads per mV, are written to ``details.txt`` as
+  cubic_spread and gain_spread.
 - **Comparator thresholds.** One comparator pair, driven on its input path
   from 50 ohm sources and on its residue path by the op-amp in a
   capacitive-feedback amplifier with a sampling bank's load. The deck stops

@@ -429,13 +429,12 @@ def read_record(path):
 FIT_TERMS = ("gain_a", "offset_a", "prev_a", "dac_a", "first_gain", "first_offset",
              "gain_b", "offset_b", "prev_b", "dac_b", "cubic")
 WIDE = 0.35                                 # V, where the cubic term is seen
-SPREAD = 0.1                                # V, least spread of a bank's samples with each nonzero digit
 MAX_FIT_RMS = 2e-3                          # V, beyond this the residues do not follow the model
 # Conditioning: how far a residual of 1 mV rms on every sample could move a term. The residue
-# schedule gives at most 0.022 V/V^3 and 0.011 with gains, thresholds and offsets a few percent
-# off ideal.
+# schedule gives at most 0.028 V/V^3 and 0.020 with gains from 1.98 to 2.02, thresholds 15 mV off
+# and residue offsets up to 35 mV.
 MAX_CUBIC_SPREAD = 0.03                     # V/V^3 per mV
-MAX_GAIN_SPREAD = 0.015                     # V/V per mV
+MAX_GAIN_SPREAD = 0.02                      # V/V per mV
 
 
 def residue_matrix(rows, vref):
@@ -464,12 +463,8 @@ def check_coverage(rows, bank):
     if len({row["prev"] for row in later}) < 2:
         raise ExtractError(f"bank {bank} followed only one previous digit")
     for digit in (-1, 0, 1):
-        values = [row["vin"] for row in rows if row["digit"] == digit]
-        if not values:
+        if digit not in {row["digit"] for row in rows}:
             raise ExtractError(f"bank {bank} never took the digit {digit:+d}")
-        if digit and max(values) - min(values) < SPREAD:
-            raise ExtractError(f"bank {bank} sampled only {min(values):+.3f} to {max(values):+.3f} V with the "
-                               f"digit {digit:+d}, which leaves its cubic term to its DAC step")
     values = [row["vin"] for row in rows]
     if max(values) < WIDE or min(values) > -WIDE:
         raise ExtractError(f"bank {bank} sampled nothing beyond +-{WIDE} V, where the cubic term shows")

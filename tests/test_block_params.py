@@ -99,8 +99,16 @@ def test_ss_cold_record_of_the_former_schedule_is_refused():
     # -0.39 V, and its own cubic term came out at 0.13 V/V^3.
     rows = bp.read_record(CASES / "block_residue_ss_cold_3.txt")
     assert per_bank_cubic(rows, "a") > 0.1
-    with pytest.raises(bp.ExtractError, match="digit -1"):
+    with pytest.raises(bp.ExtractError, match="could move the cubic term"):
         bp.fit_residues(rows)
+
+
+@pytest.mark.parametrize("offset", [-0.02, 0.02])
+def test_residue_offsets_of_20_mv_are_fitted(offset):
+    params = dict(LOW_B, offset_a=offset, offset_b=offset + 1e-3, first_offset=offset - 1e-3)
+    fit = bp.fit_residues(chain(params))
+    for name, value in params.items():
+        assert fit[name] == pytest.approx(value, abs=1e-7), name
 
 
 def test_schedule_covers_every_digit_over_spread_circuits():
