@@ -695,6 +695,50 @@ kept.
   from 1 MHz, where the .noise integral of a current on a capacitor equals its
   charge over one phase. The op-amp's flicker noise below 1 MHz is left out
   with it.
+- **The residue fit traded the cubic term for the gain.** In the clean-clone
+  run on 0107625, ss_cold samples 3 and 4 gave 50.19 and 60.68 dB. Each bank
+  was fitted alone to eight residues from two frames of ten cycles. In
+  sample 3 bank A took the digit +1 only above 0.40 V and -1 only below
+  -0.39 V, so two or three residues told its DAC step, gain and cubic term
+  apart, and the fit returned 0.129 V/V^3. With that term at zero the same
+  parameters gave 61.1 dB, and at tt a cubic_a of +-0.03 V/V^3 alone costs
+  the model 5 dB. We now fit both banks in one least-squares fit with one cubic
+  term, since they share the op-amp and its output swing, from four frames of
+  six cycles from +0.49, -0.48, +0.29 and -0.30 V. The fit fails when 1 mV
+  rms of residual could move the cubic term by more than 0.03 V/V^3 or a gain
+  by more than 0.02, and the former record of sample 3 is refused that way
+  (0.032 V/V^3 per mV). A first cut also asked each bank to sample each
+  nonzero digit over 0.1 V. That refused ff_hot sample 2, whose residues carry
+  -19 mV of offset, so that bank B took -1 only from -0.46 to -0.37 V, although
+  the joint fit there leaves 0.06 mV rms at 0.019 V/V^3 per mV. The
+  conditioning check alone now decides.
+- **The first frame after the operating point.** Copies of the residue deck
+  with eight frames of ten cycles, on the netlists of ss_cold samples 3 and 4
+  (``build/explore/ss3`` and ``ss4``), showed the first frame's residues up
+  to 4.3 and 5.4 mV off a fit of the seven later frames, which left 0.67 and
+  0.36 mV rms. The common cubic term
+  read 0.018 and 0.017 V/V^3 with the first frame and 0.004 and 0.006 V/V^3
+  without it. Three frames from 0.45 V (sample 4, ``build/explore/diag``)
+  gave first residues of 385.8, 383.7 and 383.7 mV, while vcmi rose from
+  0.267 V at the operating point to 0.312 V in the first amplify phase, fell
+  to 0.246 V by the eighth and then stayed near 0.27 V. The deck now runs a
+  lead-in frame of six cycles from 0.3 V and does not record it. A lead-in of
+  three cycles gave the same first residue within 0.06 mV on sample 4
+  (``build/explore/lead3``), but it was tried on that sample only.
+- **Cost of the residue deck.** It runs 35 phases in place of 22. The block
+  runs of one sndr run took 225 to 341 CPU-s in the runs of Model parameters
+  (section SNDR over corners and seeds), while other runs loaded the machine,
+  against 154 to 228 s for the former deck in the clean-clone run.
+
+Still open.
+
+- Residues still depend on the frame before. After a lead-in of three cycles,
+  two frames from 0.49 V gave first residues of 463.2 and 465.8 mV at ss_cold
+  in sample 4. The model carries no such memory, so the fit sees it as
+  residual. Bank B of ss_cold sample 3 leaves 1.3 mV rms, the most of any run.
+- At the 0.2 to 0.4 mV rms that the fit leaves at ss_cold, the conditioning
+  above puts the cubic term within about +-0.008 V/V^3, which moves the model
+  by about 1 dB.
 
 
 Integrator at the hot, low-supply crossings

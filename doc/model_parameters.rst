@@ -57,16 +57,15 @@ Runs
   Four frames of the converter's six cycles follow from +0.49, -0.48, +0.29
   and -0.30 V. The last cycle of each frame fills the hold capacitors and is
   not recorded, which leaves four first cycles and eight later residues of
-  each bank, with each nonzero digit sampled over at least 0.1 V. Both banks
-  are fitted in one least-squares fit with a common cubic term, since they
-  share the op-amp and its output swing. The record is ``residue.txt``.
+  each bank. Both banks are fitted in one least-squares fit with a common
+  cubic term, since they share the op-amp and its output swing. The record is
+  ``residue.txt``.
 
-  The run fails when a bank lacks a digit, two previous digits, a spread of
-  0.1 V with either nonzero digit or a sample beyond +-0.35 V, when 1 mV rms
-  of residual could move the cubic term by more than 0.03 V/V^3 or a gain by
-  more than 0.015, and when a bank's rms residual exceeds 2 mV. The last two
-  figures of the fit, the spreads per mV, are written to ``details.txt`` as
-  cubic_spread and gain_spread.
+  The run fails when a bank lacks one of the three digits, two previous
+  digits or a sample beyond +-0.35 V, when 1 mV rms of residual on every
+  sample could move the cubic term by more than 0.03 V/V^3 or a gain by more
+  than 0.02, and when a bank's rms residual exceeds 2 mV. Those two spreads
+  per mV go to ``details.txt`` as cubic_spread and gain_spread.
 - **Comparator thresholds.** One comparator pair, driven on its input path
   from 50 ohm sources and on its residue path by the op-amp in a
   capacitive-feedback amplifier with a sampling bank's load. The deck stops
@@ -94,27 +93,28 @@ Runs
 Results
 -------
 
-The table gives the parameters from
-``signoff sim signoff/kayshape.toml sndr --corner C --samples 0`` without
-mismatch, and the CPU time of the block runs on one thread while other runs
-shared the machine. Offsets, previous-digit terms, thresholds and the fit's
-rms residual are in mV, the noise in uV rms.
+The table gives the parameters without mismatch, from
+``signoff sim signoff/kayshape.toml sndr --corner tt --samples 0`` at tt
+(``build/sndr_typical``) and from the runs without mismatch within the sample
+runs below at ss_cold and ff_hot (``build/sndr_ss``, ``build/sndr_ff``). The
+CPU time is that of the block runs on one thread while other runs shared the
+machine. Offsets, previous-digit terms, thresholds and the fit's rms residual
+are in mV, the noise in uV rms, and the two spreads are per mV of residual.
 
 ================== ========= ========= =========
 Parameter          tt        ss_cold   ff_hot
 ================== ========= ========= =========
-gain_a             2.00008   2.00720   2.00140
-cubic_a            0.0047    -0.0210   0.0006
-dac_a              0.99012   0.99402   0.98942
-offset_a           0.14      0.14      0.15
-prev_a             -0.29     -0.33     -0.29
-first_gain         1.99743   2.00748   1.99897
-first_offset       -0.18     0.12      0.02
-gain_b             2.00284   2.00229   2.00132
-cubic_b            -0.0101   0.0097    -0.0086
-dac_b              0.99103   0.99322   0.98928
-offset_b           -0.66     -0.60     -0.78
-prev_b             -0.30     -0.73     -0.18
+gain_a             2.00025   2.00572   2.00087
+cubic_a, cubic_b   0.0003    -0.0116   0.0001
+dac_a              0.98998   0.99304   0.98924
+offset_a           0.15      0.03      0.14
+prev_a             -0.24     -0.44     -0.26
+first_gain         1.99824   2.00305   1.99804
+first_offset       -0.26     -0.18     -0.30
+gain_b             2.00089   2.00864   2.00058
+dac_b              0.99042   0.99482   0.98921
+offset_b           -0.57     -0.48     -0.73
+prev_b             -0.36     -0.71     -0.26
 thr_hi_in          127.0     127.0     127.0
 thr_lo_in          -127.0    -127.0    -127.0
 thr_hi_res         128.2     128.7     128.1
@@ -125,38 +125,67 @@ state_clip         0.521     0.510     0.516
 ifb_ratio          1.0017    1.0091    0.9979
 hold_share         0.0748    0.0664    0.0827
 noise_rms          201       171       231
-fit rms, bank A    0.04      0.16      0.03
-fit rms, bank B    0.15      0.18      0.20
-CPU time, s        154       179       180
+fit rms, bank A    0.06      0.20      0.02
+fit rms, bank B    0.03      0.21      0.02
+cubic_spread       0.0190    0.0190    0.0183
+gain_spread        0.0093    0.0092    0.0084
+CPU time, s        227       284       225
 ================== ========= ========= =========
 
 - The DAC steps near 0.990 of vref follow the reference at the array, which
   the threshold ladder's current pulls to 0.515 V behind the 50 ohm sources.
-- At ss_cold bank A's gain and DAC step are both about 0.35 % above their tt
-  values, and its fit leaves 0.16 mV rms against 0.04 mV at tt. The residue
-  bench (mdac_gain) gives no figure at ss_cold to compare, since its own fit
-  fails there, and a four-term fit of its record leaves 1.5 mV rms.
-- The residue path's thresholds lie 0.9 to 1.7 mV further out than the input
-  path's without mismatch, and up to 2.8 mV in the two samples below, so the
-  comparators' kickback no longer moves them by the 20 to 68 mV seen before
-  the preamps. The input path's search ends on a 2 mV bracket.
+- ss_cold carries the largest cubic term without mismatch, -0.012 V/V^3,
+  with bank gains 0.3 and 0.4 % above 2.
+- The residue path's thresholds lie 1.1 to 1.7 mV further out than the input
+  path's without mismatch and -0.1 to 3.4 mV with it, so the comparators'
+  kickback no longer moves them by the 20 to 68 mV seen before the preamps.
+  The input path's search ends on a 2 mV bracket.
 - Each amplify phase leaves 270 to 360 uV rms on the sampling bank, so the
   noise at the input, 171 to 231 uV, is above the 165 uV of the architecture's
   error budget.
-- Two mismatch samples at each corner (``--samples 2``) all ran through.
 
-  ========= ================ ================ ============== ==========
-  Corner    gain_a           gain_b           offsets, mV    noise, uV
-  ========= ================ ================ ============== ==========
-  tt        1.99912, 1.99989 1.99991, 2.00003 -1.6 to -10.7  202, 201
-  ss_cold   1.99991, 1.98888 1.99740, 2.02140 -0.9 to 2.9    173, 170
-  ff_hot    1.99985, 2.00086 2.00161, 2.00283 -4.1 to -19.1  231, 228
-  ========= ================ ================ ============== ==========
+SNDR over corners and seeds
+---------------------------
 
-  In the second sample at ss_cold the fourth residue met a threshold and the
-  first frame's last three stayed within 5 mV of zero, so bank B's eight
-  residues hardly separate its gain from its cubic term: 2.02140 with
-  -0.081 V/V^3, which still follows every sample within 0.6 mV. Eight
-  residues a bank leave the gain and the cubic term uncertain to about 0.1 %
-  at the fit's 0.2 mV residual, while the transfer curve over the sampled
-  range holds.
+Row sndr takes six mismatch samples at tt, ss_cold and ff_hot, and row
+sndr_typical the tt run without mismatch. The table gives sndr_db from
+``signoff sim signoff/kayshape.toml sndr --corner C --samples 6 -j 2`` with
+``--out`` set to the folder under ``build`` that the Run column names. Each
+also runs the corner without mismatch (column none). The CPU time is that of
+each run's block runs. The line "former fit" is the clean-clone run on
+0107625, with two frames of ten cycles fitted a bank at a time. Its ff_hot
+samples 1 and 2 failed in the loop and noise decks, which have been mended
+since.
+
+========= ============= ====== ====== ====== ====== ====== ====== ======
+Corner    Run           none   1      2      3      4      5      6
+========= ============= ====== ====== ====== ====== ====== ====== ======
+tt        sndr_tt       70.23  69.27  69.70  69.68  70.14  69.74  70.07
+          CPU, s        266    266    265    255    248    251    244
+          former fit    69.60  69.72  69.72  69.77  69.15  69.41  65.57
+ss_cold   sndr_ss       69.46  67.99  67.05  69.75  69.80  69.43  69.53
+          CPU, s        284    305    305    341    336    275    268
+          former fit    -      67.81  66.77  50.19  60.68  69.54  67.72
+ff_hot    sndr_ff       69.25  69.59  68.98  68.81  68.90  69.61  69.47
+          CPU, s        225    281    286    231    235    232    249
+          former fit    -      failed failed 68.77  69.11  69.48  69.27
+========= ============= ====== ====== ====== ====== ====== ====== ======
+
+- sndr_typical reads 70.23 dB (``build/sndr_typical``), the same as the tt
+  run without mismatch in ``build/sndr_tt``.
+- Every run gave a figure, from 67.05 dB (ss_cold sample 2) to 70.23 dB, so
+  row sndr holds with 5 dB to spare. ss_cold samples 1 and 2 stay below the
+  68 dB of row sndr_stretch.
+- The samples that read 50.19 and 60.68 dB at ss_cold and 65.57 dB at tt with
+  the former fit now read 69.75, 69.80 and 70.07 dB. The first cut of the
+  fit, which also asked for a spread of each nonzero digit, gave the same
+  ss_cold figures (``build/sndr_ss_d948195``).
+- In ss_cold sample 2 both banks read 1.982 to 1.988 with a cubic term of
+  +0.028 V/V^3. The former fit gave bank A 1.989 and +0.042 V/V^3 there too.
+- The fit leaves 0.01 to 0.12 mV rms at tt and ff_hot and 0.11 to 0.43 mV at
+  ss_cold, except bank B of ss_cold sample 3 with 1.30 mV. Per mV of residual
+  the cubic term could move by 0.015 to 0.020 V/V^3 and a gain by 0.006 to
+  0.010.
+- The residue deck takes 72 to 86 % of a run's CPU time. With the machine
+  loaded by other runs, the same ss_cold sample took 215 s in one run and
+  341 s in another.

@@ -1060,8 +1060,8 @@ def noise(folder, header, netlist, vdd, kelvin):
 # EXTRACTION
 # The first frame after the operating point runs but is not recorded: at ss_cold with mismatch its
 # residues lay up to 5 mV off those of the same inputs in later frames, while vcmi left its
-# operating point. Four frames of the converter's six cycles then give each bank residues with
-# every digit spread over +-0.1 to +-0.46 V.
+# operating point. Four frames of the converter's six cycles then give each bank eight residues
+# after its first cycle, over all three digits.
 RESIDUE_LEAD_IN = 0.3                       # V
 RESIDUE_INPUTS = (0.49, -0.48, 0.29, -0.30)  # V
 RESIDUE_CYCLES = 6
