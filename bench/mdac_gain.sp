@@ -19,16 +19,15 @@ XMDSM ib_dsm ib_dsm avdd avdd sg13_lv_pmos w=25u l=0.5u ng=4 m=1
 
 * INPUT
 * One input a frame, changed early in the P7 before it is sampled. With the reference of about
-* 0.515 V that the ladder leaves behind the 50 ohm sources, the five inputs put every bank's
-* residues near both ends of +-0.2 V after previous digits of -1, 0 and +1 with inputs of both
-* signs, and give each bank two or more residues beyond +-0.43 V, where the converter's reach
-* ends. Each decision on the input lies at least 20 mV from its threshold, and each decision on
-* a residue at least 15 mV inside or 35 mV outside. The comparators' kickback on the op-amp's
-* output moves the residue path's thresholds outward, by about 20 mV at tt and more at ss_cold,
-* so a residue may still meet another digit than planned, which the record follows.
-VINP vinp 0 pwl(0n 0.80000 477n 0.80000 477.5n 0.52500 677n 0.52500 677.5n 0.67500 877n 0.67500 877.5n 0.40000 1077n 0.40000 1077.5n 0.34500)
+* 0.515 V that the ladder leaves behind the 50 ohm sources, +-0.3702 V gives bank A first
+* residues of +-0.225 V, which carry no offset from an earlier cycle. +-0.4426 V gives +-0.37 V
+* and then +-0.225 V in bank B, off by twice the op-amp's offset, and then bank A residues near
+* zero after previous digits of both signs. Every decision up to there lies more than 0.2 V from
+* a threshold. The later cycles follow whatever digits the comparators take, which the record
+* follows.
+VINP vinp 0 pwl(0n 0.82130 477n 0.82130 477.5n 0.41490 677n 0.41490 677.5n 0.37870 877n 0.37870 877.5n 0.78510)
 RINP vinp inp 50
-VINN vinn 0 pwl(0n 0.40000 477n 0.40000 477.5n 0.67500 677n 0.67500 677.5n 0.52500 877n 0.52500 877.5n 0.80000 1077n 0.80000 1077.5n 0.85500)
+VINN vinn 0 pwl(0n 0.37870 477n 0.37870 477.5n 0.78510 677n 0.78510 677.5n 0.82130 877n 0.82130 877.5n 0.41490)
 RINN vinn inn 50
 
 * SWITCH CONTROLS
@@ -76,19 +75,23 @@ RPL pl_s pl 50
 * steers the amplifying bank's DAC switches for that phase, so every sample meets the digits
 * that its own offsets lead to. Windows at 0/1 V: WA and WB are the banks' DAC windows, FA and
 * FB the parts of DZ that do not depend on a digit (the reset phases and the 1 ns parks).
-VWA wa 0 pwl(0n 0 300n 0 327.5n 0 328n 1 349.3n 1 349.8n 0 377.5n 0 378n 1 399.3n 1 399.8n 0 427.5n 0 428n 1 449.3n 1 449.8n 0 500n 0) r=300n
-VWB wb 0 pwl(0n 0 300n 0 352.5n 0 353n 1 374.3n 1 374.8n 0 402.5n 0 403n 1 424.3n 1 424.8n 0 452.5n 0 453n 1 474.3n 1 474.8n 0 477.5n 0 478n 1 499.3n 1 499.8n 0 500n 0) r=300n
-VFA fa 0 pwl(0n 0 0.5n 0 1n 1 24n 1 24.5n 0 25.5n 0 26n 1 49n 1 49.5n 0 50.5n 0 51n 1 74n 1 74.5n 0 75.5n 0 76n 1 99n 1 99.5n 0 100.5n 0 101n 1 124n 1 124.5n 0 125.5n 0 126n 1 149n 1 149.5n 0 150.5n 0 151n 1 174n 1 174.5n 0 175.5n 0 176n 1 199n 1 199.5n 0 200.5n 0 201n 1 224n 1 224.5n 0 225.5n 0 226n 1 249n 1 249.5n 0 250.5n 0 251n 1 274n 1 274.5n 0 275.5n 0 276n 1 299n 1 299.5n 0 300n 0 350.5n 0 351n 1 351.3n 1 351.8n 0 400.5n 0 401n 1 401.3n 1 401.8n 0 450.5n 0 451n 1 474n 1 474.5n 0 475.5n 0 476n 1 499n 1 499.5n 0 500n 0) r=300n
-VFB fb 0 pwl(0n 0 0.5n 0 1n 1 24n 1 24.5n 0 25.5n 0 26n 1 49n 1 49.5n 0 50.5n 0 51n 1 74n 1 74.5n 0 75.5n 0 76n 1 99n 1 99.5n 0 100.5n 0 101n 1 124n 1 124.5n 0 125.5n 0 126n 1 149n 1 149.5n 0 150.5n 0 151n 1 174n 1 174.5n 0 175.5n 0 176n 1 199n 1 199.5n 0 200.5n 0 201n 1 224n 1 224.5n 0 225.5n 0 226n 1 249n 1 249.5n 0 250.5n 0 251n 1 274n 1 274.5n 0 275.5n 0 276n 1 299n 1 299.5n 0 300n 0 300.5n 0 301n 1 324n 1 324.5n 0 325.5n 0 326n 1 326.3n 1 326.8n 0 375.5n 0 376n 1 376.3n 1 376.8n 0 425.5n 0 426n 1 426.3n 1 426.8n 0 500n 0) r=300n
+* Every gate and bridge delay is 10 ps. The windows lead the switch edges that they make by
+* 0.3 ns, the bridge's threshold on a 0.5 ns ramp, so that the DAC closes 2 ns into its phase
+* and opens at 24.3 ns, the park runs from 0.5 to 1.3 ns and ends as the Cs output switch
+* closes at 1.8 ns.
+VWA wa 0 pwl(0n 0 300n 0 326.7n 0 327.2n 1 349n 1 349.5n 0 376.7n 0 377.2n 1 399n 1 399.5n 0 426.7n 0 427.2n 1 449n 1 449.5n 0 500n 0) r=300n
+VWB wb 0 pwl(0n 0 300n 0 351.7n 0 352.2n 1 374n 1 374.5n 0 401.7n 0 402.2n 1 424n 1 424.5n 0 451.7n 0 452.2n 1 474n 1 474.5n 0 476.7n 0 477.2n 1 499n 1 499.5n 0 500n 0) r=300n
+VFA fa 0 pwl(0n 0 0.2n 0 0.7n 1 23.7n 1 24.2n 0 25.2n 0 25.7n 1 48.7n 1 49.2n 0 50.2n 0 50.7n 1 73.7n 1 74.2n 0 75.2n 0 75.7n 1 98.7n 1 99.2n 0 100.2n 0 100.7n 1 123.7n 1 124.2n 0 125.2n 0 125.7n 1 148.7n 1 149.2n 0 150.2n 0 150.7n 1 173.7n 1 174.2n 0 175.2n 0 175.7n 1 198.7n 1 199.2n 0 200.2n 0 200.7n 1 223.7n 1 224.2n 0 225.2n 0 225.7n 1 248.7n 1 249.2n 0 250.2n 0 250.7n 1 273.7n 1 274.2n 0 275.2n 0 275.7n 1 298.7n 1 299.2n 0 300n 0 350.2n 0 350.7n 1 351n 1 351.5n 0 400.2n 0 400.7n 1 401n 1 401.5n 0 450.2n 0 450.7n 1 473.7n 1 474.2n 0 475.2n 0 475.7n 1 498.7n 1 499.2n 0 500n 0) r=300n
+VFB fb 0 pwl(0n 0 0.2n 0 0.7n 1 23.7n 1 24.2n 0 25.2n 0 25.7n 1 48.7n 1 49.2n 0 50.2n 0 50.7n 1 73.7n 1 74.2n 0 75.2n 0 75.7n 1 98.7n 1 99.2n 0 100.2n 0 100.7n 1 123.7n 1 124.2n 0 125.2n 0 125.7n 1 148.7n 1 149.2n 0 150.2n 0 150.7n 1 173.7n 1 174.2n 0 175.2n 0 175.7n 1 198.7n 1 199.2n 0 200.2n 0 200.7n 1 223.7n 1 224.2n 0 225.2n 0 225.7n 1 248.7n 1 249.2n 0 250.2n 0 250.7n 1 273.7n 1 274.2n 0 275.2n 0 275.7n 1 298.7n 1 299.2n 0 300n 0 300.2n 0 300.7n 1 323.7n 1 324.2n 0 325.2n 0 325.7n 1 326n 1 326.5n 0 375.2n 0 375.7n 1 376n 1 376.5n 0 425.2n 0 425.7n 1 426n 1 426.5n 0 500n 0) r=300n
 VCAP cap 0 pwl(0n 0 300n 0 326.5n 0 326.6n 1 331.5n 1 331.6n 0 351.5n 0 351.6n 1 356.5n 1 356.6n 0 376.5n 0 376.6n 1 381.5n 1 381.6n 0 401.5n 0 401.6n 1 406.5n 1 406.6n 0 426.5n 0 426.6n 1 431.5n 1 431.6n 0 451.5n 0 451.6n 1 456.5n 1 456.6n 0 476.5n 0 476.6n 1 481.5n 1 481.6n 0 500n 0) r=300n
-.model to_logic adc_bridge(in_low=0.45 in_high=0.55)
-.model from_comparator adc_bridge(in_low=0.5 in_high=0.7)
+.model to_logic adc_bridge(in_low=0.45 in_high=0.55 rise_delay=10p fall_delay=10p)
+.model from_comparator adc_bridge(in_low=0.5 in_high=0.7 rise_delay=10p fall_delay=10p)
 .model to_switch dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n)
-.model flop d_dff
-.model gate_and d_and
-.model gate_or d_or
-.model gate_nor d_nor
-.model gate_inv d_inverter
+.model flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p)
+.model gate_and d_and(rise_delay=10p fall_delay=10p)
+.model gate_or d_or(rise_delay=10p fall_delay=10p)
+.model gate_nor d_nor(rise_delay=10p fall_delay=10p)
+.model gate_inv d_inverter(rise_delay=10p fall_delay=10p)
 a_windows [wa wb fa fb cap] [d_wa d_wb d_fa d_fb d_cap] to_logic
 a_decisions [hi lo] [d_hi d_lo] from_comparator
 a_hold_hi d_hi d_cap NULL NULL q_hi q_hi_b flop
@@ -153,9 +156,19 @@ XH1N h1n vss cap_cmim w=20e-6 l=20e-6 m=1
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3
+* 1 Tohm from every node to ground gives the switched-off plates a DC level. Without it the
+* operating point failed at ss_cold in both gmin and source stepping.
+option method=gear reltol=1e-3 rshunt=1e12
 save v(inp) v(inn) v(outp) v(outn) v(vrefp) v(vrefn) v(a_dp) v(a_dn) v(b_dp) v(b_dn)
-tran 0.1n 1275n
+tran 0.1n 1075n
+
+* A transient that stops early leaves every later measure at its last value, so no record is
+* written and the post script fails.
+let tend = time[length(time) - 1]
+if tend lt 1074.9n
+  echo "mdac_gain: the transient stopped at $&tend s"
+  quit 1
+end
 
 * SAMPLES
 * Frame f starts its P0 at 300 ns + f 200 ns. A value is read 0.5 ns before the early edge that
@@ -164,9 +177,10 @@ tran 0.1n 1275n
 let vdiff = v(inp) - v(inn)
 let rdiff = v(outp) - v(outn)
 let rref = v(vrefp) - v(vrefn)
-let frames = 5
+let frames = 4
 let rows = 6*frames
 let rec_bank = vector(rows)
+let rec_first = vector(rows)
 let rec_vin = vector(rows)
 let rec_vout = vector(rows)
 let rec_digit = vector(rows)
@@ -196,6 +210,10 @@ while f < frames
     end
     let digit = (s_dp gt 0.55) - (s_dn gt 0.55)
     let rec_bank[row] = bank
+    let rec_first[row] = 0
+    if k eq 1
+      let rec_first[row] = 1
+    end
     let rec_vin[row] = last
     let rec_vout[row] = s_out
     let rec_digit[row] = digit
@@ -213,6 +231,7 @@ end
 * that the other bank applied in the phase before; the first residue of a frame has none.
 setplot new
 let bank = tran1.rec_bank
+let first = tran1.rec_first
 let vin = tran1.rec_vin
 let vout = tran1.rec_vout
 let digit = tran1.rec_digit
@@ -220,6 +239,6 @@ let vref = tran1.rec_vref
 let prev = tran1.rec_prev
 set wr_singlescale
 set wr_vecnames
-wrdata residue.txt bank vin vout digit vref prev
+wrdata residue.txt bank first vin vout digit vref prev
 .endc
 .end

@@ -466,18 +466,83 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
    cubic term does not lower it, so the errors of about 1 mV are not a smooth
    function of the input. Their source is not found yet.
 
-The row stays pending. The same circuit gives 1.9986 and 2.0034 on one
-stimulus and 2.0019 and 1.9924 on another, so the four-term fit does not
-describe the residue to the row's 0.1 %. Since the preamps the residue path's
-thresholds sit within 0.9 to 1.7 mV of the input path's (the threshold
-staircase of the sndr bench), so that cause is gone. The residue deck of the
-sndr bench, on the same extracted core, fits its residues with a first-cycle
-gain and offset and a cubic term to 0.04 to 0.20 mV rms, against 0.51 to
-0.77 mV here. The XSPICE bridges and gates of the digit latch in this bench
-keep their default 1 ns delays, which would release the DAC 2 to 3 ns into the
-next phase. That was read from the deck and has not been rerun. The next step
-is to set those delays, fit the first cycle on its own, and run the samples
-again.
+7. Digit-path delays, new inputs and a cheaper run. The XSPICE gates, bridges
+   and flip-flops of the digit latch kept their 1 ns defaults, and a d_dff
+   adds its rise delay to its clock delay. Each DAC therefore closed about
+   5.5 ns into its phase and opened 1.6 to 2.1 ns into the next one, and the
+   park of a bank's Cs plates ran from 2.8 to 4 ns, after that bank's output
+   switch had closed at 1.8 ns. For about a nanosecond in every other phase
+   the park tied the op-amp's output to VCM through the sampling bank. Every
+   delay is now 10 ps, and the 0/1 V windows lead their switch edges by the
+   0.3 ns that the bridge's threshold takes on a 0.5 ns ramp. The controls
+   saved from a copy of the deck (``build/exp_step``) show the DAC closing at
+   2.0 ns and opening at 24.3 ns, and the park ending as the output switch
+   closes.
+
+   - On the stimulus of attempt 5 at tt without mismatch the fit left 0.19
+     and 0.14 mV rms in place of 0.09 and 0.81 mV (banks A and B), and the
+     gains moved from 2.0001 and 1.9950 to 2.0017 and 1.9982
+     (``build/rg0_base`` before, ``build/rg1_delays`` after).
+   - Bank A's first cycle, sampled from the pins with the op-amp reset, reads
+     1.9986 with a gain and offset of its own, against 2.0010 for bank A's
+     later cycles, which then fit to 0.024 mV rms. Its two residues inside
+     +-0.25 V moved bank A's figure by 0.08 %. The record now marks the first
+     cycle (column ``first``), and the script still fits it with bank A.
+   - Half the samples had given no figure because bank B reached +-0.2 V only
+     in its fourth-cycle residues, whose inputs lay 19 mV from a threshold.
+     Inputs of +-0.4788 and +-0.4426 V, which put +-0.225 V into bank A's third
+     cycle and bank B's second with every earlier decision more than 0.2 V
+     from a threshold, were tried next with the first cycle left out of the
+     fit. At tt without mismatch both banks read 2.0000 with 0.04 and 0.11 mV
+     rms (``build/rg7_tt_nom``). With mismatch the op-amp's offset added -4 to
+     -9 mV to every residue (one ff_hot and one tt sample in
+     ``build/rg7_ff_hot`` and ``build/rg7_tt``), and a third-cycle residue
+     moves by six times that, so bank A's later cycles missed +-0.2 V and
+     neither sample gave a figure.
+   - The inputs are now +-0.3702 V, whose first-cycle residues of +-0.225 V
+     carry no offset from an earlier cycle, and +-0.4426 V, whose bank B
+     residues of +-0.225 V move by twice the offset. In a Monte Carlo of the
+     ideal residue chain with one offset for both banks, the coverage rules
+     fail in 3 % of the draws at an offset sigma of 6 mV and 14 % at 9 mV,
+     against 37 % and 48 % for the inputs of attempt 5. Bank A's figure now
+     rests on its first cycle for both ends of the range. At tt without
+     mismatch its later cycles read 2.0004 and its first cycle 1.9985 when
+     each has its own gain and offset, and the four-term fit of both reads
+     1.9971 (``build/rg7b_tt_nom``).
+   - With these inputs the operating point at ss_cold failed in gmin and
+     source stepping and then in the transient start. The deck now sets
+     rshunt to 1 Tohm, as the residue deck of the sndr bench does, and the
+     operating point converges in gmin stepping. At tt the gains move by
+     5e-5 (``build/rg7b_tt_nom`` against ``build/rg7c_tt_nom``).
+   - Cost. With the maximum step at 0.05 ns the gains agree with 0.1 ns
+     within 5e-5. At 0.2 ns bank A moves by 2.3e-4 and at 0.5 ns by 1e-3,
+     for 10 % and 30 % less CPU, because most time points sit on the switch
+     and comparator edges. KLU saved nothing, and trapezoidal integration at
+     0.2 ns agreed within 1e-4 at the same CPU time. A 100 ns reset or a
+     start from the operating point with the bias on left frames that began
+     before 500 ns off by up to 1 mV and 0.2 mV, so the 300 ns reset stays.
+     Four frames in place of five bring a run to 1075 ns, the least that
+     gives each bank both ends of the range. ``signoff sim`` at tt without
+     mismatch took 5.6 CPU minutes against 7.5 before (``rg7c_tt_nom``,
+     ``rg0_base``), short of the 3 minutes aimed at.
+
+   ====================================== ========= ========= ========= =========
+   Run (tt, no mismatch)                  gain A    gain B    rms A     rms B
+   ====================================== ========= ========= ========= =========
+   attempt 6 (``rg0_base``)               2.0001    1.9950    0.09 mV   0.81 mV
+   delays set (``rg1_delays``)            2.0017    1.9982    0.19 mV   0.14 mV
+   no first cycle (``rg7_tt_nom``)        2.0000    2.0000    0.04 mV   0.11 mV
+   final inputs (``rg7c_tt_nom``)         1.9970    1.9989    0.23 mV   0.15 mV
+   ====================================== ========= ========= ========= =========
+
+   Bank B's gain depends on which cycles the fit holds. Its sixth cycle
+   settles with the hold capacitor H0 on the output, and without those
+   residues it reads 2.0013 in ``rg7_tt_nom``. At ss_cold the fit leaves
+   0.9 mV rms in both banks (one sample in ``build/rg7_ss_cold``), with
+   errors of +1.3 mV near zero and -1 mV near +-0.22 V, so the figure there
+   depends on where the residues fall.
+
+The row stays pending until the samples are run at every corner.
 
 Attempts on the comparator threshold rows
 -----------------------------------------

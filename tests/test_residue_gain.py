@@ -38,6 +38,8 @@ def test_known_gains_and_dac_steps(tmp_path):
     assert figures["prev_a_mv"] == pytest.approx(0.5, abs=1e-4)
     assert figures["prev_b_mv"] == pytest.approx(-1.0, abs=1e-4)
     assert figures["wide_dev_mv"] == pytest.approx(0.8, abs=1e-4)
+    assert figures["fit_rms_a_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["fit_rms_b_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("case, worst", [
@@ -75,7 +77,7 @@ def test_narrow_range_fails(tmp_path):
     lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
     keep = [lines[0]]
     for line in lines[1:]:
-        vin, digit = float(line.split()[1]), int(line.split()[3])
+        vin, digit = float(line.split()[2]), int(line.split()[4])
         if digit == 0 and 0.09 < abs(vin) < 0.13:
             continue
         keep.append(line)
@@ -115,14 +117,65 @@ def test_offset_keeps_samples_in_the_fit(tmp_path):
     lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
     keep = [lines[0]]
     for line in lines[1:]:
-        bank, vin, vout, digit, vref, prev = line.split()
+        bank, first, vin, vout, digit, vref, prev = line.split()
         if bank == "0" and float(vin) in (0.0, 0.12, -0.12, -0.1125):
             continue
-        if bank == "0":
+        if bank == "0" and first == "0":
             vout = f"{float(vout) + 0.04:.9e}"
-        keep.append(" ".join((bank, vin, vout, digit, vref, prev)))
+        keep.append(" ".join((bank, first, vin, vout, digit, vref, prev)))
     (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
     result, figures = run(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["gain_a"] == pytest.approx(1.998, abs=1e-6)
     assert figures["offset_a_mv"] == pytest.approx(41.0, abs=1e-3)
+
+
+def test_first_cycle_is_fitted_with_bank_a(tmp_path):
+    """Bank a reaches +-0.25 V only in the residues marked as first cycles here."""
+    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    assert any(line.startswith("0 1 ") for line in lines)
+    keep = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        if fields[0] == "0" and abs(float(fields[2])) in (0.1125, 0.125):
+            fields[1] = "1"
+        keep.append(" ".join(fields))
+    (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_a"] == pytest.approx(1.998, abs=1e-6)
+
+
+def test_first_cycle_on_bank_b_fails(tmp_path):
+    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    lines.append("1 1 3.0e-01 8.5e-02 1 5.2e-01 0")
+    (tmp_path / "residue.txt").write_text("\n".join(lines) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "first cycle on bank b" in result.stderr
+    assert not figures
+
+
+def test_too_few_wide_residues_fails(tmp_path):
+    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    keep = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        ideal = 2 * float(fields[2]) - int(fields[4]) * float(fields[5])
+        if fields[1] == "1" or abs(ideal) < 0.35:
+            keep.append(line)
+    (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "beyond" in result.stderr
+    assert not figures
+
+
+def test_missing_column_fails(tmp_path):
+    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    stripped = [" ".join(field for index, field in enumerate(line.split()) if index != 1) for line in lines]
+    (tmp_path / "residue.txt").write_text("\n".join(stripped) + "\n")
+    result, figures = run(tmp_path)
+    assert result.returncode != 0
+    assert "lacks the columns first" in result.stderr
+    assert not figures
