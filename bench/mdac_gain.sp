@@ -24,10 +24,10 @@ XMDSM ib_dsm ib_dsm avdd avdd sg13_lv_pmos w=25u l=0.5u ng=4 m=1
 * and then +-0.225 V in bank B, off by twice the op-amp's offset, and then bank A residues near
 * zero after previous digits of both signs. Every decision up to there lies more than 0.2 V from
 * a threshold. The later cycles follow whatever digits the comparators take, which the record
-* follows.
-VINP vinp 0 pwl(0n 0.82130 477n 0.82130 477.5n 0.41490 677n 0.41490 677.5n 0.37870 877n 0.37870 877.5n 0.78510)
+* follows. The first frame repeats the last input.
+VINP vinp 0 pwl(0n 0.78510 477n 0.78510 477.5n 0.82130 677n 0.82130 677.5n 0.41490 877n 0.41490 877.5n 0.37870 1077n 0.37870 1077.5n 0.78510)
 RINP vinp inp 50
-VINN vinn 0 pwl(0n 0.37870 477n 0.37870 477.5n 0.78510 677n 0.78510 677.5n 0.82130 877n 0.82130 877.5n 0.41490)
+VINN vinn 0 pwl(0n 0.41490 477n 0.41490 477.5n 0.37870 677n 0.37870 677.5n 0.78510 877n 0.78510 877.5n 0.82130 1077n 0.82130 1077.5n 0.41490)
 RINN vinn inn 50
 
 * SWITCH CONTROLS
@@ -160,12 +160,12 @@ set num_threads=1
 * operating point failed at ss_cold in both gmin and source stepping.
 option method=gear reltol=1e-3 rshunt=1e12
 save v(inp) v(inn) v(outp) v(outn) v(vrefp) v(vrefn) v(a_dp) v(a_dn) v(b_dp) v(b_dn)
-tran 0.1n 1075n
+tran 0.1n 1275n
 
 * A transient that stops early leaves every later measure at its last value, so no record is
 * written and the post script fails.
 let tend = time[length(time) - 1]
-if tend lt 1074.9n
+if tend lt 1274.9n
   echo "mdac_gain: the transient stopped at $&tend s"
   quit 1
 end
@@ -174,11 +174,13 @@ end
 * Frame f starts its P0 at 300 ns + f 200 ns. A value is read 0.5 ns before the early edge that
 * ends its phase, where the next stage samples it: the input at the end of P0, residue k at the
 * end of Pk. A bank's digit is read from its DAC switches in the middle of its amplify phase.
+* Frame 0 is not recorded. At ss_cold its first residue came out 40 mV off, and at tt frames
+* that began before 500 ns were off by up to 1 mV.
 let vdiff = v(inp) - v(inn)
 let rdiff = v(outp) - v(outn)
 let rref = v(vrefp) - v(vrefn)
-let frames = 4
-let rows = 6*frames
+let frames = 5
+let rows = 6*(frames - 1)
 let rec_bank = vector(rows)
 let rec_first = vector(rows)
 let rec_vin = vector(rows)
@@ -186,7 +188,7 @@ let rec_vout = vector(rows)
 let rec_digit = vector(rows)
 let rec_vref = vector(rows)
 let rec_prev = vector(rows)
-let f = 0
+let f = 1
 while f < frames
   let t0 = 300n + 200n*f
   let tread = t0 + 23.5n
@@ -195,7 +197,7 @@ while f < frames
   let prev_digit = 0
   let k = 1
   while k <= 6
-    let row = 6*f + k - 1
+    let row = 6*(f - 1) + k - 1
     let bank = 1 - k + 2*floor(k/2)
     let tread = t0 + 25n*k + 23.5n
     let tmid = t0 + 25n*k + 12.5n

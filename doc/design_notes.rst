@@ -466,7 +466,7 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
    cubic term does not lower it, so the errors of about 1 mV are not a smooth
    function of the input. Their source is not found yet.
 
-7. Digit-path delays, new inputs and a cheaper run. The XSPICE gates, bridges
+7. Digit-path delays and new inputs. The XSPICE gates, bridges
    and flip-flops of the digit latch kept their 1 ns defaults, and a d_dff
    adds its rise delay to its clock delay. Each DAC therefore closed about
    5.5 ns into its phase and opened 1.6 to 2.1 ns into the next one, and the
@@ -521,10 +521,23 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
      0.2 ns agreed within 1e-4 at the same CPU time. A 100 ns reset or a
      start from the operating point with the bias on left frames that began
      before 500 ns off by up to 1 mV and 0.2 mV, so the 300 ns reset stays.
-     Four frames in place of five bring a run to 1075 ns, the least that
-     gives each bank both ends of the range. ``signoff sim`` at tt without
+     Four recorded frames are the least that give each bank both ends of the
+     range. They brought a run to 1075 ns, and ``signoff sim`` at tt without
      mismatch took 5.6 CPU minutes against 7.5 before (``rg7c_tt_nom``,
-     ``rg0_base``), short of the 3 minutes aimed at.
+     ``rg0_base``).
+   - At ss_cold the first frame after the 300 ns reset can be far from
+     settled. In one sample its first residue came out 40 mV off and bank A's
+     fit read 2.071 (``build/rg7c_ss_cold``, sample 2). The first frame is now
+     a warm-up that is not recorded, which brings the run back to 1275 ns
+     and 7.4 CPU minutes (``rg7d_tt_nom``). At tt bank B's fit then leaves
+     0.04 mV rms in place of 0.15 mV, so the frame that began at 300 ns was
+     not settled there either.
+   - The op-amp's offset with mismatch is larger than the chain above
+     assumed. An ff_hot sample added -19 mV to every residue, so bank B's
+     second-cycle residues fell at +0.187 and -0.264 V and missed the range
+     (``build/rg7c_ff_hot``, sample 2). Offsets of -4, -9 and -19 mV in three
+     samples suggest a sigma near 10 mV, at which the Monte Carlo leaves
+     16 % of the samples without a figure (26 % at 12 mV).
 
    ====================================== ========= ========= ========= =========
    Run (tt, no mismatch)                  gain A    gain B    rms A     rms B
@@ -533,6 +546,7 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
    delays set (``rg1_delays``)            2.0017    1.9982    0.19 mV   0.14 mV
    no first cycle (``rg7_tt_nom``)        2.0000    2.0000    0.04 mV   0.11 mV
    final inputs (``rg7c_tt_nom``)         1.9970    1.9989    0.23 mV   0.15 mV
+   with warm-up frame (``rg7d_tt_nom``)   1.9969    2.0000    0.22 mV   0.04 mV
    ====================================== ========= ========= ========= =========
 
    Bank B's gain depends on which cycles the fit holds. Its sixth cycle
@@ -542,7 +556,27 @@ attempt below is ``signoff sim signoff/kayshape.toml mdac_gain --corner C``.
    errors of +1.3 mV near zero and -1 mV near +-0.22 V, so the figure there
    depends on where the residues fall.
 
-The row stays pending until the samples are run at every corner.
+Samples run with mismatch so far (the ``signoff sim`` folder and its sample
+number):
+
+======================================= ======= ======= ===============================
+Deck and run                            gain A  gain B  note
+======================================= ======= ======= ===============================
+four frames, ``rg7c_ss_cold`` 1         1.9937  2.0059  rms 0.49 and 0.62 mV
+four frames, ``rg7c_ss_cold`` 2         2.0710  2.0032  first frame unsettled
+four frames, ``rg7c_ff_hot`` 2          none    none    offset -19 mV, bank B short
+warm-up frame, ``rg7d_ss_cold`` 1       1.9946  2.0011  rms 0.64 and 0.46 mV
+warm-up frame, ``rg7d_ss_cold`` 2       2.0035  2.0051  rms 0.96 and 1.25 mV
+======================================= ======= ======= ===============================
+
+The row stays pending. Bank B reaches +-0.2 V only in its second-cycle
+residues, which move by twice the op-amp's offset, and the window from 0.2 to
+0.25 V holds offsets of about +-12 mV. The next step is a second input of each
+sign for bank B (about 0.4375 and 0.4475 V, for offsets of about +-20 mV), or
+inputs set from the offset that the warm-up frame measures. Bank A's figure
+holds its first cycle, as it did before, and its later cycles read 0.17 %
+higher at tt. At ss_cold the four-term fit leaves about 1 mV rms, so the figure
+there also depends on where the residues fall.
 
 Attempts on the comparator threshold rows
 -----------------------------------------
