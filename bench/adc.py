@@ -31,6 +31,8 @@ PARTS = 3                                   # runs in parallel, each with its ow
 # the range, and the converter's bow alone put settled words 2 LSB off it.
 STALL_SECONDS = 120                         # a run whose CPU time stands still this long has stalled
 RESTARTS = 2
+RELTOL = "reltol=2e-3"
+RETRY_RELTOL = "reltol=1e-3"
 
 # Kit flip-flop clock-to-Q at each corner, for the sequencer's outputs.
 CLOCK_TO_Q = {"tt": 0.25e-9, "ss_cold": 0.43e-9, "ff_hot": 0.13e-9}
@@ -94,8 +96,9 @@ a_word [valid {word}] [valid_a {word_a}] to_level
 
 * 1 Tohm from every node to ground: without it runs at ff_hot stopped with a time step too
 * small at a role edge, and it moves a held node by under 2 uV in a frame. reltol 2e-3 takes a
-* quarter off the CPU time, and the judged words stayed within one count of those at 1e-3.
-.options method=trap klu rshunt=1e12 reltol=2e-3
+* quarter off the CPU time, and the judged words stayed within one count of those at 1e-3. A run
+* that stops with a time step too small at 2e-3 runs once more at 1e-3.
+.options method=trap klu rshunt=1e12 {RELTOL}
 .control
 save v(valid_a) {" ".join(f"v(w{i}_a)" for i in range(8, -1, -1))} v(en) i(vavdd) i(vdvdd) v(role5_a)
 tran 1n {stop:.4e}
@@ -119,20 +122,40 @@ def start(folder):
         return subprocess.Popen(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def run_parts(folders, launch=start, stall_seconds=STALL_SECONDS, restarts_allowed=RESTARTS, poll=5.0):
+def retry_tighter(folder):
+    """Set a run that stopped with a time step too small to the tighter tolerance, once."""
+    deck, log = folder / "adc.sp", folder / "adc.log"
+    if not log.exists() or "timestep too small" not in log.read_text().lower():
+        return False
+    text = deck.read_text()
+    if RELTOL not in text:
+        return False
+    deck.write_text(text.replace(RELTOL, RETRY_RELTOL))
+    log.rename(folder / "adc_first.log")
+    return True
+
+
+def run_parts(folders, launch=start, stall_seconds=STALL_SECONDS, restarts_allowed=RESTARTS, poll=5.0,
+              retry=retry_tighter):
     """Run each folder at once, restarting a run that stalls.
 
-    Returns the restarts of each folder, the exit codes and the folder that stalled once more after
+    A run that fails is started again at once when retry(folder) says so. Returns the restarts of
+    each folder, the exit codes, the folders run again and the folder that stalled once more after
     its restarts, if any; that run and every other are then stopped at once.
     """
     restarts = {}
     codes = {}
+    retried = []
     running = {folder: [launch(folder), 0.0, time.monotonic()] for folder in folders}
     while running:
         time.sleep(poll)
         for folder, state in list(running.items()):
             process, cpu, since = state
             if process.poll() is not None:
+                if process.returncode != 0 and folder not in retried and retry(folder):
+                    retried.append(folder)
+                    state[:] = [launch(folder), 0.0, time.monotonic()]
+                    continue
                 codes[folder] = process.returncode
                 del running[folder]
                 continue
@@ -150,10 +173,10 @@ def run_parts(folders, launch=start, stall_seconds=STALL_SECONDS, restarts_allow
                         rest.kill()
                         rest.wait()
                         codes[other] = rest.returncode
-                    return restarts, codes, folder
+                    return restarts, codes, retried, folder
                 restarts[folder] = restarts.get(folder, 0) + 1
                 state[:] = [launch(folder), 0.0, time.monotonic()]
-    return restarts, codes, None
+    return restarts, codes, retried, None
 
 
 def main():
@@ -202,10 +225,12 @@ def main():
     # RUNS
     # ivlng can deadlock its two threads at the start of a cosimulation; such a run uses no CPU
     # and is started again from scratch.
-    restarts, codes, stalled = run_parts(runs)
+    restarts, codes, retried, stalled = run_parts(runs)
     extraction.join()
     for folder, count in restarts.items():
         print(f"# {folder.name}: the cosimulation stalled and was started again {count} times")
+    for folder in retried:
+        print(f"# {folder.name}: time step too small at {RELTOL}, run again at {RETRY_RELTOL}")
     print(f"cosim_restarts = {sum(restarts.values())}")
     if stalled is not None:
         print(f"adc: the cosimulation in {stalled} stalled again after {RESTARTS} restarts", file=sys.stderr)
