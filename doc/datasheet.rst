@@ -159,7 +159,7 @@ Wake and power-down:
    :width: 100%
 
 The plot above shows one part of the whole-converter run at tt in the
-clean-clone run on 0107625 (part 0, extracted core, static preamps). The
+clean-clone run on be9539e (part 0, extracted core, WAIT = 6). The
 upper panel has each word at VALID + 5 ns against the ideal code of the input
 being held, and the lower panel the AVDD current with its mean over each
 clock.
@@ -258,28 +258,30 @@ measured value of each term where a run has one.
      - 165 uV rms per sample at ff_hot
      - about 77.5 dB
      - 201, 171 and 231 uV at tt, ss_cold and ff_hot, above the budget
-     - block runs of the sndr bench, ``signoff sim ... sndr --samples 0`` on
-       0107625 (``build/s11_sndr_nom``)
+     - block runs of the sndr bench without mismatch (``build/sndr_tt``,
+       ``build/sndr_ss``, ``build/sndr_ff``), 201 uV again at tt in the
+       clean-clone run on be9539e
    * - Residue gain error (finite gain, settling, mismatch)
      - 0.1 %
      - about 70 dB
-     - 1.9934 to 2.0053 (tt), 1.9698 to 2.0283 (ss_cold) and 1.9977 to
-       2.0043 (ff_hot) over the samples that gave a figure (missed). The
-       sndr bench's residue fit reads 2.0001 to 2.0072 without mismatch.
-       Array ratio within 0.02 % of 2.
-     - extracted core, clean-clone run on 0107625 (mdac_gain,
-       mdac_core_ratio), ``build/s11_sndr_nom``
+     - 1.9958 to 1.9987 (tt), 1.9946 to 2.0084 (ss_cold) and 1.9943 to
+       1.9976 (ff_hot) over the 26 of 30 samples that gave a figure
+       (missed). The sndr bench's joint residue fit gives bank gains of
+       2.0002 to 2.0086 and first-cycle gains of 1.998 to 2.003 without
+       mismatch. Array ratio within 0.02 % of 2.
+     - extracted core, clean-clone run on be9539e (mdac_gain),
+       mdac_core_ratio, ``build/sndr_tt``, ``build/sndr_ss``,
+       ``build/sndr_ff``
    * - Previous-digit term
      - 0.2 mV
      -
-     - 0.18 to 0.73 mV from the sndr bench's fit, 0.77 mV (bank A) at tt
-       from the residue bench's
-     - extracted core, ``build/s11_sndr_nom``, ``build/s11_rg_tt``
+     - 0.24 to 0.71 mV from the sndr bench's joint fit without mismatch
+     - extracted core, ``build/sndr_tt``, ``build/sndr_ss``, ``build/sndr_ff``
    * - Hold swap charge sharing
      - 6 % of each residue step
      - 0.7 dB off quantization
-     - 6.7 to 8.3 %
-     - ``build/s11_sndr_nom``
+     - 6.6 to 8.3 %
+     - ``build/sndr_tt``, ``build/sndr_ss``, ``build/sndr_ff``
    * - Loop full scale Ifb / (Gm Vref)
      - 3 %
      - about 80 dB
@@ -298,9 +300,10 @@ measured value of each term where a run has one.
    * - Sum
      -
      - about 67 dB
-     - 69.60 dB at tt from block parameters without mismatch; 69.66 to
-       70.37 dB with every budget term (seeds 1 to 6)
-     - model, clean-clone run on 0107625; ``model_run.py sndr --params
+     - 70.23 dB at tt from block parameters without mismatch, 66.81 to
+       70.26 dB over every corner and seed; 69.66 to 70.37 dB with every
+       budget term (seeds 1 to 6)
+     - model, clean-clone run on be9539e; ``model_run.py sndr --params
        model/budget.params``
 
 The hand figure for quantization is 1/768 LSB squared in a 16-word average
@@ -310,15 +313,18 @@ against a tone of 210.4 LSB (Real-number model, section Results).
    :width: 100%
 
 The spectrum is the sndr run at tt without mismatch in the clean-clone run on
-0107625, the model with its block parameters, computed by the same 16-word
+be9539e, the model with its block parameters, computed by the same 16-word
 average and FFT as the SNDR figure. The host's average lowers a 49.7 kHz tone
 by 0.36 dB.
 
 Results
 -------
 
-Every figure below is from the clean-clone run of ``.ci/run`` on 0107625
-(2026-12-20). The whole converter and the residue bench use the extracted
+Every figure below is from the clean-clone run of ``.ci/run`` on be9539e
+(2026-12-21). In that run one of the three adc runs at ff_hot stopped with a
+time step too small, so the adc figures have no ff_hot column. The bench now
+runs such a run once more at reltol 1e-3 (design notes, section Whole
+converter). The whole converter and the residue bench use the extracted
 layout of mdac_core and every other block its schematic. The SNDR and the
 model agreement are taken on the real-number model with the parameters that
 block runs on the same netlists gave at the same corner and seed. The limits
@@ -327,16 +333,16 @@ are the specification's.
 =============================================== ============== ================ ================ ================
 Figure                                          Limit          tt               ss_cold          ff_hot
 =============================================== ============== ================ ================ ================
-DC codes from the end-point line (LSB)          at most 2      1.18             2.00             1.09
-Raw offset (LSB), gain error (%), before trim   reported       -0.5, 0.94       0.0, 0.32        -0.5, 0.94
-Wake, EN to the first good code (us)            at most 1.5    0.900            1.100            0.900
+DC codes from the end-point line (LSB)          at most 2      1.18             2.00             no figure
+Raw offset (LSB), gain error (%), before trim   reported       -0.5, 0.94       0.0, 0.32        no figure
+Wake, EN to the first good code (us)            at most 1.5    0.800            1.000            no figure
 Active power, sequencer excluded (mW)           2.4 at tt      1.89
-Sequencer, routed, 0.5 transitions a clock (mW) reported       0.18
-Model against transistors, 12 DC codes (LSB)    at most 1      1                1                1
-SNDR, model, no mismatch (dB)                   at least 62    69.60
-SNDR, model, six seeds (dB)                     at least 62    65.57 to 69.77   50.19 to 69.54   68.77 to 69.48
+Sequencer, routed, 0.5 transitions a clock (mW) reported       0.17
+Model against transistors, 12 DC codes (LSB)    at most 1      1                1                no figure
+SNDR, model, no mismatch (dB)                   at least 62    70.23
+SNDR, model, six seeds (dB)                     at least 62    69.60 to 70.26   66.81 to 69.90   69.13 to 69.61
 Powered-down AVDD current (nA)                  250 at ff_hot                                    76.6
-Residue gain, worse bank, 10 samples            1.996 to 2.004 1.9934 to 2.0053 1.9698 to 2.0283 1.9977 to 2.0043
+Residue gain, worse bank, 10 samples            1.996 to 2.004 1.9958 to 1.9987 1.9946 to 2.0084 1.9943 to 1.9976
 Op-amp differential phase margin (deg)          at least 60    82.9             83.2             81.8
 Op-amp loop crossover (MHz)                     at least 90    102.3            110.2            95.5
 Integrator Gm Ro at the swing ends              at least 20    54.4             48.3             56.2
@@ -347,23 +353,21 @@ Comparator decision at 1 mV (ns)                at most 1      0.44             
 
 Notes on the table:
 
-- The SNDR row is not met. Two ff_hot seeds stopped in a block deck, and the
-  two low ss_cold seeds (50.19 and 60.68 dB) come with residue fits whose cubic
-  term (0.13 and 0.03) and offsets of 5 to 7 mV are not separated from the gain
-  by the eight residues a bank. Without mismatch every corner reads 69.4 to
-  70.0 dB.
-- The residue gain row is not met, and 15 of its 30 samples gave no figure
-  (design notes, section Attempts on the residue gain row).
-- The model agreement is an integer count of LSB. It reads 1 at every corner,
-  and the same tt records against the model with the DAC step set to 1.0 in
-  place of the measured 0.990 read 3.
+- The SNDR row is met at every corner and seed. The stretch row (68 dB) is
+  missed at ss_cold samples 1 and 2 (67.88 and 66.81 dB).
+- The residue gain row is not met. 26 of its 30 samples gave a figure, and
+  four stopped in the residue script because bank B's residues did not reach
+  +-0.2 V (design notes, section Attempts on the residue gain row).
+- The model agreement is an integer count of LSB. It reads 1 at tt and
+  ss_cold. The tt records of the run on 0107625 against the model with the
+  DAC step set to 1.0 in place of the measured 0.990 read 3.
 - The wake judges both words of each run's first input and the second word of
   every later input, against a line through the other runs' codes. The first
   word after a 0.27 V step can lie 2 LSB off in a settled converter.
-- The wake row was run with WAIT = 8. With WAIT = 6, part 0 of the adc bench
-  alone gives the same words at every corner and is good from 0.7996, 0.7998
-  and 0.7995 us. At ss_cold part 1's first word lies 2.44 LSB off the line
-  at both settings, so the ss_cold figure becomes 0.9998 us.
+- With WAIT = 6 the wake at tt meets the 0.8 us stretch row. At ss_cold the
+  first word of the run that starts at -0.4009 V lies 2.4 LSB off the line,
+  with WAIT = 8 as well, because the converter's codes near +-0.40 V lie 2 LSB
+  off its end-point line there, so that run is good one frame later.
 - DVDD draws about 1 uA while off (1026.7 nA at ff_hot), all of it in phasegen
   and swdrv.
 
@@ -374,8 +378,8 @@ Notes on the table:
    :width: 100%
 
 The residue transfer is the residue bench at tt without mismatch
-(``build/s11_rg_tt``, 2026-12-20, extracted core, static preamps). Its fit
-gives 2.0001 for bank A and 1.9950 for bank B. The lower panel is each
+(``build/rg7d_tt_nom``, 2026-12-21, extracted core). Its fit gives 1.9969
+for bank A and 2.0000 for bank B. The lower panel is each
 residue's distance from 2 vin - d Vref with the reference as the bench
 measured it.
 
@@ -388,20 +392,20 @@ the run's own folders:
 
 .. code-block:: text
 
-   python3 scripts/plots.py dc build/ci_0107625/adc/{tt,ss_cold,ff_hot}/command.log \
-       --label "clean-clone .ci/run on 0107625 (2026-12-20), adc, extracted core" \
+   python3 scripts/plots.py dc build/ci_be9539e/adc/{tt,ss_cold}/command.log \
+       --label "clean-clone .ci/run on be9539e (2026-12-21), adc, extracted core; ff_hot gave no figure in that run" \
        --out doc/plot_dc_codes.png
-   python3 scripts/plots.py residue build/s11_rg_tt/spec/mdac_gain/tt/residue.txt \
-       --label "signoff sim mdac_gain tt, build/s11_rg_tt (2026-12-20), extracted core, no mismatch" \
+   python3 scripts/plots.py residue build/rg7d_tt_nom/spec/mdac_gain/tt/residue.txt \
+       --label "signoff sim mdac_gain tt, build/rg7d_tt_nom (2026-12-21), extracted core, no mismatch" \
        --out doc/plot_residue.png
-   python3 scripts/plots.py wake build/ci_0107625/adc/tt/part0 \
-       --label "clean-clone .ci/run on 0107625 (2026-12-20), adc tt part0, extracted core" \
+   python3 scripts/plots.py wake build/ci_be9539e/adc/tt/part0 \
+       --label "clean-clone .ci/run on be9539e (2026-12-21), adc tt part0, extracted core, WAIT = 6" \
        --out doc/plot_wake.png
-   python3 scripts/plots.py spectrum build/ci_0107625/sndr/tt/sndr_words.txt \
-       --label "clean-clone .ci/run on 0107625 (2026-12-20), sndr tt, model with block parameters" \
+   python3 scripts/plots.py spectrum build/ci_be9539e/sndr/tt/sndr_words.txt \
+       --label "clean-clone .ci/run on be9539e (2026-12-21), sndr tt, model with block parameters" \
        --out doc/plot_spectrum.png
 
-Here build/ci_0107625 holds the adc and sndr folders of that run's
+Here build/ci_be9539e holds the adc and sndr folders of that run's
 build/signoff/kayshape/spec.
 
 ``dc`` takes the command.log of an adc run at each corner. ``residue`` takes

@@ -64,7 +64,7 @@ come from schematic runs with ``signoff sim`` at the corner named.
      - On the plan's CPU figures CI takes about 75 minutes and one adc run may time out.
      - Faults aimed at short runs; the CPU of one adc frame measured before the length is fixed.
      - The CPU line that the adc bench prints
-     - Measured: 82 s of CPU a frame at tt and at ss_cold with the trapezoidal method. At ff_hot that method stopped with a time step too small, and so did Gear in one run. With a 1 Tohm node shunt both finish at every corner with the same codes; Gear costs 150 to 158 s a frame and the trapezoidal method 106 to 110 s with all three corners running at once, so the bench uses the latter. The 12 inputs run as three parallel runs of 12.75 frames, about 25 minutes each with the three corners together, and ``minutes`` is 60. On a clean clone the whole of ``.ci/run`` took 57 minutes with Gear and 25 minutes with the trapezoidal method (74 to 76 s a frame). With the extracted core, the new op-amp and the residue bench in the converter's order, the clean-clone run took 76 minutes (568 CPU-minutes), over the 60 minutes aimed at: the residue bench's 30 sample runs take up to 10 CPU-minutes each on the extracted core, and the adc bench about 30 CPU-minutes for each of its nine runs. With the residue bench's digits from the comparator pair at reltol 1e-3 (6 to 8 CPU-minutes a sample), the clean-clone run on 1f89d36 took 92 minutes, while another worker's comparator runs shared the cores for most of it.
+     - Measured: 82 s of CPU a frame at tt and at ss_cold with the trapezoidal method. At ff_hot that method stopped with a time step too small, and so did Gear in one run. With a 1 Tohm node shunt both finish at every corner with the same codes; Gear costs 150 to 158 s a frame and the trapezoidal method 106 to 110 s with all three corners running at once, so the bench uses the latter. The 12 inputs run as three parallel runs of 12.75 frames, about 25 minutes each with the three corners together, and ``minutes`` is 60. On a clean clone the whole of ``.ci/run`` took 57 minutes with Gear and 25 minutes with the trapezoidal method (74 to 76 s a frame). With the extracted core, the new op-amp and the residue bench in the converter's order, the clean-clone run took 76 minutes (568 CPU-minutes), over the 60 minutes aimed at: the residue bench's 30 sample runs take up to 10 CPU-minutes each on the extracted core, and the adc bench about 30 CPU-minutes for each of its nine runs. With the residue bench's digits from the comparator pair at reltol 1e-3 (6 to 8 CPU-minutes a sample), the clean-clone run on 1f89d36 took 92 minutes, while another worker's comparator runs shared the cores for most of it. The clean-clone run on 13571ba timed out in the adc bench at ss_cold: signoff starts the benches in the order of the rows, so the 30 residue samples ran first and the adc runs began 24 minutes in, sharing 8 cores with about 17 processes. At reltol 2e-3 an adc run costs a quarter less, and its time-out is 75 minutes. The clean-clone run on be9539e took 81.5 minutes; its adc runs took 4721 and 4916 CPU-seconds at tt and ss_cold (126 and 131 s a frame) and one run at ff_hot stopped with a time step too small, which the bench now runs once more at 1e-3.
    * - R9
      - serious
      - A 30 mV threshold error lets r6 overload the loop.
@@ -80,9 +80,9 @@ come from schematic runs with ``signoff sim`` at the corner named.
    * - C1
      - serious
      - Residues reach 0.48 V, beyond the +-0.25 V over which the bank gain is measured, so one constant gain hides compression.
-     - The residue range is +-0.5 V differential; mdac_gain reads two points near +-0.45 V against the +-0.25 V fit.
-     - mdac_gain (wide_dev_mv); the model's transfer curve comes with the sndr bench
-     - wide_dev_mv = 2.48 at tt. The curve in the model is not built yet.
+     - The residue range is +-0.5 V differential; mdac_gain reads its residues beyond +-0.35 V against the +-0.25 V fit.
+     - mdac_gain (wide_dev_mv); the model's cubic term from the sndr bench's residue fit
+     - wide_dev_mv = 0.44 at tt without mismatch (``build/rg7d_tt_nom``). The model carries one cubic term for both banks, -0.012 to 0.0003 V/V^3 without mismatch (``build/sndr_tt``, ``build/sndr_ss``, ``build/sndr_ff``).
    * - C2
      - serious
      - The sequencer sampled each decision on the edge that strobes the next one.

@@ -16,22 +16,24 @@ converter is duty-cycled: it wakes in about a microsecond and leaks little while
 
 ## Results
 
-Figures are from the clean-clone run of `.ci/run` on 0107625 on 2026-12-20 (SIGNOFF OPEN for kayshape with 25 of 27
-rows met and both open rows on `signoff/pending`, SIGNOFF PASS for mdac_core), with the mismatch samples of each row
-where it has them. The whole converter, residue_gain and the block runs of the sndr bench use the extracted layout of
-mdac_core, every other block its schematic, and the SNDR is taken on the real-number model with those block
-parameters. The limits are the specification's.
+Figures are from the clean-clone run of `.ci/run` on be9539e on 2026-12-21, with the mismatch samples of each row
+where it has them. In that run one of the three adc runs at ff_hot stopped with a time step too small, so kayshape
+ended SIGNOFF FAIL and the adc rows have no ff_hot figure; the adc bench now runs such a run once more at the tighter
+tolerance. Every other row was met except residue_gain, which is on `signoff/pending`, and mdac_core was SIGNOFF PASS.
+The whole converter, residue_gain and the block runs of the sndr bench use the extracted layout of mdac_core, every
+other block its schematic, and the SNDR is taken on the real-number model with those block parameters. The limits are
+the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC codes from the end-point line | <= 2 LSB | 1.18 | 2.00 | 1.09 | adc (extracted core) |
-| Raw offset and gain error before trim | reported | -0.5 LSB, 0.94 % | 0.0 LSB, 0.32 % | -0.5 LSB, 0.94 % | adc (extracted core) |
-| Wake time, EN to the first good code | <= 1.5 us | 0.900 | 1.100 | 0.900 | adc (extracted core) |
-| Active power, both supplies, sequencer excluded | <= 2.4 mW | 1.89 | | | adc (extracted core); the routed sequencer adds 0.18 mW (flow, 0.5 transitions a clock) |
-| Model against transistors on the 12 DC codes | <= 1 LSB | 1 | 1 | 1 | adc, model with block parameters |
-| SNDR, -1 dBFS at 49.7 kHz, 16-word average | >= 62 dB | 69.60; seeds 65.57 to 69.77 | seeds 50.19 to 69.54 (missed) | seeds 68.77 to 69.48, two without a figure | sndr, model with block parameters (pending) |
+| DC codes from the end-point line | <= 2 LSB | 1.18 | 2.00 | no figure | adc (extracted core) |
+| Raw offset and gain error before trim | reported | -0.5 LSB, 0.94 % | 0.0 LSB, 0.32 % | no figure | adc (extracted core) |
+| Wake time, EN to the first good code | <= 1.5 us | 0.800 | 1.000 | no figure | adc (extracted core), WAIT = 6 |
+| Active power, both supplies, sequencer excluded | <= 2.4 mW | 1.89 | | | adc (extracted core); the routed sequencer adds 0.17 mW (flow, 0.5 transitions a clock) |
+| Model against transistors on the 12 DC codes | <= 1 LSB | 1 | 1 | no figure | adc, model with block parameters |
+| SNDR, -1 dBFS at 49.7 kHz, 16-word average | >= 62 dB | 70.23; seeds 69.60 to 70.26 | seeds 66.81 to 69.90 | seeds 69.13 to 69.61 | sndr, model with block parameters |
 | Powered-down AVDD current | <= 250 nA | | | 76.6 | adc_off |
-| Residue gain, worse bank, 10 samples | 1.996 to 2.004 | 1.9934 to 2.0053 | 1.9698 to 2.0283 | 1.9977 to 2.0043 | mdac_gain (extracted core); 15 of 30 samples gave a figure (pending) |
+| Residue gain, worse bank, 10 samples | 1.996 to 2.004 | 1.9958 to 1.9987 | 1.9946 to 2.0084 | 1.9943 to 1.9976 | mdac_gain (extracted core); 26 of 30 samples gave a figure (pending) |
 | Op-amp differential phase margin | >= 60 deg | 82.9 | 83.2 | 81.8 | opamp_loop |
 | Op-amp CM phase margin | >= 45 deg | 80.3 | 82.1 | 80.7 | opamp_loop |
 | Op-amp loop crossover | >= 90 MHz | 102.3 | 110.2 | 95.5 | opamp_loop |
@@ -46,6 +48,9 @@ parameters. The limits are the specification's.
 | Bootstrapped switch on-resistance | <= 340 ohm | | 127 | | switch_ron |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | logic |
 | Sequencer slack setup, hold; violations | >= 0, >= 0; 0 | 18.8, 0.07 ns; 0 | | | flow |
+
+The stretch rows print wake_time_stretch (0.8 us) at 0.7997 us at tt and 0.9998 us at ss_cold, and sndr_stretch
+(68 dB) from 66.81 dB, below it at ss_cold samples 1 and 2.
 
 The mdac_core layout passes the kit's DRC and an LVS match (`signoff run signoff/mdac_core.toml`). The converter's
 three supply gates are thick-oxide sg13_hv_pmos devices used only as power switches, the one device type outside
