@@ -287,8 +287,17 @@ Whole converter
   first run of 2.6 us took 1306, 1511 and 1584 CPU-seconds at tt, ss_cold and
   ff_hot. Its judged words matched the clean-clone run on 0107625 at ff_hot,
   and at tt and ss_cold one of the four differed by one count, where the
-  loop's last count toggles between the two words of an input. The bench now runs at 2e-3 with a 75 minute
-  time-out.
+  loop's last count toggles between the two words of an input. The bench now
+  runs at 2e-3 with a 75 minute time-out.
+- **Time step too small at ff_hot at reltol 2e-3.** In the clean-clone run on
+  be9539e the third run at ff_hot (inputs from -0.3118 V) stopped at 700 ns,
+  50 ns into its first frame, with the time step at 1.25e-21 s and the
+  trouble on the op-amp's bias line ``xadc.ib_opa``. The runs at tt and
+  ss_cold and the other two at ff_hot finished. A run that stops that way now
+  starts again at once at reltol 1e-3, the setting of every earlier
+  clean-clone run, and the bench prints which runs it repeated.
+  tests/test_adc_bench.py holds the retry, a second failure that must fail
+  and another failure that is not repeated.
 
 Power-down
 ----------
