@@ -26,6 +26,21 @@ def with_case(tmp_path, case):
     return tmp_path
 
 
+def case_lines():
+    return (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+
+
+def run_lines(tmp_path, lines):
+    (tmp_path / "residue.txt").write_text("\n".join(lines) + "\n")
+    return run(tmp_path)
+
+
+def assert_refused(result, figures, message):
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not figures
+
+
 def test_known_gains_and_dac_steps(tmp_path):
     result, figures = run(with_case(tmp_path, "residue_bank_b_worse.txt"))
     assert result.returncode == 0, result.stderr
@@ -63,29 +78,23 @@ def test_worst_previous_digit_term_in_both_orders(tmp_path, case):
 
 
 def test_previous_digit_needs_both_signs(tmp_path):
-    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    lines = case_lines()
     keep = [lines[0]] + [line for line in lines[1:] if not line.endswith(" -1")]
-    (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
-    result, figures = run(tmp_path)
-    assert result.returncode != 0
-    assert "previous digits" in result.stderr
-    assert not figures
+    result, figures = run_lines(tmp_path, keep)
+    assert_refused(result, figures, "previous digits")
 
 
 def test_narrow_range_fails(tmp_path):
     """Residues that stop short of +-0.2 V cannot stand for the +-0.25 V range."""
-    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    lines = case_lines()
     keep = [lines[0]]
     for line in lines[1:]:
         vin, digit = float(line.split()[2]), int(line.split()[4])
         if digit == 0 and 0.09 < abs(vin) < 0.13:
             continue
         keep.append(line)
-    (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
-    result, figures = run(tmp_path)
-    assert result.returncode != 0
-    assert "do not reach" in result.stderr
-    assert not figures
+    result, figures = run_lines(tmp_path, keep)
+    assert_refused(result, figures, "do not reach")
 
 
 def test_missing_record_fails(tmp_path):
@@ -97,24 +106,19 @@ def test_missing_record_fails(tmp_path):
 
 def test_garbled_record_fails(tmp_path):
     result, figures = run(with_case(tmp_path, "residue_garbled.txt"))
-    assert result.returncode != 0
-    assert "not numeric" in result.stderr
-    assert not figures
+    assert_refused(result, figures, "not numeric")
 
 
 def test_too_few_points_fails(tmp_path):
-    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
-    (tmp_path / "residue.txt").write_text("\n".join(lines[:4]) + "\n")
-    result, figures = run(tmp_path)
-    assert result.returncode != 0
-    assert "at least" in result.stderr
-    assert not figures
+    lines = case_lines()
+    result, figures = run_lines(tmp_path, lines[:4])
+    assert_refused(result, figures, "at least")
 
 
 def test_offset_keeps_samples_in_the_fit(tmp_path):
     """A 40 mV offset moves a 0.225 V residue past 0.25 V. The sample stays in the fit, which
     is sorted by the ideal residue, and the offset is read as 41 mV with the gain unchanged."""
-    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    lines = case_lines()
     keep = [lines[0]]
     for line in lines[1:]:
         bank, first, vin, vout, digit, vref, prev = line.split()
@@ -123,8 +127,7 @@ def test_offset_keeps_samples_in_the_fit(tmp_path):
         if bank == "0" and first == "0":
             vout = f"{float(vout) + 0.04:.9e}"
         keep.append(" ".join((bank, first, vin, vout, digit, vref, prev)))
-    (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
-    result, figures = run(tmp_path)
+    result, figures = run_lines(tmp_path, keep)
     assert result.returncode == 0, result.stderr
     assert figures["gain_a"] == pytest.approx(1.998, abs=1e-6)
     assert figures["offset_a_mv"] == pytest.approx(41.0, abs=1e-3)
@@ -132,7 +135,7 @@ def test_offset_keeps_samples_in_the_fit(tmp_path):
 
 def test_first_cycle_is_fitted_with_bank_a(tmp_path):
     """Bank a reaches +-0.25 V only in the residues marked as first cycles here."""
-    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    lines = case_lines()
     assert any(line.startswith("0 1 ") for line in lines)
     keep = [lines[0]]
     for line in lines[1:]:
@@ -140,42 +143,32 @@ def test_first_cycle_is_fitted_with_bank_a(tmp_path):
         if fields[0] == "0" and abs(float(fields[2])) in (0.1125, 0.125):
             fields[1] = "1"
         keep.append(" ".join(fields))
-    (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
-    result, figures = run(tmp_path)
+    result, figures = run_lines(tmp_path, keep)
     assert result.returncode == 0, result.stderr
     assert figures["gain_a"] == pytest.approx(1.998, abs=1e-6)
 
 
 def test_first_cycle_on_bank_b_fails(tmp_path):
-    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    lines = case_lines()
     lines.append("1 1 3.0e-01 8.5e-02 1 5.2e-01 0")
-    (tmp_path / "residue.txt").write_text("\n".join(lines) + "\n")
-    result, figures = run(tmp_path)
-    assert result.returncode != 0
-    assert "first cycle on bank b" in result.stderr
-    assert not figures
+    result, figures = run_lines(tmp_path, lines)
+    assert_refused(result, figures, "first cycle on bank b")
 
 
 def test_too_few_wide_residues_fails(tmp_path):
-    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    lines = case_lines()
     keep = [lines[0]]
     for line in lines[1:]:
         fields = line.split()
         ideal = 2 * float(fields[2]) - int(fields[4]) * float(fields[5])
         if fields[1] == "1" or abs(ideal) < 0.35:
             keep.append(line)
-    (tmp_path / "residue.txt").write_text("\n".join(keep) + "\n")
-    result, figures = run(tmp_path)
-    assert result.returncode != 0
-    assert "beyond" in result.stderr
-    assert not figures
+    result, figures = run_lines(tmp_path, keep)
+    assert_refused(result, figures, "beyond")
 
 
 def test_missing_column_fails(tmp_path):
-    lines = (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
+    lines = case_lines()
     stripped = [" ".join(field for index, field in enumerate(line.split()) if index != 1) for line in lines]
-    (tmp_path / "residue.txt").write_text("\n".join(stripped) + "\n")
-    result, figures = run(tmp_path)
-    assert result.returncode != 0
-    assert "lacks the columns first" in result.stderr
-    assert not figures
+    result, figures = run_lines(tmp_path, stripped)
+    assert_refused(result, figures, "lacks the columns first")
