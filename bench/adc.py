@@ -139,7 +139,7 @@ def run_parts(folders, launch=start, stall_seconds=STALL_SECONDS, restarts_allow
               retry=retry_tighter):
     """Run each folder at once, restarting a run that stalls.
 
-    A run that fails is started again at once when retry(folder) says so. Returns the restarts of
+    A run that ends is started again at once when retry(folder) says so. Returns the restarts of
     each folder, the exit codes, the folders run again and the folder that stalled once more after
     its restarts, if any; that run and every other are then stopped at once.
     """
@@ -152,7 +152,8 @@ def run_parts(folders, launch=start, stall_seconds=STALL_SECONDS, restarts_allow
         for folder, state in list(running.items()):
             process, cpu, since = state
             if process.poll() is not None:
-                if process.returncode != 0 and folder not in retried and retry(folder):
+                # ngspice exits 0 after an aborted transient, so the log decides.
+                if folder not in retried and retry(folder):
                     retried.append(folder)
                     state[:] = [launch(folder), 0.0, time.monotonic()]
                     continue

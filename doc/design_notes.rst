@@ -295,7 +295,10 @@ Whole converter
   trouble on the op-amp's bias line ``xadc.ib_opa``. The runs at tt and
   ss_cold and the other two at ff_hot finished. A run that stops that way now
   starts again at once at reltol 1e-3, the setting of every earlier
-  clean-clone run, and the bench prints which runs it repeated.
+  clean-clone run, and the bench prints which runs it repeated. The first cut
+  of the retry waited for a non-zero exit and never fired in the clean-clone
+  run on 7d05ab8, because ngspice exits 0 after an aborted transient. The log
+  decides now.
   tests/test_adc_bench.py holds the retry, a second failure that must fail
   and another failure that is not repeated.
 

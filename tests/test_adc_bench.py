@@ -65,6 +65,7 @@ def write_part(folder, log):
 
 
 def test_time_step_failure_runs_once_more_at_the_tighter_tolerance(tmp_path):
+    """ngspice exits 0 after an aborted transient, so the run is judged by its log."""
     failed, other = tmp_path / "failed", tmp_path / "other"
     write_part(failed, "doAnalyses: TRAN:  Timestep too small; time = 7.00202e-07\n")
     write_part(other, "ngspice-45 done\n")
@@ -72,8 +73,7 @@ def test_time_step_failure_runs_once_more_at_the_tighter_tolerance(tmp_path):
 
     def launch(folder):
         started.append(folder)
-        tight = adc.RETRY_RELTOL in (folder / "adc.sp").read_text()
-        return subprocess.Popen(["true" if folder == other or tight else "false"])
+        return subprocess.Popen(["true"])
     restarts, codes, retried, stalled = adc.run_parts([failed, other], launch, stall_seconds=30, poll=0.05)
     assert retried == [failed]
     assert codes == {failed: 0, other: 0}
