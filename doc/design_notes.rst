@@ -298,7 +298,9 @@ Whole converter
   clean-clone run, and the bench prints which runs it repeated. The first cut
   of the retry waited for a non-zero exit and never fired in the clean-clone
   run on 7d05ab8, because ngspice exits 0 after an aborted transient. The log
-  decides now.
+  decides now. A copy of the failed run at 1e-3 (``build/ffp2_reltol1e-3``)
+  finished in 1890 CPU-seconds, and its judged words (-155, -23, 110, 243)
+  match the clean-clone run on 0107625.
   tests/test_adc_bench.py holds the retry, a second failure that must fail
   and another failure that is not repeated.
 
