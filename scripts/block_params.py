@@ -462,8 +462,9 @@ def check_coverage(rows, bank):
         raise ExtractError(f"bank {bank} has {len(later)} residues after the first cycle, at least 8 needed")
     if len({row["prev"] for row in later}) < 2:
         raise ExtractError(f"bank {bank} followed only one previous digit")
+    digits = {row["digit"] for row in rows}
     for digit in (-1, 0, 1):
-        if digit not in {row["digit"] for row in rows}:
+        if digit not in digits:
             raise ExtractError(f"bank {bank} never took the digit {digit:+d}")
     values = [row["vin"] for row in rows]
     if max(values) < WIDE or min(values) > -WIDE:
