@@ -30,6 +30,12 @@ def case_lines():
     return (CASES / "residue_bank_b_worse.txt").read_text().splitlines()
 
 
+def case_kept(keep):
+    """The header and every record line whose fields keep() accepts."""
+    lines = case_lines()
+    return [lines[0]] + [line for line in lines[1:] if keep(line.split())]
+
+
 def run_lines(tmp_path, lines):
     (tmp_path / "residue.txt").write_text("\n".join(lines) + "\n")
     return run(tmp_path)
@@ -78,21 +84,14 @@ def test_worst_previous_digit_term_in_both_orders(tmp_path, case):
 
 
 def test_previous_digit_needs_both_signs(tmp_path):
-    lines = case_lines()
-    keep = [lines[0]] + [line for line in lines[1:] if not line.endswith(" -1")]
+    keep = case_kept(lambda fields: fields[6] != "-1")
     result, figures = run_lines(tmp_path, keep)
     assert_refused(result, figures, "previous digits")
 
 
 def test_narrow_range_fails(tmp_path):
     """Residues that stop short of +-0.2 V cannot stand for the +-0.25 V range."""
-    lines = case_lines()
-    keep = [lines[0]]
-    for line in lines[1:]:
-        vin, digit = float(line.split()[2]), int(line.split()[4])
-        if digit == 0 and 0.09 < abs(vin) < 0.13:
-            continue
-        keep.append(line)
+    keep = case_kept(lambda fields: not (int(fields[4]) == 0 and 0.09 < abs(float(fields[2])) < 0.13))
     result, figures = run_lines(tmp_path, keep)
     assert_refused(result, figures, "do not reach")
 
@@ -156,14 +155,9 @@ def test_first_cycle_on_bank_b_fails(tmp_path):
 
 
 def test_too_few_wide_residues_fails(tmp_path):
-    lines = case_lines()
-    keep = [lines[0]]
-    for line in lines[1:]:
-        fields = line.split()
-        ideal = 2 * float(fields[2]) - int(fields[4]) * float(fields[5])
-        if fields[1] == "1" or abs(ideal) < 0.35:
-            keep.append(line)
-    result, figures = run_lines(tmp_path, keep)
+    def first_or_narrow(fields):
+        return fields[1] == "1" or abs(2 * float(fields[2]) - int(fields[4]) * float(fields[5])) < 0.35
+    result, figures = run_lines(tmp_path, case_kept(first_or_narrow))
     assert_refused(result, figures, "beyond")
 
 
