@@ -102,8 +102,12 @@ Transfer and timing
 The word is W = 4 C + n - 2, where C is the cyclic code (the sum of d_k 2^(6-k)
 over the six digits, -63 to +63) and n is the count of loop bits, 0 to 4. A
 differential input v gives W of about 256 v / Vref, so +-0.5 V reads about
-+-246. The DC figures are taken after end-point trim. The raw offset and gain
-error, those of the end-point line before trim, are reported beside them.
++-246. The DC figures are taken on 12 DC inputs spread evenly over +-0.49 V
+(-0.49 + 0.98 k / 11 V for k = 0 to 11), each held for two frames. The
+end-point line runs through the codes of -0.49 and +0.49 V, and the DC codes
+are read from it after end-point trim. The raw offset and gain error, those of
+the same line before trim, and the model agreement are taken on the same 12
+inputs. The model agreement is not claimed beyond +-0.49 V.
 
 A frame is four clock periods and starts on the rising edge that begins P0.
 High halves are P0, P2, P4 and P6, low halves P1, P3, P5 and P7.
@@ -353,6 +357,9 @@ Comparator decision at 1 mV (ns)                at most 1      0.44             
 
 Notes on the table:
 
+- The DC codes, the raw offset and gain error and the model agreement are
+  taken on 12 DC inputs spread evenly over +-0.49 V (section Transfer and
+  timing). The model agreement is not claimed beyond +-0.49 V.
 - The SNDR row is met at every corner and seed. The stretch row (68 dB) is
   missed at ss_cold samples 1 and 2 (67.88 and 66.81 dB).
 - The residue gain row is not met. 26 of its 30 samples gave a figure, and

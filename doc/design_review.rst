@@ -175,6 +175,12 @@ unless the row says otherwise.
      - 100 us supply ramp with the cells' own loads; timing rerun.
      - bias_start and swdrv_timing at every corner
      - Met. Start-up 137.9, 169.1 and 118.4 ns (tt, ss_cold, ff_hot). Role margin 0.93, 1.22 and 0.75 ns, latch hold margin 0.31, 0.44 and 0.23 ns.
+   * - D11
+     - moderate
+     - The datasheet did not place the 12 DC inputs; at +-0.50 V the model read 2 LSB from the transistors (ss_cold, whole-converter run outside CI).
+     - Inputs stated: evenly over +-0.49 V; no agreement claimed beyond.
+     - adc inputs
+     - Documented.
 
 Crossed corners
 ---------------

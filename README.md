@@ -26,11 +26,11 @@ the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC codes from the end-point line | <= 2 LSB | 1.18 | 2.00 | no figure | adc (extracted core) |
-| Raw offset and gain error before trim | reported | -0.5 LSB, 0.94 % | 0.0 LSB, 0.32 % | no figure | adc (extracted core) |
+| DC codes from the end-point line, 12 inputs spread evenly over +-0.49 V | <= 2 LSB | 1.18 | 2.00 | no figure | adc (extracted core) |
+| Raw offset and gain error before trim, the same 12 inputs | reported | -0.5 LSB, 0.94 % | 0.0 LSB, 0.32 % | no figure | adc (extracted core) |
 | Wake time, EN to the first good code | <= 1.5 us | 0.800 | 1.000 | no figure | adc (extracted core), WAIT = 6 |
 | Active power, both supplies, sequencer excluded | <= 2.4 mW | 1.89 | | | adc (extracted core); the routed sequencer adds 0.17 mW (flow, 0.5 transitions a clock) |
-| Model against transistors on the 12 DC codes | <= 1 LSB | 1 | 1 | no figure | adc, model with block parameters |
+| Model against transistors on the same 12 inputs, not claimed beyond +-0.49 V | <= 1 LSB | 1 | 1 | no figure | adc, model with block parameters |
 | SNDR, -1 dBFS at 49.7 kHz, 16-word average | >= 62 dB | 70.23; seeds 69.60 to 70.26 | seeds 66.81 to 69.90 | seeds 69.13 to 69.61 | sndr, model with block parameters |
 | Powered-down AVDD current | <= 250 nA | | | 76.6 | adc_off |
 | Residue gain, worse bank, 10 samples | 1.996 to 2.004 | 1.9958 to 1.9987 | 1.9946 to 2.0084 | 1.9943 to 1.9976 | mdac_gain (extracted core); 26 of 30 samples gave a figure (pending) |
